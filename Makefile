@@ -1,0 +1,33 @@
+# KENSA build and checks
+
+CELLS := preamp buffer_chain segment_driver output_array drain_tank mirror_bias
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORNER ?= typical
+
+.PHONY: all netlists test full signoff clean
+
+all: netlists
+
+# Netlist the leaf cells
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell
+	scripts/netlist_cell $* $@
+
+# Run the measurement tests
+test: netlists
+	python3 -m pytest -q python/tests
+
+# Run the whole circuit at full code
+full: netlists
+	signoff sim signoff/kensa.toml full --corner $(CORNER) --at range_hi=1
+
+# Sign off every configuration
+signoff: netlists
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+KENSA full: whole circuit at a steady code
+.include ../spice/kensa.spice
+.include network.spice
+.param code=63 range_hi=1
+.param fc=836.5e6 settle=24n
+.param tstop={settle+10/fc}
+.include carrier.spice
+
+.options method=gear reltol=1e-4
+.tran 20p {tstop}
+
+.control
+run
+let vload = v(load_p) - v(load_n)
+let ipa = -i(vvpa)
+let idd = -i(vvdd)
+let vdp = v(out_p)
+let vdn = v(out_n)
+set wr_singlescale
+set wr_vecnames
+wrdata full.dat vload ipa idd vdp vdn
+.endc
+.end

@@ -1,0 +1,33 @@
+KENSA span: code 1 in the low range and code 63 in the high range
+.include ../spice/kensa.spice
+.include network.spice
+.param code=1 range_hi=0
+.param fc=836.5e6 settle=24n
+.param tstop={settle+10/fc}
+.include carrier.spice
+
+.options method=gear reltol=1e-4
+.tran 20p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vload = v(load_p) - v(load_n)
+let ipa = -i(vvpa)
+let idd = -i(vvdd)
+let vdp = v(out_p)
+let vdn = v(out_n)
+wrdata span_low.dat vload ipa idd vdp vdn
+alterparam code=63
+alterparam range_hi=1
+reset
+run
+let vload = v(load_p) - v(load_n)
+let ipa = -i(vvpa)
+let idd = -i(vvdd)
+let vdp = v(out_p)
+let vdn = v(out_n)
+wrdata span_high.dat vload ipa idd vdp vdn
+.endc
+.end

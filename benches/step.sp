@@ -1,0 +1,40 @@
+KENSA step: output stage at codes 31 and 32, one mismatch sample
+.include network.spice
+.param code=31 range_hi=1
+.param fc=836.5e6 settle=24n
+.param tstop={settle+10/fc}
+.param edge=60p
+.include output_stage.spice
+
+* Square carrier with real edges into the buffer chain, as the preamplifier gives it
+vsq_p sq_src_p 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fc-edge} {1/fc})
+vsq_n sq_src_n 0 pulse({vdd} 0 0 {edge} {edge} {0.5/fc-edge} {1/fc})
+rsq_p sq_src_p sq_p 50
+rsq_n sq_src_n sq_n 50
+xbuf sq_p sq_n carrier_p carrier_n vdd 0 buffer_chain
+rload load_p load_n 100
+
+.options method=gear reltol=1e-4
+.tran 20p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vload = v(load_p) - v(load_n)
+let ipa = -i(vvpa)
+let idd = -i(vvdd)
+let vdp = v(out_p)
+let vdn = v(out_n)
+wrdata step_31.dat vload ipa idd vdp vdn
+alterparam code=32
+reset
+run
+let vload = v(load_p) - v(load_n)
+let ipa = -i(vvpa)
+let idd = -i(vvdd)
+let vdp = v(out_p)
+let vdn = v(out_n)
+wrdata step_32.dat vload ipa idd vdp vdn
+.endc
+.end

@@ -1,0 +1,1 @@
+"""KENSA measurement code: figures from ngspice output."""

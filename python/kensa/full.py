@@ -1,0 +1,83 @@
+"""Figures of a whole-circuit transient at one code"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import waveform
+from .table import MeasureError, read
+
+CARRIER_HZ = 836.5e6
+PERIODS = 10
+LOAD_OHMS = 100.0
+COLUMNS = ["time", "vload", "ipa", "idd", "vdp", "vdn"]
+
+
+def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_OHMS):
+    """pout_dbm, drain_eff_pct, pdc_total_mw, hd3_dbc and vds_peak_v of one settled record."""
+    time = columns["time"]
+    waveform.settled(time, columns["ipa"], frequency)
+    tones = waveform.harmonics(time, columns["vload"], frequency, periods, 3)
+    pout = abs(tones[1]) ** 2 / (2 * load)
+    output_stage = vpa * waveform.mean(time, columns["ipa"], frequency, periods)
+    drivers = vdd * waveform.mean(time, columns["idd"], frequency, periods)
+    if output_stage <= 0 or drivers <= 0:
+        raise MeasureError("a supply delivers no power: check the sign of ipa and idd")
+    start = time[-1] - periods / frequency
+    inside = time >= start - 1e-15
+    peak = max(np.max(columns["vdp"][inside]), np.max(columns["vdn"][inside]))
+    return {
+        "pout_dbm": waveform.dbm(tones[1], load),
+        "drain_eff_pct": 100 * pout / output_stage,
+        "pdc_total_mw": 1e3 * (output_stage + drivers),
+        "pdc_output_mw": 1e3 * output_stage,
+        "hd3_dbc": 20 * np.log10(abs(tones[3]) / abs(tones[1])),
+        "vds_peak_v": peak,
+    }
+
+
+def record(path, vpa, vdd):
+    return figures(read(path, COLUMNS), vpa, vdd)
+
+
+def supplies(args):
+    """vpa and vdd from the command line, else from the corner that signoff sets."""
+    try:
+        vpa = float(args.vpa if args.vpa is not None else os.environ["SIGNOFF_VPA"])
+        vdd = float(args.vdd if args.vdd is not None else os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("vpa and vdd are needed, as options or as SIGNOFF_VPA and SIGNOFF_VDD") from None
+    return vpa, vdd
+
+
+def arguments(description, default):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("records", nargs="*", default=default)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vpa", default=None)
+    parser.add_argument("--vdd", default=None)
+    return parser.parse_args()
+
+
+def show(values, prefix=""):
+    for name, value in values.items():
+        print(f"{prefix}{name} = {value:.6g}")
+
+
+def main():
+    args = arguments(__doc__, ["full.dat"])
+    try:
+        vpa, vdd = supplies(args)
+        values = record(Path(args.dir) / args.records[0], vpa, vdd)
+    except MeasureError as error:
+        print(f"full: {error}", file=sys.stderr)
+        return 1
+    show(values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Rollett K and |delta| of the differential two-ports"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from .table import MeasureError
+
+BAND_HZ = (0.1e9, 3e9)
+
+
+def read(path, ports=4):
+    """Frequencies and the S-matrix of a wrdata file of S_i_j columns, each written as real and imaginary parts.
+
+    The ports may be numbered from any first port (S_5_5 to S_8_8 is the second four-port of a deck)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two frequencies")
+    header = [name.lower() for name in lines[0]]
+    try:
+        data = np.array(lines[1:], dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not all numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(header) or header[0] != "frequency":
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    numbers = sorted({int(part) for word in header[1:] if re.fullmatch(r"s_\d+_\d+", word) for part in word.split("_")[1:]})
+    if len(numbers) != ports or numbers != list(range(numbers[0], numbers[0] + ports)):
+        raise MeasureError(f"{path}: ports {numbers} are not {ports} consecutive ports")
+    matrix = np.zeros((data.shape[0], ports, ports), dtype=complex)
+    for row, first in enumerate(numbers):
+        for column, second in enumerate(numbers):
+            name = f"s_{first}_{second}"
+            where = [index for index, word in enumerate(header) if word == name]
+            if len(where) != 2:
+                raise MeasureError(f"{path}: {name} is not there as a real and an imaginary column")
+            matrix[:, row, column] = data[:, where[0]] + 1j * data[:, where[1]]
+    return data[:, 0], matrix
+
+
+def differential(frequency, matrix, z0=50.0):
+    """The differential-mode two-port of a four-port whose ports are in+, in-, out+, out-."""
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=matrix, z0=z0)
+    network.se2gmm(p=2)
+    return network.s[:, :2, :2]
+
+
+def rollett(two_port):
+    """K and |delta| at each frequency."""
+    s11, s12, s21, s22 = two_port[:, 0, 0], two_port[:, 0, 1], two_port[:, 1, 0], two_port[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise MeasureError("S12 x S21 is zero, so K is undefined")
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return k, np.abs(delta)
+
+
+def worst(records, band=BAND_HZ):
+    """Least K and largest |delta| over the band, across every record."""
+    k_min, delta_max = np.inf, -np.inf
+    for path in records:
+        frequency, matrix = read(path)
+        if frequency.min() > band[0] * 1.001 or frequency.max() < band[1] * 0.999:
+            raise MeasureError(f"{path}: covers {frequency.min():.3g} to {frequency.max():.3g} Hz, not the whole band")
+        k, delta = rollett(differential(frequency, matrix))
+        inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+        k_min, delta_max = min(k_min, float(k[inside].min())), max(delta_max, float(delta[inside].max()))
+    return k_min, delta_max
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("records", nargs="*", default=["preamp_sp.dat", "output_sp.dat"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    try:
+        if not args.records:
+            raise MeasureError("no record given")
+        k_min, delta_max = worst([Path(args.dir) / record for record in args.records])
+    except MeasureError as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    print(f"k_min = {k_min:.6g}")
+    print(f"delta_max = {delta_max:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from conftest import CASES
+from kensa import full, span
+from kensa.table import MeasureError, read
+
+
+def test_known_record():
+    values = full.record(CASES / "full_settled.dat", vpa=1.5, vdd=1.2)
+    assert values["pout_dbm"] == pytest.approx(13.0103, abs=0.01)
+    assert values["hd3_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert values["pdc_output_mw"] == pytest.approx(60.0, rel=2e-3)
+    assert values["pdc_total_mw"] == pytest.approx(72.0, rel=2e-3)
+    assert values["drain_eff_pct"] == pytest.approx(100 * 20.0 / 60.0, rel=3e-3)
+    assert values["vds_peak_v"] == pytest.approx(2.7, abs=2e-3)
+
+
+def test_peak_is_the_worse_drain_in_either_order():
+    columns = read(CASES / "full_settled.dat", full.COLUMNS)
+    swapped = dict(columns, vdp=columns["vdn"], vdn=columns["vdp"])
+    assert full.figures(columns, 1.5, 1.2)["vds_peak_v"] == pytest.approx(2.7, abs=2e-3)
+    assert full.figures(swapped, 1.5, 1.2)["vds_peak_v"] == pytest.approx(2.7, abs=2e-3)
+
+
+def test_unsettled_record_fails():
+    with pytest.raises(MeasureError, match="unsettled"):
+        full.record(CASES / "full_unsettled.dat", 1.5, 1.2)
+
+
+def test_swapped_supply_sign_fails():
+    columns = read(CASES / "full_settled.dat", full.COLUMNS)
+    with pytest.raises(MeasureError, match="sign"):
+        full.figures(dict(columns, ipa=-columns["ipa"]), 1.5, 1.2)
+
+
+def test_garbled_and_missing_records_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        full.record(CASES / "full_garbled.dat", 1.5, 1.2)
+    with pytest.raises(MeasureError):
+        full.record(tmp_path / "full.dat", 1.5, 1.2)
+
+
+def test_span_difference_has_its_sign():
+    low, high = CASES / "full_half.dat", CASES / "full_settled.dat"
+    assert span.difference(low, high, 1.5, 1.2) == pytest.approx(6.0206, abs=0.01)
+    assert span.difference(high, low, 1.5, 1.2) == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_supplies_must_be_given(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VPA", raising=False)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+
+    class Given:
+        vpa = None
+        vdd = "1.2"
+
+    with pytest.raises(MeasureError):
+        full.supplies(Given())
+    monkeypatch.setenv("SIGNOFF_VPA", "1.4")
+    assert full.supplies(Given()) == (1.4, 1.2)
