@@ -4,12 +4,8 @@ KENSA front end start-up on active
 .include $ROOT/build/xschem/buffer_chain.spice
 .options method=gear reltol=1e-4
 
-* Model the off-core preamplifier coil, Q 10 at the carrier
-.subckt preamp_coil coil_p coil_n
-.param inductance=30n quality=10 carrier=836.5meg
-lcoil coil_p series {inductance}
-rcoil series coil_n {6.283185307*carrier*inductance/quality}
-.ends preamp_coil
+* Take the off-core preamplifier coil from the benches' network file
+.include $ROOT/benches/network.spice
 
 * Supply the buffer, the preamplifier and the load from separate sources
 * The preamplifier source only serves to read its current while active is low.

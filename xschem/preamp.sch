@@ -116,12 +116,12 @@ w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-N 1200 -30 1160 -30 {lab=in_p}
-C {lab_pin.sym} 1160 -30 0 0 {name=l_C2_1 sig_type=std_logic lab=in_p}
+N 1200 -30 1160 -30 {lab=input_p}
+C {lab_pin.sym} 1160 -30 0 0 {name=l_C2_1 sig_type=std_logic lab=input_p}
 N 1200 30 1160 30 {lab=gate_n_p}
 C {lab_pin.sym} 1160 30 0 0 {name=l_C2_2 sig_type=std_logic lab=gate_n_p}
-T {1.0 pF, several times the NMOS gate load
-with Miller, so about 80% of the input
+T {1.0 pF, about eight times the neutralised
+NMOS gate load, so nearly 90% of the input
 reaches the gate} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C3
 model=cap_cmim
@@ -129,12 +129,12 @@ w=30e-6
 l=30e-6
 m=1
 spiceprefix=X}
-N 1600 -30 1560 -30 {lab=in_p}
-C {lab_pin.sym} 1560 -30 0 0 {name=l_C3_1 sig_type=std_logic lab=in_p}
+N 1600 -30 1560 -30 {lab=input_p}
+C {lab_pin.sym} 1560 -30 0 0 {name=l_C3_1 sig_type=std_logic lab=input_p}
 N 1600 30 1560 30 {lab=gate_p_p}
 C {lab_pin.sym} 1560 30 0 0 {name=l_C3_2 sig_type=std_logic lab=gate_p_p}
 T {1.35 pF against the larger PMOS gate load,
-about 70% reaches the gate} 1540 50 0 0 0.2 0.2 {}
+about 80% reaches the gate} 1540 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R1
 w=0.5e-6
 l=9.5e-6
@@ -203,16 +203,18 @@ T {Wide, so its source-gate drop stays between
 mid-supply} 1540 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C4
 model=cap_cmim
-w=39e-6
-l=39e-6
+w=36e-6
+l=36e-6
 m=1
 spiceprefix=X}
 N 1200 870 1160 870 {lab=out_p}
 C {lab_pin.sym} 1160 870 0 0 {name=l_C4_1 sig_type=std_logic lab=out_p}
 N 1200 930 1160 930 {lab=vss}
 C {lab_pin.sym} 1160 930 0 0 {name=l_C4_2 sig_type=std_logic lab=vss}
-T {2.3 pF to vss tunes the 30 nH off-core coil
-to 836.5 MHz with the device and wire load.
+T {1.95 pF to vss tunes the 30 nH off-core coil
+to 836.5 MHz with the device, neutralising and
+wire load, centred a little high for the slow
+corners, whose capacitors are 10% larger.
 It goes to vss rather than across the
 outputs because it must also short the even
 harmonics, which otherwise move the buffer
@@ -232,12 +234,12 @@ w=26e-6
 l=26e-6
 m=1
 spiceprefix=X}
-N 2000 -30 1960 -30 {lab=in_n}
-C {lab_pin.sym} 1960 -30 0 0 {name=l_C6_1 sig_type=std_logic lab=in_n}
+N 2000 -30 1960 -30 {lab=input_n}
+C {lab_pin.sym} 1960 -30 0 0 {name=l_C6_1 sig_type=std_logic lab=input_n}
 N 2000 30 1960 30 {lab=gate_n_n}
 C {lab_pin.sym} 1960 30 0 0 {name=l_C6_2 sig_type=std_logic lab=gate_n_n}
-T {1.0 pF, several times the NMOS gate load
-with Miller, so about 80% of the input
+T {1.0 pF, about eight times the neutralised
+NMOS gate load, so nearly 90% of the input
 reaches the gate} 1940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=C7
 model=cap_cmim
@@ -245,12 +247,12 @@ w=30e-6
 l=30e-6
 m=1
 spiceprefix=X}
-N 2400 -30 2360 -30 {lab=in_n}
-C {lab_pin.sym} 2360 -30 0 0 {name=l_C7_1 sig_type=std_logic lab=in_n}
+N 2400 -30 2360 -30 {lab=input_n}
+C {lab_pin.sym} 2360 -30 0 0 {name=l_C7_1 sig_type=std_logic lab=input_n}
 N 2400 30 2360 30 {lab=gate_p_n}
 C {lab_pin.sym} 2360 30 0 0 {name=l_C7_2 sig_type=std_logic lab=gate_p_n}
 T {1.35 pF against the larger PMOS gate load,
-about 70% reaches the gate} 2340 50 0 0 0.2 0.2 {}
+about 80% reaches the gate} 2340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R3
 w=0.5e-6
 l=9.5e-6
@@ -319,16 +321,18 @@ T {Wide, so its source-gate drop stays between
 mid-supply} 2340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C8
 model=cap_cmim
-w=39e-6
-l=39e-6
+w=36e-6
+l=36e-6
 m=1
 spiceprefix=X}
 N 2000 870 1960 870 {lab=out_n}
 C {lab_pin.sym} 1960 870 0 0 {name=l_C8_1 sig_type=std_logic lab=out_n}
 N 2000 930 1960 930 {lab=vss}
 C {lab_pin.sym} 1960 930 0 0 {name=l_C8_2 sig_type=std_logic lab=vss}
-T {2.3 pF to vss tunes the 30 nH off-core coil
-to 836.5 MHz with the device and wire load.
+T {1.95 pF to vss tunes the 30 nH off-core coil
+to 836.5 MHz with the device, neutralising and
+wire load, centred a little high for the slow
+corners, whose capacitors are 10% larger.
 It goes to vss rather than across the
 outputs because it must also short the even
 harmonics, which otherwise move the buffer
@@ -342,6 +346,94 @@ N 2400 930 2360 930 {lab=vss}
 C {lab_pin.sym} 2360 930 0 0 {name=l_C9_2 sig_type=std_logic lab=vss}
 T {Estimated wire load, output to pad and
 buffer} 2340 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R5
+w=4e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2800 -30 2760 -30 {lab=in_p}
+C {lab_pin.sym} 2760 -30 0 0 {name=l_R5_1 sig_type=std_logic lab=in_p}
+N 2800 30 2760 30 {lab=input_p}
+C {lab_pin.sym} 2760 30 0 0 {name=l_R5_2 sig_type=std_logic lab=input_p}
+T {About 50 ohm in series with both coupling
+capacitors. It adds input loss that grows
+with frequency and keeps K above 1 up to
+3 GHz for a 10% error in neutralisation,
+at under 0.1 dB of gain at the carrier} 2740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R6
+w=4e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 3200 -30 3160 -30 {lab=in_n}
+C {lab_pin.sym} 3160 -30 0 0 {name=l_R6_1 sig_type=std_logic lab=in_n}
+N 3200 30 3160 30 {lab=input_n}
+C {lab_pin.sym} 3160 30 0 0 {name=l_R6_2 sig_type=std_logic lab=input_n}
+T {About 50 ohm in series with both coupling
+capacitors. It adds input loss that grows
+with frequency and keeps K above 1 up to
+3 GHz for a 10% error in neutralisation,
+at under 0.1 dB of gain at the carrier} 3140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 300 0 0 {name=C10
+model=cap_cmim
+w=4.4e-6
+l=4.4e-6
+m=1
+spiceprefix=X}
+N 2800 270 2760 270 {lab=out_n}
+C {lab_pin.sym} 2760 270 0 0 {name=l_C10_1 sig_type=std_logic lab=out_n}
+N 2800 330 2760 330 {lab=gate_n_p}
+C {lab_pin.sym} 2760 330 0 0 {name=l_C10_2 sig_type=std_logic lab=gate_n_p}
+T {30 fF neutralising capacitor, equal to the
+gate-drain overlap of the inverter NMOS
+(31 fF at the operating point)} 2740 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 300 0 0 {name=C11
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X}
+N 3200 270 3160 270 {lab=out_n}
+C {lab_pin.sym} 3160 270 0 0 {name=l_C11_1 sig_type=std_logic lab=out_n}
+N 3200 330 3160 330 {lab=gate_p_p}
+C {lab_pin.sym} 3160 330 0 0 {name=l_C11_2 sig_type=std_logic lab=gate_p_p}
+T {75 fF neutralising capacitor, equal to the
+gate-drain overlap of the inverter PMOS
+(77 fF at the operating point)} 3140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=C12
+model=cap_cmim
+w=4.4e-6
+l=4.4e-6
+m=1
+spiceprefix=X}
+N 2800 570 2760 570 {lab=out_p}
+C {lab_pin.sym} 2760 570 0 0 {name=l_C12_1 sig_type=std_logic lab=out_p}
+N 2800 630 2760 630 {lab=gate_n_n}
+C {lab_pin.sym} 2760 630 0 0 {name=l_C12_2 sig_type=std_logic lab=gate_n_n}
+T {30 fF neutralising capacitor, equal to the
+gate-drain overlap of the inverter NMOS
+(31 fF at the operating point)} 2740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 600 0 0 {name=C13
+model=cap_cmim
+w=7e-6
+l=7e-6
+m=1
+spiceprefix=X}
+N 3200 570 3160 570 {lab=out_p}
+C {lab_pin.sym} 3160 570 0 0 {name=l_C13_1 sig_type=std_logic lab=out_p}
+N 3200 630 3160 630 {lab=gate_p_n}
+C {lab_pin.sym} 3160 630 0 0 {name=l_C13_2 sig_type=std_logic lab=gate_p_n}
+T {75 fF neutralising capacitor, equal to the
+gate-drain overlap of the inverter PMOS
+(77 fF at the operating point)} 3140 650 0 0 0.2 0.2 {}
 T {KENSA preamplifier} -300 -250 0 0 0.4 0.4 {}
 T {MOS junction areas are left at 0, so the kit subcircuits compute them.} -300 -200 0 0 0.25 0.25 {}
 T {The tank coil is off-core across out_p and out_n.} -300 -170 0 0 0.25 0.25 {}
+T {C10 to C13 cross-couple each output to the gates of the other side and cancel
+the gate-drain capacitance, which otherwise makes the stage potentially unstable.} -300 -140 0 0 0.25 0.25 {}
