@@ -2,11 +2,11 @@ KENSA span: code 1 in the low range and code 63 in the high range
 .include ../spice/kensa.spice
 .include network.spice
 .param code=1 range_hi=0
-.param fc=836.5e6 settle=24n
+.param fc=836.5e6 settle=48n
 .param tstop={settle+10/fc}
 .include carrier.spice
 
-.options method=gear reltol=1e-4
+.options method=gear
 .tran 20p {tstop}
 
 .control

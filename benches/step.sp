@@ -1,7 +1,7 @@
 KENSA step: output stage at codes 31 and 32, one mismatch sample
 .include network.spice
 .param code=31 range_hi=1
-.param fc=836.5e6 settle=24n
+.param fc=836.5e6 settle=48n
 .param tstop={settle+10/fc}
 .param edge=60p
 .include output_stage.spice
@@ -12,9 +12,10 @@ vsq_n sq_src_n 0 pulse({vdd} 0 0 {edge} {edge} {0.5/fc-edge} {1/fc})
 rsq_p sq_src_p sq_p 50
 rsq_n sq_src_n sq_n 50
 xbuf sq_p sq_n carrier_p carrier_n vdd 0 buffer_chain
-rload load_p load_n 100
+rload_p load_p 0 50
+rload_n load_n 0 50
 
-.options method=gear reltol=1e-4
+.options method=gear
 .tran 20p {tstop}
 
 .control

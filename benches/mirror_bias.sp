@@ -1,0 +1,219 @@
+Mirror bias bench
+
+.include $ROOT/build/xschem/segment_driver.spice
+.include $ROOT/build/xschem/mirror_bias.spice
+.options method=gear reltol=1e-4
+
+.param fc=836.5e6 range_level=1
+
+* supplies
+Vdd vdd 0 {vdd}
+Vpa vpa 0 {vpa}
+
+* carrier in antiphase through the buffer chain's last stages
+Vcarrier_p carrier_p 0 PULSE(0 {vdd} 0.2n 60p 60p {0.5/fc-60p} {1/fc})
+Vcarrier_n carrier_n 0 PULSE({vdd} 0 0.2n 60p 60p {0.5/fc-60p} {1/fc})
+Rcarrier_p carrier_p buffer_p 50
+Rcarrier_n carrier_n buffer_n 50
+XMbuffer_pp drive_p buffer_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+XMbuffer_pn drive_p buffer_p 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+XMbuffer_np drive_n buffer_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+XMbuffer_nn drive_n buffer_n 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+
+* side n fanout of the 63 segment weights
+XMfanout_p fanout drive_n vdd vdd sg13_lv_pmos w=163.8u l=0.13u ng=63
+XMfanout_n fanout drive_n 0 0 sg13_lv_nmos w=81.9u l=0.13u ng=63
+
+* bias current into the pin, and the preamplifier's reference diode
+Iibias vdd ibias 100u
+Ribias vdd ibias 10meg
+XMpre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=5u l=0.5u
+
+* control lines, 100 ps edges through 500 ohm
+Vactive active_source 0 PWL(0 0 5n 0 5.1n {vdd})
+Ractive active_source active 500
+Vrange range_source 0 {range_level*vdd}
+Rrange range_source range_hi 500
+Vbias_en0 bias_en0_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rbias_en0 bias_en0_source bias_en0 500
+Vdrive_en0 drive_en0_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rdrive_en0 drive_en0_source drive_en0 500
+Vbias_en1 bias_en1_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rbias_en1 bias_en1_source bias_en1 500
+Vdrive_en1 drive_en1_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rdrive_en1 drive_en1_source drive_en1 500
+Vbias_en2 bias_en2_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rbias_en2 bias_en2_source bias_en2 500
+Vdrive_en2 drive_en2_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rdrive_en2 drive_en2_source drive_en2 500
+Vbias_en3 bias_en3_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rbias_en3 bias_en3_source bias_en3 500
+Vdrive_en3 drive_en3_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rdrive_en3 drive_en3_source drive_en3 500
+Vbias_en4 bias_en4_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rbias_en4 bias_en4_source bias_en4 500
+Vdrive_en4 drive_en4_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Rdrive_en4 drive_en4_source drive_en4 500
+Vbias_en5 bias_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
+Rbias_en5 bias_en5_source bias_en5 500
+Vdrive_en5 drive_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
+Rdrive_en5 drive_en5_source drive_en5 500
+
+Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
+
+* six segments of side p with their units
+Xsegment0 drive_p drive_en0 bias_en0 vbias segment_drive0 gate0 vdd 0 segment_driver weight=1
+XMunit0_0 drain_p gate0 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xsegment1 drive_p drive_en1 bias_en1 vbias segment_drive1 gate1 vdd 0 segment_driver weight=2
+XMunit1_0 drain_p gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit1_1 drain_p gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xsegment2 drive_p drive_en2 bias_en2 vbias segment_drive2 gate2 vdd 0 segment_driver weight=4
+XMunit2_0 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit2_1 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit2_2 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit2_3 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xsegment3 drive_p drive_en3 bias_en3 vbias segment_drive3 gate3 vdd 0 segment_driver weight=8
+XMunit3_0 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_1 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_2 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_3 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_4 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_5 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_6 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit3_7 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xsegment4 drive_p drive_en4 bias_en4 vbias segment_drive4 gate4 vdd 0 segment_driver weight=16
+XMunit4_0 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_1 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_2 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_3 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_4 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_5 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_6 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_7 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_8 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_9 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_10 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_11 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_12 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_13 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_14 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit4_15 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xsegment5 drive_p drive_en5 bias_en5 vbias segment_drive5 gate5 vdd 0 segment_driver weight=32
+XMunit5_0 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_1 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_2 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_3 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_4 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_5 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_6 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_7 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_8 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_9 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_10 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_11 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_12 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_13 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_14 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_15 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_16 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_17 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_18 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_19 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_20 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_21 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_22 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_23 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_24 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_25 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_26 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_27 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_28 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_29 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_30 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit5_31 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Rdrain vpa drain_p 30
+
+.control
+let step = 1/(836.5e6*120)
+let samples = 120
+let t_active = 5.05e-9
+let t_codes = 55e-9
+let t_event = 90.05e-9
+
+foreach level 1 0
+  echo "mirror bias bench: range_hi = $level"
+  alterparam range_level = $level
+  reset
+  save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
+  tran $&step 128n
+  linearize v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
+
+  * start from failure markers
+  foreach name final replica pre settle dip recover
+    let $name = -999
+  end
+
+  * one-period running means
+  let last = length(time) - 1
+  let vbias_sum = integ(v(vbias))
+  let replica_sum = integ(@n.xmirror.xmreplica.nsg13_hv_nmos[ids])
+  let pre_sum = integ(@n.xmpre.nsg13_lv_nmos[ids])
+  let mean = (vbias_sum[samples,last] - vbias_sum[0,last-samples])/(samples*step)
+  let index = vector(length(mean))
+  let end = length(mean) - 1
+
+  * settling from active, before the codes start
+  let j_codes = floor(t_codes/step + 0.5) - samples - 1
+  let settled = mean[j_codes]
+  let outside = (abs(mean - settled) gt 0.01*settled)*(index lt j_codes)
+  let settle = (vecmax(outside*index) + samples + 1)*step - t_active
+
+  * dip and recovery on enabling segment 5
+  let j_event = floor(t_event/step + 0.5) - samples
+  let before = mean[j_event - 1]
+  let dip = before - vecmin(mean[j_event,end])
+  let final = mean[end]
+  let outside = (abs(mean - final) gt 0.01*final)*(index ge j_event)
+  let recover = (vecmax(outside*index) + samples + 1)*step - t_event
+  let recover = recover*(recover gt 0)
+
+  * replica and preamplifier currents over the last ten periods
+  let replica = (replica_sum[last] - replica_sum[last-10*samples])/(10*samples*step)
+  let pre = (pre_sum[last] - pre_sum[last-10*samples])/(10*samples*step)
+
+  set vbias_$level = "$&final"
+  set replica_$level = "$&replica"
+  set pre_$level = "$&pre"
+  set settle_$level = "$&settle"
+  set dip_$level = "$&dip"
+  set recover_$level = "$&recover"
+  destroy all
+end
+
+* report what was measured, the worse range for the shared figures
+let vbias_hi_v = $vbias_1
+let vbias_lo_v = $vbias_0
+let replica_ma_hi = 1e3*$replica_1
+let replica_ma_lo = 1e3*$replica_0
+let ibias_pre_ua = 1e6*$pre_1
+let settle_ns = 1e9*(($settle_1 ge $settle_0)*$settle_1 + ($settle_0 gt $settle_1)*$settle_0)
+let dip_mv = 1e3*(($dip_1 ge $dip_0)*$dip_1 + ($dip_0 gt $dip_1)*$dip_0)
+let recover_ns = 1e9*(($recover_1 ge $recover_0)*$recover_1 + ($recover_0 gt $recover_1)*$recover_0)
+let missing = ($vbias_1 eq -999) + ($vbias_0 eq -999) + ($replica_1 eq -999) + ($replica_0 eq -999)
+let missing = missing + ($pre_1 eq -999) + ($settle_1 eq -999) + ($settle_0 eq -999)
+let missing = missing + ($dip_1 eq -999) + ($dip_0 eq -999) + ($recover_1 eq -999) + ($recover_0 eq -999)
+if missing > 0
+  echo "mirror bias bench: a measurement failed, no figures printed"
+else
+  echo "vbias_hi_v = $&vbias_hi_v"
+  echo "vbias_lo_v = $&vbias_lo_v"
+  echo "replica_ma_hi = $&replica_ma_hi"
+  echo "replica_ma_lo = $&replica_ma_lo"
+  echo "ibias_pre_ua = $&ibias_pre_ua"
+  echo "settle_ns = $&settle_ns"
+  echo "dip_mv = $&dip_mv"
+  echo "recover_ns = $&recover_ns"
+end
+.endc
+
+.end

@@ -1,0 +1,130 @@
+Segment driver bench
+
+.include $ROOT/build/xschem/segment_driver.spice
+.options method=gear reltol=1e-4
+
+.param fc=836.5e6
+
+* supplies
+Vdd vdd 0 {vdd}
+Vpa vpa 0 {vpa}
+
+* carrier through the buffer chain's last stage
+Vcarrier carrier 0 PULSE(0 {vdd} 0.2n 60p 60p {0.5/fc-60p} {1/fc})
+Rcarrier carrier carrier_in 50
+XMbuffer_p in carrier_in vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+XMbuffer_n in carrier_in 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+
+* fanout to the other 30 unit weights of a side
+XMfanout_p fanout in vdd vdd sg13_lv_pmos w=78u l=0.13u ng=30
+XMfanout_n fanout in 0 0 sg13_lv_nmos w=39u l=0.13u ng=30
+
+* bias source and a stand-in for the mirror bias decoupling
+Vbias vbias_source 0 0.75
+Rbias vbias_source vbias 1k
+XCbias vbias 0 cap_cmim w=115e-6 l=115e-6
+
+* control lines from the sequencer, 100 ps edges through 500 ohm
+Vbias1 bias1_source 0 PWL(0 0 3n 0 3.1n {vdd})
+Rbias1 bias1_source bias_en1 500
+Vdrive1 drive1_source 0 PWL(0 0 25n 0 25.1n {vdd})
+Rdrive1 drive1_source drive_en1 500
+Venable32 enable32_source 0 PWL(0 0 25n 0 25.1n {vdd})
+Renable32 enable32_source enable32 500
+
+* weight 1 and weight 32 segments with their units
+X1 in drive_en1 bias_en1 vbias drive1 gate1 vdd 0 segment_driver weight=1
+XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Rdrain1 vpa drain1 2.4k
+
+X32 in enable32 enable32 vbias drive32 gate32 vdd 0 segment_driver weight=32
+XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_2 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_3 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_4 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_5 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_6 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_7 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_8 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_9 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_10 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_11 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_12 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_13 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_14 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_15 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_16 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_17 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_18 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_19 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_20 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_21 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_22 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_23 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_24 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_25 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_26 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_27 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_28 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_29 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_30 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+XMunit32_31 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Rdrain32 vpa drain32 75
+
+* disabled weight 1 segment whose drain swings 1.2 V around vpa
+Xoff in 0 0 vbias drive_off gate_off vdd 0 segment_driver weight=1
+XMunit_off drain_off gate_off 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Vswing swing 0 SIN({vpa} 1.2 {fc})
+Rswing swing drain_off 50
+
+.control
+save v(gate1) v(gate32) v(gate_off) v(bias_en1) v(vdd)
+tran 5p 82n
+
+* bias time constant of the unit segment, drive held low
+let bias_tau_ns = -1
+meas tran gate_final find v(gate1) at=24n
+let level = 0.632*gate_final
+meas tran vdd_level find v(vdd) at=1n
+let half_vdd = vdd_level/2
+meas tran t_enable when v(bias_en1)=$&half_vdd rise=1
+meas tran t_charged when v(gate1)=$&level rise=1 from=3n
+let bias_tau_ns = (t_charged - t_enable)*1e9
+
+* gate swing over ten carrier periods after settling
+let gate_vpp_w1 = -1
+let gate_vpp_w32 = -1
+meas tran gate_vpp_w1 pp v(gate1) from=70n to=81.95n
+meas tran gate_vpp_w32 pp v(gate32) from=70n to=81.95n
+
+* off gate excursion while its drain swings
+let off_gate_mv = -1
+meas tran off_high max v(gate_off) from=10n to=82n
+meas tran off_low min v(gate_off) from=10n to=82n
+let off_gate_mv = 1000*max(off_high, -off_low)
+
+* report only what was measured
+if gate_vpp_w1 > 0
+  echo "gate_vpp_w1 = $&gate_vpp_w1"
+else
+  echo "segment driver bench: gate_vpp_w1 not measured"
+end
+if gate_vpp_w32 > 0
+  echo "gate_vpp_w32 = $&gate_vpp_w32"
+else
+  echo "segment driver bench: gate_vpp_w32 not measured"
+end
+if bias_tau_ns > 0
+  echo "bias_tau_ns = $&bias_tau_ns"
+else
+  echo "segment driver bench: bias_tau_ns not measured"
+end
+if off_gate_mv > 0
+  echo "off_gate_mv = $&off_gate_mv"
+else
+  echo "segment driver bench: off_gate_mv not measured"
+end
+.endc
+
+.end

@@ -1,0 +1,667 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -900 -500 0 0 {name=p0 lab=ibias}
+C {ipin.sym} -900 -460 0 0 {name=p1 lab=range_hi}
+C {ipin.sym} -900 -420 0 0 {name=p2 lab=active}
+C {ipin.sym} -900 -380 0 0 {name=p3 lab=drive_p}
+C {ipin.sym} -900 -340 0 0 {name=p4 lab=drive_n}
+C {opin.sym} -900 -300 0 0 {name=p5 lab=vbias}
+C {opin.sym} -900 -260 0 0 {name=p6 lab=ibias_pre}
+C {iopin.sym} -900 -220 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -900 -180 0 0 {name=p8 lab=vss}
+T {mirror_bias} -920 -620 0 0 0.4 0.4 {}
+T {The replica unit is biased from its own drain (rdrain) through its own driver, and its
+mean current equals the share fed into rdrain. vbias is a buffered copy of rdrain,
+which keeps segment enables out of the replica loop. The buffer offset (a few mV)
+adds to the segment bias, because the replica gate is not fed from vbias.
+The shares are set for 150 and 300 uA at slow_hot and run about 10 % higher at
+typical, since the share sources are close to triode at vdd = 1.08 V.
+active = 0 stops every current drawn from vdd. The input diode still sinks the
+bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=M1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -280 -580 -280 -600 {lab=vdd}
+C {lab_pin.sym} -280 -600 0 1 {name=l13 sig_type=std_logic lab=vdd}
+N -320 -550 -340 -550 {lab=active}
+C {lab_pin.sym} -340 -550 0 0 {name=l15 sig_type=std_logic lab=active}
+N -280 -520 -280 -500 {lab=active_b}
+C {lab_pin.sym} -280 -500 0 1 {name=l17 sig_type=std_logic lab=active_b}
+C {lab_pin.sym} -280 -550 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {Static control} -360 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -330 0 0 {name=M2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -280 -360 -280 -380 {lab=active_b}
+C {lab_pin.sym} -280 -380 0 1 {name=l22 sig_type=std_logic lab=active_b}
+N -320 -330 -340 -330 {lab=active}
+C {lab_pin.sym} -340 -330 0 0 {name=l24 sig_type=std_logic lab=active}
+N -280 -300 -280 -280 {lab=vss}
+C {lab_pin.sym} -280 -280 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 -330 0 1 {name=l27 sig_type=std_logic lab=vss}
+T {Static control} -360 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -550 0 0 {name=M3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 -580 40 -600 {lab=vdd}
+C {lab_pin.sym} 40 -600 0 1 {name=l31 sig_type=std_logic lab=vdd}
+N 0 -550 -20 -550 {lab=range_hi}
+C {lab_pin.sym} -20 -550 0 0 {name=l33 sig_type=std_logic lab=range_hi}
+N 40 -520 40 -500 {lab=range_b}
+C {lab_pin.sym} 40 -500 0 1 {name=l35 sig_type=std_logic lab=range_b}
+C {lab_pin.sym} 40 -550 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {Static control} -40 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -330 0 0 {name=M4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 40 -360 40 -380 {lab=range_b}
+C {lab_pin.sym} 40 -380 0 1 {name=l40 sig_type=std_logic lab=range_b}
+N 0 -330 -20 -330 {lab=range_hi}
+C {lab_pin.sym} -20 -330 0 0 {name=l42 sig_type=std_logic lab=range_hi}
+N 40 -300 40 -280 {lab=vss}
+C {lab_pin.sym} 40 -280 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 -330 0 1 {name=l45 sig_type=std_logic lab=vss}
+T {Static control} -40 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 250 0 0 {name=M5
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -280 220 -280 200 {lab=ibias}
+C {lab_pin.sym} -280 200 0 1 {name=l49 sig_type=std_logic lab=ibias}
+N -320 250 -340 250 {lab=ibias}
+C {lab_pin.sym} -340 250 0 0 {name=l51 sig_type=std_logic lab=ibias}
+N -280 280 -280 300 {lab=vss}
+C {lab_pin.sym} -280 300 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 250 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {4u/1u: sinks ibias, long for
+matching to the nmos legs} -360 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 250 0 0 {name=M6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 40 220 40 200 {lab=ibias}
+C {lab_pin.sym} 40 200 0 1 {name=l58 sig_type=std_logic lab=ibias}
+N 0 250 -20 250 {lab=active}
+C {lab_pin.sym} -20 250 0 0 {name=l60 sig_type=std_logic lab=active}
+N 40 280 40 300 {lab=nmir}
+C {lab_pin.sym} 40 300 0 1 {name=l62 sig_type=std_logic lab=nmir}
+C {lab_pin.sym} 40 250 0 1 {name=l63 sig_type=std_logic lab=vss}
+T {Gate-line switch with M7, a
+transmission gate because
+0.6 V is marginal for one nmos
+at slow_cold} -40 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 480 0 0 {name=M7
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 450 40 430 {lab=ibias}
+C {lab_pin.sym} 40 430 0 1 {name=l67 sig_type=std_logic lab=ibias}
+N 0 480 -20 480 {lab=active_b}
+C {lab_pin.sym} -20 480 0 0 {name=l69 sig_type=std_logic lab=active_b}
+N 40 510 40 530 {lab=nmir}
+C {lab_pin.sym} 40 530 0 1 {name=l71 sig_type=std_logic lab=nmir}
+C {lab_pin.sym} 40 480 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {Gate-line switch with M6} -40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 250 0 0 {name=M8
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 220 360 200 {lab=nmir}
+C {lab_pin.sym} 360 200 0 1 {name=l76 sig_type=std_logic lab=nmir}
+N 320 250 300 250 {lab=active_b}
+C {lab_pin.sym} 300 250 0 0 {name=l78 sig_type=std_logic lab=active_b}
+N 360 280 360 300 {lab=vss}
+C {lab_pin.sym} 360 300 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 250 0 1 {name=l81 sig_type=std_logic lab=vss}
+T {Holds the nmos legs off} 280 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 250 0 0 {name=M9
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 680 220 680 200 {lab=pbias}
+C {lab_pin.sym} 680 200 0 1 {name=l85 sig_type=std_logic lab=pbias}
+N 640 250 620 250 {lab=nmir}
+C {lab_pin.sym} 620 250 0 0 {name=l87 sig_type=std_logic lab=nmir}
+N 680 280 680 300 {lab=vss}
+C {lab_pin.sym} 680 300 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 250 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {Copy of M5: 100 uA into M10} 600 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=M10
+l=0.5u
+w=50u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 680 -330 680 -350 {lab=vdd}
+C {lab_pin.sym} 680 -350 0 1 {name=l94 sig_type=std_logic lab=vdd}
+N 640 -300 620 -300 {lab=pbias}
+C {lab_pin.sym} 620 -300 0 0 {name=l96 sig_type=std_logic lab=pbias}
+N 680 -270 680 -250 {lab=pbias}
+C {lab_pin.sym} 680 -250 0 1 {name=l98 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 680 -300 0 1 {name=l99 sig_type=std_logic lab=vdd}
+T {50u/0.5u at 100 uA, near weak
+inversion for a low saturation
+voltage in the shares} 600 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -550 0 0 {name=M11
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1000 -580 1000 -600 {lab=vdd}
+C {lab_pin.sym} 1000 -600 0 1 {name=l103 sig_type=std_logic lab=vdd}
+N 960 -550 940 -550 {lab=active}
+C {lab_pin.sym} 940 -550 0 0 {name=l105 sig_type=std_logic lab=active}
+N 1000 -520 1000 -500 {lab=pbias}
+C {lab_pin.sym} 1000 -500 0 1 {name=l107 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1000 -550 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {Holds the pmos legs off} 920 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -300 0 0 {name=M12
+l=0.5u
+w=50u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1000 -330 1000 -350 {lab=vdd}
+C {lab_pin.sym} 1000 -350 0 1 {name=l112 sig_type=std_logic lab=vdd}
+N 960 -300 940 -300 {lab=pbias}
+C {lab_pin.sym} 940 -300 0 0 {name=l114 sig_type=std_logic lab=pbias}
+N 1000 -270 1000 -250 {lab=ibias_pre}
+C {lab_pin.sym} 1000 -250 0 1 {name=l116 sig_type=std_logic lab=ibias_pre}
+C {lab_pin.sym} 1000 -300 0 1 {name=l117 sig_type=std_logic lab=vdd}
+T {Copy of M10: 100 uA
+into the preamplifier} 920 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13
+l=0.5u
+w=78.75u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1320 -330 1320 -350 {lab=vdd}
+C {lab_pin.sym} 1320 -350 0 1 {name=l121 sig_type=std_logic lab=vdd}
+N 1280 -300 1260 -300 {lab=pbias}
+C {lab_pin.sym} 1260 -300 0 0 {name=l123 sig_type=std_logic lab=pbias}
+N 1320 -270 1320 -250 {lab=rdrain}
+C {lab_pin.sym} 1320 -250 0 1 {name=l125 sig_type=std_logic lab=rdrain}
+C {lab_pin.sym} 1320 -300 0 1 {name=l126 sig_type=std_logic lab=vdd}
+T {78.75u: low-range share,
+150 uA at slow_hot} 1240 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
+l=0.5u
+w=89.5u
+ng=6
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1640 -330 1640 -350 {lab=vdd}
+C {lab_pin.sym} 1640 -350 0 1 {name=l130 sig_type=std_logic lab=vdd}
+N 1600 -300 1580 -300 {lab=share_hi}
+C {lab_pin.sym} 1580 -300 0 0 {name=l132 sig_type=std_logic lab=share_hi}
+N 1640 -270 1640 -250 {lab=rdrain}
+C {lab_pin.sym} 1640 -250 0 1 {name=l134 sig_type=std_logic lab=rdrain}
+C {lab_pin.sym} 1640 -300 0 1 {name=l135 sig_type=std_logic lab=vdd}
+T {89.5u: adds the high-range share,
+300 uA in all at slow_hot} 1560 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
+l=0.13u
+w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1640 -580 1640 -600 {lab=share_hi}
+C {lab_pin.sym} 1640 -600 0 1 {name=l139 sig_type=std_logic lab=share_hi}
+N 1600 -550 1580 -550 {lab=range_b}
+C {lab_pin.sym} 1580 -550 0 0 {name=l141 sig_type=std_logic lab=range_b}
+N 1640 -520 1640 -500 {lab=pbias}
+C {lab_pin.sym} 1640 -500 0 1 {name=l143 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 1640 -550 0 1 {name=l144 sig_type=std_logic lab=vdd}
+T {Range switch with M16. Wide,
+because pbias is near the
+thresholds at slow_cold} 1560 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -550 0 0 {name=M16
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1960 -580 1960 -600 {lab=pbias}
+C {lab_pin.sym} 1960 -600 0 1 {name=l148 sig_type=std_logic lab=pbias}
+N 1920 -550 1900 -550 {lab=range_hi}
+C {lab_pin.sym} 1900 -550 0 0 {name=l150 sig_type=std_logic lab=range_hi}
+N 1960 -520 1960 -500 {lab=share_hi}
+C {lab_pin.sym} 1960 -500 0 1 {name=l152 sig_type=std_logic lab=share_hi}
+C {lab_pin.sym} 1960 -550 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {Range switch with M15} 1880 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -300 0 0 {name=M17
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1960 -330 1960 -350 {lab=vdd}
+C {lab_pin.sym} 1960 -350 0 1 {name=l157 sig_type=std_logic lab=vdd}
+N 1920 -300 1900 -300 {lab=range_hi}
+C {lab_pin.sym} 1900 -300 0 0 {name=l159 sig_type=std_logic lab=range_hi}
+N 1960 -270 1960 -250 {lab=share_hi}
+C {lab_pin.sym} 1960 -250 0 1 {name=l161 sig_type=std_logic lab=share_hi}
+C {lab_pin.sym} 1960 -300 0 1 {name=l162 sig_type=std_logic lab=vdd}
+T {Holds the high-range
+share off} 1880 -230 0 0 0.2 0.2 {}
+C {segment_driver.sym} 240 800 0 0 {name=x1 weight=1}
+N 120 770 100 770 {lab=drive_p}
+C {lab_pin.sym} 100 770 0 0 {name=l166 sig_type=std_logic lab=drive_p}
+N 120 790 100 790 {lab=active}
+C {lab_pin.sym} 100 790 0 0 {name=l168 sig_type=std_logic lab=active}
+N 120 810 100 810 {lab=active}
+C {lab_pin.sym} 100 810 0 0 {name=l170 sig_type=std_logic lab=active}
+N 120 830 100 830 {lab=rdrain}
+C {lab_pin.sym} 100 830 0 0 {name=l172 sig_type=std_logic lab=rdrain}
+N 360 770 380 770 {lab=replica_drive}
+C {lab_pin.sym} 380 770 0 1 {name=l174 sig_type=std_logic lab=replica_drive}
+N 360 790 380 790 {lab=replica_gate}
+C {lab_pin.sym} 380 790 0 1 {name=l176 sig_type=std_logic lab=replica_gate}
+N 180 730 160 730 {lab=vdd}
+C {lab_pin.sym} 160 730 0 0 {name=l178 sig_type=std_logic lab=vdd}
+N 180 870 160 870 {lab=vss}
+C {lab_pin.sym} 160 870 0 0 {name=l180 sig_type=std_logic lab=vss}
+T {Replica driver: a weight-1 segment
+driver, enabled while active} 180 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mreplica
+l=0.45u
+w=16u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 740 770 740 750 {lab=rdrain}
+C {lab_pin.sym} 740 750 0 1 {name=l184 sig_type=std_logic lab=rdrain}
+N 700 800 680 800 {lab=replica_gate}
+C {lab_pin.sym} 680 800 0 0 {name=l186 sig_type=std_logic lab=replica_gate}
+N 740 830 740 850 {lab=vss}
+C {lab_pin.sym} 740 850 0 1 {name=l188 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
+T {One output unit, 16u/0.45u} 660 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
+model=cap_cmim
+w=51.6e-6
+l=51.6e-6
+m=1
+spiceprefix=X}
+N 980 770 980 750 {lab=rdrain}
+C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rdrain}
+N 980 830 980 850 {lab=vss}
+C {lab_pin.sym} 980 850 0 1 {name=l195 sig_type=std_logic lab=vss}
+T {4 pF: dominant pole of the replica
+loop, well below its gate's
+2 ns bias pole} 920 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M19
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1320 770 1320 750 {lab=rdrain}
+C {lab_pin.sym} 1320 750 0 1 {name=l199 sig_type=std_logic lab=rdrain}
+N 1280 800 1260 800 {lab=active_b}
+C {lab_pin.sym} 1260 800 0 0 {name=l201 sig_type=std_logic lab=active_b}
+N 1320 830 1320 850 {lab=vss}
+C {lab_pin.sym} 1320 850 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 800 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {Discharges rdrain
+while inactive} 1240 870 0 0 0.2 0.2 {}
+C {segment_driver.sym} 1520 800 0 0 {name=x2 weight=1}
+N 1400 770 1380 770 {lab=drive_n}
+C {lab_pin.sym} 1380 770 0 0 {name=l208 sig_type=std_logic lab=drive_n}
+N 1400 790 1380 790 {lab=active}
+C {lab_pin.sym} 1380 790 0 0 {name=l210 sig_type=std_logic lab=active}
+N 1400 810 1380 810 {lab=vss}
+C {lab_pin.sym} 1380 810 0 0 {name=l212 sig_type=std_logic lab=vss}
+N 1400 830 1380 830 {lab=vss}
+C {lab_pin.sym} 1380 830 0 0 {name=l214 sig_type=std_logic lab=vss}
+N 1640 770 1660 770 {lab=dummy_drive}
+C {lab_pin.sym} 1660 770 0 1 {name=l216 sig_type=std_logic lab=dummy_drive}
+N 1640 790 1660 790 {lab=dummy_gate}
+C {lab_pin.sym} 1660 790 0 1 {name=l218 sig_type=std_logic lab=dummy_gate}
+N 1460 730 1440 730 {lab=vdd}
+C {lab_pin.sym} 1440 730 0 0 {name=l220 sig_type=std_logic lab=vdd}
+N 1460 870 1440 870 {lab=vss}
+C {lab_pin.sym} 1440 870 0 0 {name=l222 sig_type=std_logic lab=vss}
+T {Dummy driver: gives drive_n the
+replica's input load, gate held low} 1460 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M20
+l=0.45u
+w=16u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2020 770 2020 750 {lab=vss}
+C {lab_pin.sym} 2020 750 0 1 {name=l226 sig_type=std_logic lab=vss}
+N 1980 800 1960 800 {lab=dummy_gate}
+C {lab_pin.sym} 1960 800 0 0 {name=l228 sig_type=std_logic lab=dummy_gate}
+N 2020 830 2020 850 {lab=vss}
+C {lab_pin.sym} 2020 850 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 800 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {Dummy unit load} 1940 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 1350 0 0 {name=M21
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -280 1320 -280 1300 {lab=tail}
+C {lab_pin.sym} -280 1300 0 1 {name=l235 sig_type=std_logic lab=tail}
+N -320 1350 -340 1350 {lab=nmir}
+C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nmir}
+N -280 1380 -280 1400 {lab=vss}
+C {lab_pin.sym} -280 1400 0 1 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 1350 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {100 uA tail} -360 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M22
+l=0.25u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 40 1320 40 1300 {lab=pass_gate}
+C {lab_pin.sym} 40 1300 0 1 {name=l244 sig_type=std_logic lab=pass_gate}
+N 0 1350 -20 1350 {lab=rdrain}
+C {lab_pin.sym} -20 1350 0 0 {name=l246 sig_type=std_logic lab=rdrain}
+N 40 1380 40 1400 {lab=tail}
+C {lab_pin.sym} 40 1400 0 1 {name=l248 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 40 1350 0 1 {name=l249 sig_type=std_logic lab=vss}
+T {10u/0.25u pair, low Vgs so the
+tail keeps headroom from
+0.4 to 0.9 V of input} -40 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1350 0 0 {name=M23
+l=0.25u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 1320 360 1300 {lab=load}
+C {lab_pin.sym} 360 1300 0 1 {name=l253 sig_type=std_logic lab=load}
+N 320 1350 300 1350 {lab=vbias}
+C {lab_pin.sym} 300 1350 0 0 {name=l255 sig_type=std_logic lab=vbias}
+N 360 1380 360 1400 {lab=tail}
+C {lab_pin.sym} 360 1400 0 1 {name=l257 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 360 1350 0 1 {name=l258 sig_type=std_logic lab=vss}
+T {Pair, vbias side} 280 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 1100 0 0 {name=M24
+l=0.25u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 360 1070 360 1050 {lab=vdd}
+C {lab_pin.sym} 360 1050 0 1 {name=l262 sig_type=std_logic lab=vdd}
+N 320 1100 300 1100 {lab=load}
+C {lab_pin.sym} 300 1100 0 0 {name=l264 sig_type=std_logic lab=load}
+N 360 1130 360 1150 {lab=load}
+C {lab_pin.sym} 360 1150 0 1 {name=l266 sig_type=std_logic lab=load}
+C {lab_pin.sym} 360 1100 0 1 {name=l267 sig_type=std_logic lab=vdd}
+T {10u/0.25u loads, wide so the
+pair stays saturated at
+slow_hot} 280 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 1100 0 0 {name=M25
+l=0.25u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 1070 40 1050 {lab=vdd}
+C {lab_pin.sym} 40 1050 0 1 {name=l271 sig_type=std_logic lab=vdd}
+N 0 1100 -20 1100 {lab=load}
+C {lab_pin.sym} -20 1100 0 0 {name=l273 sig_type=std_logic lab=load}
+N 40 1130 40 1150 {lab=pass_gate}
+C {lab_pin.sym} 40 1150 0 1 {name=l275 sig_type=std_logic lab=pass_gate}
+C {lab_pin.sym} 40 1100 0 1 {name=l276 sig_type=std_logic lab=vdd}
+T {Mirror load} -40 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 1100 0 0 {name=M26
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -280 1070 -280 1050 {lab=vdd}
+C {lab_pin.sym} -280 1050 0 1 {name=l280 sig_type=std_logic lab=vdd}
+N -320 1100 -340 1100 {lab=active}
+C {lab_pin.sym} -340 1100 0 0 {name=l282 sig_type=std_logic lab=active}
+N -280 1130 -280 1150 {lab=pass_gate}
+C {lab_pin.sym} -280 1150 0 1 {name=l284 sig_type=std_logic lab=pass_gate}
+C {lab_pin.sym} -280 1100 0 1 {name=l285 sig_type=std_logic lab=vdd}
+T {Holds the pass
+device off} -360 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1100 0 0 {name=M27
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 680 1070 680 1050 {lab=vdd}
+C {lab_pin.sym} 680 1050 0 1 {name=l289 sig_type=std_logic lab=vdd}
+N 640 1100 620 1100 {lab=active}
+C {lab_pin.sym} 620 1100 0 0 {name=l291 sig_type=std_logic lab=active}
+N 680 1130 680 1150 {lab=load}
+C {lab_pin.sym} 680 1150 0 1 {name=l293 sig_type=std_logic lab=load}
+C {lab_pin.sym} 680 1100 0 1 {name=l294 sig_type=std_logic lab=vdd}
+T {Holds the sink off} 600 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1100 0 0 {name=M28
+l=0.13u
+w=160u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1000 1070 1000 1050 {lab=vdd}
+C {lab_pin.sym} 1000 1050 0 1 {name=l298 sig_type=std_logic lab=vdd}
+N 960 1100 940 1100 {lab=pass_gate}
+C {lab_pin.sym} 940 1100 0 0 {name=l300 sig_type=std_logic lab=pass_gate}
+N 1000 1130 1000 1150 {lab=vbias}
+C {lab_pin.sym} 1000 1150 0 1 {name=l302 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1000 1100 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {160u pass device: sources
+the gate charge of 32 units
+with 0.2 V across it at slow_hot} 920 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=M29
+l=0.25u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1320 1070 1320 1050 {lab=vdd}
+C {lab_pin.sym} 1320 1050 0 1 {name=l307 sig_type=std_logic lab=vdd}
+N 1280 1100 1260 1100 {lab=load}
+C {lab_pin.sym} 1260 1100 0 0 {name=l309 sig_type=std_logic lab=load}
+N 1320 1130 1320 1150 {lab=sink_gate}
+C {lab_pin.sym} 1320 1150 0 1 {name=l311 sig_type=std_logic lab=sink_gate}
+C {lab_pin.sym} 1320 1100 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {Copies the vbias-side
+pair current} 1240 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1350 0 0 {name=M30
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1320 1320 1320 1300 {lab=sink_gate}
+C {lab_pin.sym} 1320 1300 0 1 {name=l316 sig_type=std_logic lab=sink_gate}
+N 1280 1350 1260 1350 {lab=sink_gate}
+C {lab_pin.sym} 1260 1350 0 0 {name=l318 sig_type=std_logic lab=sink_gate}
+N 1320 1380 1320 1400 {lab=vss}
+C {lab_pin.sym} 1320 1400 0 1 {name=l320 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1350 0 1 {name=l321 sig_type=std_logic lab=vss}
+T {Sink reference} 1240 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1350 0 0 {name=M31
+l=0.5u
+w=8u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1640 1320 1640 1300 {lab=vbias}
+C {lab_pin.sym} 1640 1300 0 1 {name=l325 sig_type=std_logic lab=vbias}
+N 1600 1350 1580 1350 {lab=sink_gate}
+C {lab_pin.sym} 1580 1350 0 0 {name=l327 sig_type=std_logic lab=sink_gate}
+N 1640 1380 1640 1400 {lab=vss}
+C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
+T {x4 sink, 200 uA idle: class-A
+pull-down when vbias overshoots} 1560 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
+model=cap_cmim
+w=115.5e-6
+l=115.5e-6
+m=1
+spiceprefix=X}
+N 1940 1070 1940 1050 {lab=vbias}
+C {lab_pin.sym} 1940 1050 0 1 {name=l334 sig_type=std_logic lab=vbias}
+N 1940 1130 1940 1150 {lab=vss}
+C {lab_pin.sym} 1940 1150 0 1 {name=l336 sig_type=std_logic lab=vss}
+T {20 pF: holds vbias while the
+pass device turns on} 1880 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2260 1100 0 0 {name=C3
+model=cap_cmim
+w=18.3e-6
+l=18.3e-6
+m=1
+spiceprefix=X}
+N 2260 1070 2260 1050 {lab=vbias}
+C {lab_pin.sym} 2260 1050 0 1 {name=l340 sig_type=std_logic lab=vbias}
+N 2260 1130 2260 1150 {lab=miller}
+C {lab_pin.sym} 2260 1150 0 1 {name=l342 sig_type=std_logic lab=miller}
+T {0.5 pF with R1: Miller
+compensation, about 55 degrees
+of phase margin at every corner} 2200 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2260 1350 0 0 {name=R1
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2260 1320 2260 1300 {lab=miller}
+C {lab_pin.sym} 2260 1300 0 1 {name=l346 sig_type=std_logic lab=miller}
+N 2260 1380 2260 1400 {lab=pass_gate}
+C {lab_pin.sym} 2260 1400 0 1 {name=l348 sig_type=std_logic lab=pass_gate}
+T {1u x 7.5u (2 kohm):
+nulling resistor} 2200 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1350 0 0 {name=M32
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1960 1320 1960 1300 {lab=vbias}
+C {lab_pin.sym} 1960 1300 0 1 {name=l352 sig_type=std_logic lab=vbias}
+N 1920 1350 1900 1350 {lab=active_b}
+C {lab_pin.sym} 1900 1350 0 0 {name=l354 sig_type=std_logic lab=active_b}
+N 1960 1380 1960 1400 {lab=vss}
+C {lab_pin.sym} 1960 1400 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1960 1350 0 1 {name=l357 sig_type=std_logic lab=vss}
+T {Discharges vbias
+while inactive} 1880 1420 0 0 0.2 0.2 {}
+C {capa.sym} 2580 1100 0 0 {name=C4
+m=1
+value=100f}
+N 2580 1070 2580 1050 {lab=vbias}
+C {lab_pin.sym} 2580 1050 0 1 {name=l361 sig_type=std_logic lab=vbias}
+N 2580 1130 2580 1150 {lab=vss}
+C {lab_pin.sym} 2580 1150 0 1 {name=l363 sig_type=std_logic lab=vss}
+T {Wire load, vbias route
+to twelve segment drivers} 2520 1170 0 0 0.2 0.2 {}
+C {capa.sym} 2580 -300 0 0 {name=C5
+m=1
+value=50f}
+N 2580 -330 2580 -350 {lab=ibias_pre}
+C {lab_pin.sym} 2580 -350 0 1 {name=l367 sig_type=std_logic lab=ibias_pre}
+N 2580 -270 2580 -250 {lab=vss}
+C {lab_pin.sym} 2580 -250 0 1 {name=l369 sig_type=std_logic lab=vss}
+T {Wire load, route
+to the preamplifier} 2520 -230 0 0 0.2 0.2 {}
