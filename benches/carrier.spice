@@ -37,9 +37,10 @@ rcode3 code_src3 code3 1k
 rcode4 code_src4 code4 1k
 rcode5 code_src5 code5 1k
 
-* Whole circuit with bias_en tied to the code, off-core coil and network, 100 ohm load
+* Whole circuit with bias_en tied to the code, off-core coil and network, 100 ohm load grounded at its midpoint
 xdut rf_in_p rf_in_n coil_p coil_n out_p out_n code0 code1 code2 code3 code4 code5
 + code0 code1 code2 code3 code4 code5 range_hi active ibias vdd 0 kensa
 xcoil coil_p coil_n preamp_coil
 xnet out_p out_n vpa load_p load_n output_network
-rload load_p load_n 100
+rload_p load_p 0 50
+rload_n load_n 0 50
