@@ -4,7 +4,7 @@ Mirror bias bench
 .include $ROOT/build/xschem/mirror_bias.spice
 .options method=gear reltol=1e-4
 
-.param fc=836.5e6 range_level=1
+.param fc=836.5e6 range_level=1 start_level=0
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -30,29 +30,30 @@ Ribias vdd ibias 10meg
 XMpre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=5u l=0.5u
 
 * control lines, 100 ps edges through 500 ohm
-Vactive active_source 0 PWL(0 0 5n 0 5.1n {vdd})
+* start_level = 1 holds active and segments 0 to 4 on from the operating point
+Vactive active_source 0 PULSE({start_level*vdd} {vdd} 5n 100p 100p 1 2)
 Ractive active_source active 500
 Vrange range_source 0 {range_level*vdd}
 Rrange range_source range_hi 500
-Vbias_en0 bias_en0_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vbias_en0 bias_en0_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en0 bias_en0_source bias_en0 500
-Vdrive_en0 drive_en0_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vdrive_en0 drive_en0_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rdrive_en0 drive_en0_source drive_en0 500
-Vbias_en1 bias_en1_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vbias_en1 bias_en1_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en1 bias_en1_source bias_en1 500
-Vdrive_en1 drive_en1_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vdrive_en1 drive_en1_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rdrive_en1 drive_en1_source drive_en1 500
-Vbias_en2 bias_en2_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vbias_en2 bias_en2_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en2 bias_en2_source bias_en2 500
-Vdrive_en2 drive_en2_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vdrive_en2 drive_en2_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rdrive_en2 drive_en2_source drive_en2 500
-Vbias_en3 bias_en3_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vbias_en3 bias_en3_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en3 bias_en3_source bias_en3 500
-Vdrive_en3 drive_en3_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vdrive_en3 drive_en3_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rdrive_en3 drive_en3_source drive_en3 500
-Vbias_en4 bias_en4_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vbias_en4 bias_en4_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en4 bias_en4_source bias_en4 500
-Vdrive_en4 drive_en4_source 0 PWL(0 0 55n 0 55.1n {vdd})
+Vdrive_en4 drive_en4_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rdrive_en4 drive_en4_source drive_en4 500
 Vbias_en5 bias_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
 Rbias_en5 bias_en5_source bias_en5 500
@@ -60,6 +61,9 @@ Vdrive_en5 drive_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
 Rdrive_en5 drive_en5_source drive_en5 500
 
 Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
+
+* AC probe on the internal node rdrain, the buffer input
+Iprobe 0 xmirror.rdrain DC 0 AC 1u
 
 * six segments of side p with their units
 Xsegment0 drive_p drive_en0 bias_en0 vbias segment_drive0 gate0 vdd 0 segment_driver weight=1
@@ -141,8 +145,9 @@ let t_codes = 55e-9
 let t_event = 90.05e-9
 
 foreach level 1 0
-  echo "mirror bias bench: range_hi = $level"
+  echo "mirror bias bench: range_hi = $level, active rising at 5 ns"
   alterparam range_level = $level
+  alterparam start_level = 0
   reset
   save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
   tran $&step 128n
@@ -190,6 +195,51 @@ foreach level 1 0
   destroy all
 end
 
+* drive starting at t = 0 with active already high
+foreach level 1 0
+  echo "mirror bias bench: range_hi = $level, carrier starting from the operating point"
+  alterparam range_level = $level
+  alterparam start_level = 1
+  reset
+
+  * buffer loop gain, taken as H/(1 - H) because its feedback path is a wire
+  ac dec 40 1e6 1e10
+  let margin = -999
+  let crossover = -999
+  let loop = (v(vbias)/v(xmirror.rdrain))/(1 - v(vbias)/v(xmirror.rdrain))
+  let loop_db = db(loop)
+  let loop_phase = 180/pi*cph(loop)
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac phase_deg find loop_phase when loop_db=0 fall=1
+  if crossover_hz > 0
+    let crossover = crossover_hz
+    let margin = 180 + phase_deg
+  end
+  set margin_$level = "$&margin"
+  set crossover_$level = "$&crossover"
+  destroy all
+
+  save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids]
+  tran $&step 50n
+  linearize v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids]
+  let drive_settle = -999
+
+  * last one-period mean outside 0.5 % of the mean over the last five periods
+  let last = length(time) - 1
+  let index = vector(length(time) - samples)
+  let vbias_sum = integ(v(vbias))
+  let replica_sum = integ(@n.xmirror.xmreplica.nsg13_hv_nmos[ids])
+  let vbias_mean = (vbias_sum[samples,last] - vbias_sum[0,last-samples])/(samples*step)
+  let replica_mean = (replica_sum[samples,last] - replica_sum[0,last-samples])/(samples*step)
+  let vbias_final = (vbias_sum[last] - vbias_sum[last-5*samples])/(5*samples*step)
+  let replica_final = (replica_sum[last] - replica_sum[last-5*samples])/(5*samples*step)
+  let outside = (abs(vbias_mean - vbias_final) gt 0.005*vbias_final)
+  let outside = outside + (abs(replica_mean - replica_final) gt 0.005*replica_final)
+  let drive_settle = (vecmax((outside gt 0)*index) + samples + 1)*step
+  set drive_settle_$level = "$&drive_settle"
+  destroy all
+end
+
 * report what was measured, the worse range for the shared figures
 let vbias_hi_v = $vbias_1
 let vbias_lo_v = $vbias_0
@@ -202,6 +252,10 @@ let recover_ns = 1e9*(($recover_1 ge $recover_0)*$recover_1 + ($recover_0 gt $re
 let missing = ($vbias_1 eq -999) + ($vbias_0 eq -999) + ($replica_1 eq -999) + ($replica_0 eq -999)
 let missing = missing + ($pre_1 eq -999) + ($settle_1 eq -999) + ($settle_0 eq -999)
 let missing = missing + ($dip_1 eq -999) + ($dip_0 eq -999) + ($recover_1 eq -999) + ($recover_0 eq -999)
+let missing = missing + ($margin_1 eq -999) + ($margin_0 eq -999) + ($drive_settle_1 eq -999) + ($drive_settle_0 eq -999)
+let drive_settle_ns = 1e9*(($drive_settle_1 ge $drive_settle_0)*$drive_settle_1 + ($drive_settle_0 gt $drive_settle_1)*$drive_settle_0)
+let phase_margin_deg = ($margin_1 le $margin_0)*$margin_1 + ($margin_0 lt $margin_1)*$margin_0
+let crossover_mhz = 1e-6*(($crossover_1 le $crossover_0)*$crossover_1 + ($crossover_0 lt $crossover_1)*$crossover_0)
 if missing > 0
   echo "mirror bias bench: a measurement failed, no figures printed"
 else
@@ -213,6 +267,9 @@ else
   echo "settle_ns = $&settle_ns"
   echo "dip_mv = $&dip_mv"
   echo "recover_ns = $&recover_ns"
+  echo "drive_settle_ns = $&drive_settle_ns"
+  echo "buffer_crossover_mhz = $&crossover_mhz"
+  echo "buffer_phase_margin_deg = $&phase_margin_deg"
 end
 .endc
 

@@ -1,7 +1,7 @@
 KENSA step: output stage at codes 31 and 32, one mismatch sample
 .include network.spice
 .param code=31 range_hi=1
-.param fc=836.5e6 settle=48n
+.param fc=836.5e6 settle=30n
 .param tstop={settle+10/fc}
 .param edge=60p
 .include output_stage.spice

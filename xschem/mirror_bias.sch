@@ -15,9 +15,14 @@ C {iopin.sym} -900 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -900 -180 0 0 {name=p8 lab=vss}
 T {mirror_bias} -920 -620 0 0 0.4 0.4 {}
 T {The replica unit is biased from its own drain (rdrain) through its own driver, and its
-mean current equals the share fed into rdrain. vbias is a buffered copy of rdrain,
-which keeps segment enables out of the replica loop. The buffer offset (a few mV)
-adds to the segment bias, because the replica gate is not fed from vbias.
+mean current equals the share fed into rdrain. The loop integrates on C1 + C6, and R2
+places a zero on the 2 ns bias pole of the replica gate, so the loop settles like one
+pole. Keep R2 x C6 equal to that time constant if the driver's rppd or coupling
+capacitor changes. vbias is a buffered copy of rdrain, which keeps segment enables
+out of the replica loop. The buffer offset (a few mV) adds to the segment bias,
+because the replica gate is not fed from vbias.
+Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
+far when the drive starts after the operating point. The sink (M31) sets that slew.
 The shares are set for 150 and 300 uA at slow_hot and run about 10 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
@@ -343,17 +348,44 @@ C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {One output unit, 16u/0.45u} 660 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
 model=cap_cmim
-w=51.6e-6
-l=51.6e-6
+w=25.8e-6
+l=25.8e-6
 m=1
 spiceprefix=X}
 N 980 770 980 750 {lab=rdrain}
 C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rdrain}
 N 980 830 980 850 {lab=vss}
 C {lab_pin.sym} 980 850 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {4 pF: dominant pole of the replica
-loop, well below its gate's
-2 ns bias pole} 920 870 0 0 0.2 0.2 {}
+T {1 pF: carrier filter on rdrain.
+More puts a pole near the
+loop crossover} 920 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=R2
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 2300 770 2300 750 {lab=rdrain}
+C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rdrain}
+N 2300 830 2300 850 {lab=rdamp}
+C {lab_pin.sym} 2300 850 0 1 {name=l371 sig_type=std_logic lab=rdamp}
+T {2 kohm with C6: the zero at 2 ns
+cancels the replica gate's bias
+pole, so the loop settles as one pole} 2240 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2620 800 0 0 {name=C6
+model=cap_cmim
+w=25.8e-6
+l=25.8e-6
+m=1
+spiceprefix=X}
+N 2620 770 2620 750 {lab=rdamp}
+C {lab_pin.sym} 2620 750 0 1 {name=l372 sig_type=std_logic lab=rdamp}
+N 2620 830 2620 850 {lab=vss}
+C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=vss}
+T {1 pF: integrating capacitor
+of the replica loop} 2560 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M19
 l=0.13u
 w=1u
@@ -408,8 +440,8 @@ C {lab_pin.sym} 2020 800 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {Dummy unit load} 1940 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1350 0 0 {name=M21
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -421,7 +453,8 @@ C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nmir}
 N -280 1380 -280 1400 {lab=vss}
 C {lab_pin.sym} -280 1400 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1350 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {100 uA tail} -360 1420 0 0 0.2 0.2 {}
+T {8u/1u: 200 uA tail, twice the
+old value for slew at the pass gate} -360 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M22
 l=0.25u
 w=10u
@@ -458,8 +491,8 @@ C {lab_pin.sym} 360 1350 0 1 {name=l258 sig_type=std_logic lab=vss}
 T {Pair, vbias side} 280 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1100 0 0 {name=M24
 l=0.25u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -471,13 +504,13 @@ C {lab_pin.sym} 300 1100 0 0 {name=l264 sig_type=std_logic lab=load}
 N 360 1130 360 1150 {lab=load}
 C {lab_pin.sym} 360 1150 0 1 {name=l266 sig_type=std_logic lab=load}
 C {lab_pin.sym} 360 1100 0 1 {name=l267 sig_type=std_logic lab=vdd}
-T {10u/0.25u loads, wide so the
-pair stays saturated at
-slow_hot} 280 1170 0 0 0.2 0.2 {}
+T {20u/0.25u loads: their Vsg at 100 uA
+matches the pass device's, which
+keeps the systematic offset near 6 mV} 280 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 1100 0 0 {name=M25
 l=0.25u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -543,8 +576,8 @@ the gate charge of 32 units
 with 0.2 V across it at slow_hot} 920 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=M29
 l=0.25u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -576,8 +609,8 @@ C {lab_pin.sym} 1320 1350 0 1 {name=l321 sig_type=std_logic lab=vss}
 T {Sink reference} 1240 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1350 0 0 {name=M31
 l=0.5u
-w=8u
-ng=4
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -589,20 +622,22 @@ C {lab_pin.sym} 1580 1350 0 0 {name=l327 sig_type=std_logic lab=sink_gate}
 N 1640 1380 1640 1400 {lab=vss}
 C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {x4 sink, 200 uA idle: class-A
-pull-down when vbias overshoots} 1560 1420 0 0 0.2 0.2 {}
+T {x6 sink, 600 uA idle and 1.2 mA at
+full swing: pulls vbias down when the
+carrier starts, fast enough at fast_cold} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
 model=cap_cmim
-w=115.5e-6
-l=115.5e-6
+w=63.2e-6
+l=63.2e-6
 m=1
 spiceprefix=X}
 N 1940 1070 1940 1050 {lab=vbias}
 C {lab_pin.sym} 1940 1050 0 1 {name=l334 sig_type=std_logic lab=vbias}
 N 1940 1130 1940 1150 {lab=vss}
 C {lab_pin.sym} 1940 1150 0 1 {name=l336 sig_type=std_logic lab=vss}
-T {20 pF: holds vbias while the
-pass device turns on} 1880 1170 0 0 0.2 0.2 {}
+T {6 pF: ripple filter only. The pass
+device holds vbias on enables, and a
+larger value slows the pull-down} 1880 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 1100 0 0 {name=C3
 model=cap_cmim
 w=18.3e-6
@@ -614,8 +649,8 @@ C {lab_pin.sym} 2260 1050 0 1 {name=l340 sig_type=std_logic lab=vbias}
 N 2260 1130 2260 1150 {lab=miller}
 C {lab_pin.sym} 2260 1150 0 1 {name=l342 sig_type=std_logic lab=miller}
 T {0.5 pF with R1: Miller
-compensation, about 55 degrees
-of phase margin at every corner} 2200 1170 0 0 0.2 0.2 {}
+compensation, see the bench
+for the phase margin} 2200 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2260 1350 0 0 {name=R1
 w=1e-6
 l=7.5e-6
