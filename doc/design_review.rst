@@ -85,10 +85,10 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
    * - S3
      - serious
      - Nothing in the plan's output stage brings Rollett K above 1; by hand K is about 0.3 at the carrier.
-     - Cross-coupled neutralising capacitors per segment in ``output_array``, so neutralisation follows the enabled segments.
-     - ``stability`` bench, ``benches/output_stage_sp.sp``
+     - Cross-coupled neutralising capacitors per segment in ``output_array``, each equal to its segment's Cgd, so neutralisation follows the enabled segments. Simulated from the drive port the first cut gave K of at least 45 even without them, because the drivers' output resistance loads that port, so the hand figure was not reproduced. The same check found the preamplifier at K = 0.17, which is now neutralised too (see the design notes).
+     - ``stability`` bench at codes 0, 21, 42 and 63 in both ranges, every corner
    * - S4
      - serious
      - vbias cannot be both stiff and settled in 20 ns, an NMOS follower lacks headroom at 1.08 V, and every row starts from settled capacitors at a steady code.
-     - vbias held by decoupling in ``mirror_bias`` and checked for dip and recovery on enabling segment 5. The sequencer's settle count must cover the slowest start-up of the whole chain, and a transistor run from active low into the first code steps is added with the sequencer.
-     - ``benches/mirror_bias.sp``, ``benches/frontend_startup.sp``; the sequencer part is not built yet
+     - vbias is driven by a unity-gain buffer (OTA, PMOS pass device and NMOS sink) that works from vdd = 1.08 V, with 6 pF on vbias. It settles within 0.5% in 17 to 19 ns after the carrier starts, and the dip on enabling segment 5 is 17 to 44 mV. The sequencer's settle count must cover the slowest start-up of the chain, and a transistor run from active low into the first code steps comes with the sequencer.
+     - rows vbias_settle, vbias_dip, vbias_buffer_margin and frontend_start; the sequencer part is not built yet

@@ -23,7 +23,7 @@ out of the replica loop. The buffer offset (a few mV) adds to the segment bias,
 because the replica gate is not fed from vbias.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink (M31) sets that slew.
-The shares are set for 150 and 300 uA at slow_hot and run about 10 % higher at
+The shares are set for 150 and about 315 uA at slow_hot and run about 10 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
@@ -245,7 +245,7 @@ T {78.75u: low-range share,
 150 uA at slow_hot} 1240 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
 l=0.5u
-w=89.5u
+w=100u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -258,8 +258,8 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l132 sig_type=std_logic lab=share_hi}
 N 1640 -270 1640 -250 {lab=rdrain}
 C {lab_pin.sym} 1640 -250 0 1 {name=l134 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1640 -300 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {89.5u: adds the high-range share,
-300 uA in all at slow_hot} 1560 -230 0 0 0.2 0.2 {}
+T {100u: adds the high-range share,
+about 315 uA in all at slow_hot by width, for 12 dBm there} 1560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
 l=0.13u
 w=16u
