@@ -61,7 +61,176 @@ Operation
 
 The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. Its gates are biased from vbias through rppd with a time constant under 2.2 ns, and when bias_en is low they are held at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 300 uA in the high range and 150 uA in the low range, set at slow_hot), and a unity-gain buffer copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages unconditionally stable.
 
-RESULTS
+Results
+-------
+
+The figures come from the sign-off run of commit 1f48cc9, simulated on the schematic netlists at the four locked corners (see the README for their conditions). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Unit
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - main_typical
+     - >= 12
+     - dBm
+     - 13.13
+     -  
+     -  
+     -  
+   * - pout
+     - >= 12
+     - dBm
+     - 13.13
+     - 12.05
+     - 12.43
+     - 13.72
+   * - pout_stretch
+     - >= 14 (stretch)
+     - dBm
+     - 13.13
+     -  
+     -  
+     -  
+   * - drain_efficiency
+     - >= 25
+     - %
+     - 35.16
+     - 33.03
+     - 36.29
+     - 33.46
+   * - dc_power_total
+     - <= 150
+     - mW
+     - 72.31
+     -  
+     -  
+     -  
+   * - third_harmonic (range_hi=0)
+     - <= -25
+     - dBc
+     - -33.71
+     - -37.87
+     - -39.32
+     - -30.29
+   * - third_harmonic (range_hi=1)
+     - <= -25
+     - dBc
+     - -31.59
+     - -34.53
+     - -35.66
+     - -29.56
+   * - drain_peak (range_hi=0)
+     - <= 3.3
+     - V
+     - 2.117
+     - 1.949
+     - 1.939
+     - 2.276
+   * - drain_peak (range_hi=1)
+     - <= 3.3
+     - V
+     - 2.614
+     - 2.353
+     - 2.399
+     - 2.84
+   * - span
+     - >= 40
+     - dB
+     - 41.21
+     - 40.73
+     - 41.24
+     - 41.48
+   * - span_stretch
+     - >= 50 (stretch)
+     - dB
+     - 41.21
+     -  
+     -  
+     -  
+   * - backoff_dc_ratio
+     - <= 0.5
+     -  
+     - 0.9739
+     - 0.9584
+     - 0.9661
+     - 0.9755
+   * - stability_k
+     - >= 1
+     -  
+     - 1.959
+     - 1.548
+     - 1.704
+     - 1.702
+   * - stability_delta
+     - <= 1
+     -  
+     - 0.7988
+     - 0.8218
+     - 0.8133
+     - 0.7679
+   * - monotonic_step (range_hi=0)
+     - >= 0
+     - dB
+     - 0.3137
+     -  
+     -  
+     -  
+   * - monotonic_step (range_hi=1)
+     - >= 0
+     - dB
+     - 0.2732
+     -  
+     -  
+     -  
+   * - preamp_swing
+     - >= 0.8
+     - V
+     - 1.154
+     - 1.032
+     - 1.024
+     - 1.192
+   * - preamp_gain
+     - >= 12
+     - dB
+     - 13.71
+     - 12.72
+     - 12.66
+     - 13.97
+   * - frontend_start
+     - <= 38
+     - ns
+     - 22.71
+     - 27.5
+     - 32.28
+     - 19.13
+   * - vbias_settle
+     - <= 25
+     - ns
+     - 17.29
+     - 18.6
+     - 18.87
+     - 18.11
+   * - vbias_dip
+     - <= 50
+     - mV
+     - 30.19
+     - 44.35
+     - 29.47
+     - 17.23
+   * - vbias_buffer_margin
+     - >= 45
+     - deg
+     - 74.07
+     - 85.23
+     - 82.39
+     - 67.95
+
 
 Plots
 -----

@@ -35,7 +35,7 @@ def output_plot(record, out, title):
     left.set_ylabel("voltage (V)")
     left.legend(fontsize=7)
     left.grid(alpha=0.3)
-    right.bar(np.arange(1, 6), levels, bottom=-80, color="tab:blue")
+    right.bar(np.arange(1, 6), np.array(levels) + 80, bottom=-80, color="tab:blue")
     right.set_ylim(-80, 20)
     right.set_xlabel("harmonic of 836.5 MHz")
     right.set_ylabel("power into 100 ohm (dBm)")

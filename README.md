@@ -14,7 +14,34 @@ KENSA is a digitally stepped, two-range differential power-amplifier driver on I
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of commit 1f48cc9 (`.ci/run` in a clean clone, 2026-12-23), all from the schematic netlists, since no layout is drawn yet. Each cell is the worst value at that corner over the row's conditions and samples. The table is printed by `scripts/results_table.py` from that run's `spec/values.csv`, and the whole run's table is kept in `runs/signoff-1f48cc9.md`. The corners are typical (tt, 1.2 V, vpa 1.5 V, 27 C), slow_hot (ss, 1.08 V, vpa 1.4 V, 85 C), slow_cold (ss, 1.08 V, vpa 1.4 V, -40 C) and fast_cold (ff, 1.32 V, vpa 1.6 V, -40 C). Rows below the specification's own (preamp_swing to vbias_buffer_margin) are the project's.
+
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| main_typical | >= 12 | dBm | 13.13 |  |  |  |
+| pout | >= 12 | dBm | 13.13 | 12.05 | 12.43 | 13.72 |
+| pout_stretch | >= 14 (stretch) | dBm | 13.13 |  |  |  |
+| drain_efficiency | >= 25 | % | 35.16 | 33.03 | 36.29 | 33.46 |
+| dc_power_total | <= 150 | mW | 72.31 |  |  |  |
+| third_harmonic (range_hi=0) | <= -25 | dBc | -33.71 | -37.87 | -39.32 | -30.29 |
+| third_harmonic (range_hi=1) | <= -25 | dBc | -31.59 | -34.53 | -35.66 | -29.56 |
+| drain_peak (range_hi=0) | <= 3.3 | V | 2.117 | 1.949 | 1.939 | 2.276 |
+| drain_peak (range_hi=1) | <= 3.3 | V | 2.614 | 2.353 | 2.399 | 2.84 |
+| span | >= 40 | dB | 41.21 | 40.73 | 41.24 | 41.48 |
+| span_stretch | >= 50 (stretch) | dB | 41.21 |  |  |  |
+| backoff_dc_ratio | <= 0.5 |  | 0.9739 | 0.9584 | 0.9661 | 0.9755 |
+| stability_k | >= 1 |  | 1.959 | 1.548 | 1.704 | 1.702 |
+| stability_delta | <= 1 |  | 0.7988 | 0.8218 | 0.8133 | 0.7679 |
+| monotonic_step (range_hi=0) | >= 0 | dB | 0.3137 |  |  |  |
+| monotonic_step (range_hi=1) | >= 0 | dB | 0.2732 |  |  |  |
+| preamp_swing | >= 0.8 | V | 1.154 | 1.032 | 1.024 | 1.192 |
+| preamp_gain | >= 12 | dB | 13.71 | 12.72 | 12.66 | 13.97 |
+| frontend_start | <= 38 | ns | 22.71 | 27.5 | 32.28 | 19.13 |
+| vbias_settle | <= 25 | ns | 17.29 | 18.6 | 18.87 | 18.11 |
+| vbias_dip | <= 50 | mV | 30.19 | 44.35 | 29.47 | 17.23 |
+| vbias_buffer_margin | >= 45 | deg | 74.07 | 85.23 | 82.39 | 67.95 |
+
+Every binding row that is built is met except backoff_dc_ratio, which stands in `signoff/pending` with its figure. The stretch rows (14 dBm and a 50 dB span at typical) are missed. pout at slow_hot is met by 0.05 dB only. The specification holds pout, drain_efficiency, stability_k and stability_delta on the extracted output array; they are met here on the schematic only, because the drawn array is not built yet. One whole-circuit transient (the full bench at typical, 42 ns) takes 27.3 s of CPU on one thread, and the whole CI run took 907 s of wall time on 8 cores.
 
 ## Commands
 
