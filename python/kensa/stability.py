@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from .table import MeasureError
+from .table import MeasureError, grid
 
 BAND_HZ = (0.1e9, 3e9)
 
@@ -18,21 +18,10 @@ def read(path, ports=4):
     """Frequencies and the S-matrix of a wrdata file of S_i_j columns, each written as real and imaginary parts.
 
     The ports may be numbered from any first port (S_5_5 to S_8_8 is the second four-port of a deck)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two frequencies")
-    header = [name.lower() for name in lines[0]]
-    try:
-        data = np.array(lines[1:], dtype=float)
-    except ValueError:
-        raise MeasureError(f"{path}: a row is not all numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or header[0] != "frequency":
-        raise MeasureError(f"{path}: rows do not match the header")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
+    header, data = grid(path)
+    header = [name.lower() for name in header]
+    if header[0] != "frequency":
+        raise MeasureError(f"{path}: the first column is not frequency")
     numbers = sorted({int(part) for word in header[1:] if re.fullmatch(r"s_\d+_\d+", word) for part in word.split("_")[1:]})
     if len(numbers) != ports or numbers != list(range(numbers[0], numbers[0] + ports)):
         raise MeasureError(f"{path}: ports {numbers} are not {ports} consecutive ports")

@@ -9,8 +9,8 @@ class MeasureError(Exception):
     """A record that can't give a figure: missing, garbled, too short or unsettled."""
 
 
-def read(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def grid(path):
+    """The header and the rows of numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such record")
@@ -26,6 +26,12 @@ def read(path, names):
         raise MeasureError(f"{path}: rows do not match the header's {len(header)} columns")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
+    return header, data
+
+
+def read(path, names):
+    """Columns of a wrdata file, by name."""
+    header, data = grid(path)
     columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
     missing = [name for name in names if name.lower() not in columns]
     if missing:
