@@ -59,7 +59,7 @@ Pins
 Operation
 ---------
 
-The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. Its gates are biased from vbias through rppd with a time constant under 2.2 ns, and when bias_en is low they are held at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 300 uA in the high range and 150 uA in the low range, set at slow_hot), and a unity-gain buffer copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages unconditionally stable.
+The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. Its gates are biased from vbias through rppd with a time constant under 2.2 ns, and when bias_en is low they are held at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 315 uA in the high range and 150 uA in the low range, set at slow_hot), and a unity-gain buffer copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages unconditionally stable.
 
 Results
 -------

@@ -29,3 +29,6 @@ Ring of dummy units merged into one device
 
 Delivered power short at slow_hot
    The first whole-circuit sign-off run gave 11.92 dBm at slow_hot (code 63, high range), 0.08 dB under the specification's 12 dBm, while the output stage alone with an ideal gate bias had given 12.36 dBm. The high-range share PMOS of the mirror bias (M14) was widened from 89.5 um to 100 um, about 6% more mean current per unit, which gives 12.05 dBm at slow_hot and 13.72 dBm with a 2.84 V drain peak at fast_cold. A further step to 115 um gave 11.93 dBm at slow_hot, so more share does not buy power there, and the margin stays thin.
+
+No follower could hold vbias at 1.08 V
+   The plan had the mirror bias hold vbias by decoupling alone or with a follower, and no feedback amplifier. Decoupling alone recovered too slowly from a segment enable, an NMOS follower ran out of headroom at slow_hot and a PMOS follower at fast_cold in the low range, since vbias spans 0.40 to 0.88 V over the corners and ranges. vbias is therefore a unity-gain buffer's copy of the replica's drain. Its phase margin at the operating point is 68 to 85 degrees over the corners, held by the row vbias_buffer_margin.
