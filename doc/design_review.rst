@@ -75,7 +75,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
    * - S1
      - serious
      - The plan wrote the 0 dBm DC-power row off as out of reach on 0.91 / 2, which is 0.455 and under the limit of 0.5. A 50% square drive also caps a unit's fundamental-to-DC ratio near 4/pi, so bias sweeps alone cannot reach the 1.82 that the low range needs, where a pulse of about 24% duty can.
-     - The bound is corrected and the row is not declared out of reach. It stays pending with its measured figure. The low-range pulse width is a design variable for the next issue of the drivers; the first cut drives both ranges with the 50% square wave.
+     - The bound is corrected and the row is not declared out of reach. It stays pending with its measured figure. The low-range pulse width is a design variable for the next version of the drivers; the first cut drives both ranges with the 50% square wave.
      - ``backoff`` bench; still open
    * - S2
      - serious
