@@ -4,9 +4,16 @@ CELLS := preamp buffer_chain segment_driver output_array drain_tank mirror_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typical
 
-.PHONY: all netlists test full signoff clean
+.PHONY: all deps netlists test full signoff clean
 
 all: netlists
+
+# Install the Python packages that the measurements import
+deps: build/.deps
+
+build/.deps: requirements.txt
+	python3 -m pip install --no-cache-dir -q -r requirements.txt
+	mkdir -p build && touch $@
 
 # Netlist the leaf cells
 netlists: $(NETLISTS)
@@ -15,15 +22,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_cell
 	scripts/netlist_cell $* $@
 
 # Run the measurement tests
-test: netlists
+test: deps netlists
 	python3 -m pytest -q python/tests
 
 # Run the whole circuit at full code
-full: netlists
+full: deps netlists
 	signoff sim signoff/kensa.toml full --corner $(CORNER) --at range_hi=1
 
 # Sign off every configuration
-signoff: netlists
+signoff: deps netlists
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -49,8 +49,8 @@ Two commands set up and check a fresh machine from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make full` | Builds the netlists and runs the main job, the whole circuit at code 63 in the high range at the typical corner (`CORNER=slow_hot` and so on for another corner). |
-| `make test` | Builds the netlists and runs the measurement tests with pytest. |
+| `make full` | Installs the Python packages, builds the netlists and runs the main job, the whole circuit at code 63 in the high range at the typical corner (`CORNER=slow_hot` and so on for another corner). |
+| `make test` | Installs the Python packages, builds the netlists and runs the measurement tests with pytest. |
 
 `.ci/run` installs the Python packages in `requirements.txt`, builds the netlists, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints the open items.
 
