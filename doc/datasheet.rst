@@ -128,17 +128,17 @@ The figures come from the sign-off run of commit 1f48cc9, simulated on the schem
    * - drain_peak (range_hi=0)
      - <= 3.3
      - V
-     - 2.117
-     - 1.949
-     - 1.939
-     - 2.276
+     - 2.558
+     - 2.161
+     - 2.241
+     - 3.009
    * - drain_peak (range_hi=1)
      - <= 3.3
      - V
-     - 2.614
-     - 2.353
-     - 2.399
-     - 2.84
+     - 2.808
+     - 2.387
+     - 2.501
+     - 3.21
    * - span
      - >= 40
      - dB
@@ -239,4 +239,4 @@ Plots
 
 .. image:: stability_typical.png
 
-Both plots are drawn by ``scripts/plot_datasheet.py`` from the records of a sign-off run.
+Both plots are drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit 1f48cc9, on the schematic netlists.

@@ -453,8 +453,8 @@ C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nmir}
 N -280 1380 -280 1400 {lab=vss}
 C {lab_pin.sym} -280 1400 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1350 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {8u/1u: 200 uA tail, twice the
-old value for slew at the pass gate} -360 1420 0 0 0.2 0.2 {}
+T {8u/1u: 200 uA tail, enough
+for slew at the pass gate} -360 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M22
 l=0.25u
 w=10u

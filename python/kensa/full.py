@@ -17,7 +17,7 @@ COLUMNS = ["time", "vload", "ipa", "idd", "vdp", "vdn"]
 
 
 def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_OHMS):
-    """pout_dbm, drain_eff_pct, pdc_total_mw, hd3_dbc and vds_peak_v of one settled record."""
+    """pout_dbm, drain_eff_pct, pdc_total_mw, hd3_dbc and vds_peak_v of one settled record; the peak spans the whole record."""
     time = columns["time"]
     waveform.settled(time, columns["ipa"], frequency)
     tones = waveform.harmonics(time, columns["vload"], frequency, periods, 3)
@@ -26,9 +26,8 @@ def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_
     drivers = vdd * waveform.mean(time, columns["idd"], frequency, periods)
     if output_stage <= 0 or drivers <= 0:
         raise MeasureError("a supply delivers no power: check the sign of ipa and idd")
-    start = time[-1] - periods / frequency
-    inside = time >= start - 1e-15
-    peak = max(np.max(columns["vdp"][inside]), np.max(columns["vdn"][inside]))
+    # Take the drain peak over the whole record, start-up included, since the invariant holds at all times
+    peak = max(np.max(columns["vdp"]), np.max(columns["vdn"]))
     return {
         "pout_dbm": waveform.dbm(tones[1], load),
         "drain_eff_pct": 100 * pout / output_stage,

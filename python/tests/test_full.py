@@ -59,3 +59,10 @@ def test_supplies_must_be_given(monkeypatch):
         full.supplies(Given())
     monkeypatch.setenv("SIGNOFF_VPA", "1.4")
     assert full.supplies(Given()) == (1.4, 1.2)
+
+
+def test_peak_during_start_up_counts():
+    columns = read(CASES / "full_settled.dat", full.COLUMNS)
+    early = columns["vdn"].copy()
+    early[5] = 3.4
+    assert full.figures(dict(columns, vdn=early), 1.5, 1.2)["vds_peak_v"] == pytest.approx(3.4)

@@ -25,8 +25,8 @@ Figures from the sign-off run of commit 1f48cc9 (`.ci/run` in a clean clone, 202
 | dc_power_total | <= 150 | mW | 72.31 |  |  |  |
 | third_harmonic (range_hi=0) | <= -25 | dBc | -33.71 | -37.87 | -39.32 | -30.29 |
 | third_harmonic (range_hi=1) | <= -25 | dBc | -31.59 | -34.53 | -35.66 | -29.56 |
-| drain_peak (range_hi=0) | <= 3.3 | V | 2.117 | 1.949 | 1.939 | 2.276 |
-| drain_peak (range_hi=1) | <= 3.3 | V | 2.614 | 2.353 | 2.399 | 2.84 |
+| drain_peak (range_hi=0) | <= 3.3 | V | 2.558 | 2.161 | 2.241 | 3.009 |
+| drain_peak (range_hi=1) | <= 3.3 | V | 2.808 | 2.387 | 2.501 | 3.21 |
 | span | >= 40 | dB | 41.21 | 40.73 | 41.24 | 41.48 |
 | span_stretch | >= 50 (stretch) | dB | 41.21 |  |  |  |
 | backoff_dc_ratio | <= 0.5 |  | 0.9739 | 0.9584 | 0.9661 | 0.9755 |
@@ -41,7 +41,7 @@ Figures from the sign-off run of commit 1f48cc9 (`.ci/run` in a clean clone, 202
 | vbias_dip | <= 50 | mV | 30.19 | 44.35 | 29.47 | 17.23 |
 | vbias_buffer_margin | >= 45 | deg | 74.07 | 85.23 | 82.39 | 67.95 |
 
-Every binding row that is built is met except backoff_dc_ratio, which stands in `signoff/pending` with its figure. The stretch rows (14 dBm and a 50 dB span at typical) are missed. pout at slow_hot is met by 0.05 dB only. The specification holds pout, drain_efficiency, stability_k and stability_delta on the extracted output array; they are met here on the schematic only, because the drawn array is not built yet. One whole-circuit transient (the full bench at typical, 42 ns) takes 27.3 s of CPU on one thread, and the whole CI run took 907 s of wall time on 8 cores.
+Every binding row that is built is met except backoff_dc_ratio, which stands in `signoff/pending` with its figure. The stretch rows (14 dBm and a 50 dB span at typical) are missed. pout at slow_hot is met by 0.05 dB only. The drain_peak figures are the highest drain voltage over the whole transient, start-up included, re-measured with the present `kensa.full` from the records of the same run (that run's own table took the settled window only, 2.84 V at fast_cold). The highest, 3.21 V at fast_cold, comes 2.8 ns after the carrier starts from the bench's carrier-less operating point, and leaves 0.09 V of margin. The specification holds pout, drain_efficiency, stability_k and stability_delta on the extracted output array; they are met here on the schematic only, because the drawn array is not built yet. One whole-circuit transient (the full bench at typical, 42 ns) takes 27.3 s of CPU on one thread, and the whole CI run took 907 s of wall time on 8 cores.
 
 ## Commands
 
