@@ -232,6 +232,8 @@ The figures come from the sign-off run of commit 1f48cc9, simulated on the schem
      - 67.95
 
 
+Every row is met except backoff_dc_ratio, whose low range draws 0.96 to 0.98 of the high range's output-stage DC power at 0 dBm against a limit of 0.5, and which stands open in ``signoff/pending``. The stretch goals of 14 dBm and a 50 dB span at typical are missed. pout at slow_hot is met by 0.05 dB only. The specification holds pout, drain_efficiency, stability_k and stability_delta on the extracted output array, and they are met here on the schematic only. The drain_peak figures cover the whole transient, start-up included, and were re-measured from the same run's records; the highest, 3.21 V at fast_cold, comes 2.8 ns after the carrier starts.
+
 Plots
 -----
 
