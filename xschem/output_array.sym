@@ -53,6 +53,24 @@ T {gate_n4} -115 124 0 0 0.2 0.2 {}
 B 5 -142.5 147.5 -137.5 152.5 {name=gate_n5 dir=in}
 L 7 -140 150 -120 150 {}
 T {gate_n5} -115 144 0 0 0.2 0.2 {}
+B 5 137.5 97.5 142.5 102.5 {name=hold0 dir=in}
+L 7 120 100 140 100 {}
+T {hold0} 115 94 0 1 0.2 0.2 {}
+B 5 137.5 112.5 142.5 117.5 {name=hold1 dir=in}
+L 7 120 115 140 115 {}
+T {hold1} 115 109 0 1 0.2 0.2 {}
+B 5 137.5 127.5 142.5 132.5 {name=hold2 dir=in}
+L 7 120 130 140 130 {}
+T {hold2} 115 124 0 1 0.2 0.2 {}
+B 5 137.5 142.5 142.5 147.5 {name=hold3 dir=in}
+L 7 120 145 140 145 {}
+T {hold3} 115 139 0 1 0.2 0.2 {}
+B 5 137.5 157.5 142.5 162.5 {name=hold4 dir=in}
+L 7 120 160 140 160 {}
+T {hold4} 115 154 0 1 0.2 0.2 {}
+B 5 137.5 172.5 142.5 177.5 {name=hold5 dir=in}
+L 7 120 175 140 175 {}
+T {hold5} 115 169 0 1 0.2 0.2 {}
 B 5 -2.5 207.5 2.5 212.5 {name=vss dir=inout}
 L 7 0 190 0 210 {}
 T {vss} -6 185 3 0 0.2 0.2 {}
