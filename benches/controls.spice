@@ -1,4 +1,4 @@
-* KENSA bench supplies, bias current and steady-code control pins
+* KENSA bench supplies, bias current and control pins in the product's order
 
 * Code bits of the steady code
 .param bit0={code-2*floor(code/2)}
@@ -8,20 +8,32 @@
 .param bit4={floor(code/16)-2*floor(code/32)}
 .param bit5={floor(code/32)-2*floor(code/64)}
 
-* Supplies, bias current and control pins through logic-driver resistance
+* Sequencer timing
+* active rises at t_active with the carrier already running. The code and bias_en follow
+* after the sequencer's settle count of 26 MHz ticks, and the record ends once the
+* output-stage current has settled from the code step.
+.param tick={1/26e6} settle_ticks=2 t_active=1n
+.param t_code={t_active+settle_ticks*tick}
+.param t_settled=36n
+.param tstop={t_code+t_settled+10/fc}
+.param edge_logic=100p
+
+* Supplies and bias current
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}
 iibias vdd ibias 100u
-vactive active_src 0 {vdd}
+
+* Control pins through logic-driver resistance
+vactive active_src 0 pwl(0 0 {t_active} 0 {t_active+edge_logic} {vdd})
 ractive active_src active 1k
 vrange range_src 0 {vdd*range_hi}
 rrange range_src range_hi 1k
-vcode0 code_src0 0 {vdd*bit0}
-vcode1 code_src1 0 {vdd*bit1}
-vcode2 code_src2 0 {vdd*bit2}
-vcode3 code_src3 0 {vdd*bit3}
-vcode4 code_src4 0 {vdd*bit4}
-vcode5 code_src5 0 {vdd*bit5}
+vcode0 code_src0 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit0})
+vcode1 code_src1 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit1})
+vcode2 code_src2 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit2})
+vcode3 code_src3 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit3})
+vcode4 code_src4 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit4})
+vcode5 code_src5 0 pwl(0 0 {t_code} 0 {t_code+edge_logic} {vdd*bit5})
 rcode0 code_src0 code0 1k
 rcode1 code_src1 code1 1k
 rcode2 code_src2 code2 1k

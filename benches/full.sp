@@ -2,14 +2,14 @@ KENSA full: whole circuit at a steady code
 .include ../spice/kensa.spice
 .include network.spice
 .param code=63 range_hi=1
-.param fc=836.5e6 settle=30n
-.param tstop={settle+10/fc}
+.param fc=836.5e6
 .include carrier.spice
 
 .options method=gear
 .tran 20p {tstop}
 
 .control
+save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
 run
 let vload = v(load_p) - v(load_n)
 let ipa = -i(vvpa)

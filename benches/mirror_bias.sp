@@ -1,10 +1,10 @@
 Mirror bias bench
 
-.include $ROOT/build/xschem/segment_driver.spice
-.include $ROOT/build/xschem/mirror_bias.spice
+.include ../spice/output_stage.spice
+.include network.spice
 .options method=gear reltol=1e-4
 
-.param fc=836.5e6 range_level=1 start_level=0
+.param fc=836.5e6 range_level=1 start_level=0 tick={1/26e6}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -20,10 +20,6 @@ XMbuffer_pn drive_p buffer_p 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 XMbuffer_np drive_n buffer_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
 XMbuffer_nn drive_n buffer_n 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 
-* side n fanout of the 63 segment weights
-XMfanout_p fanout drive_n vdd vdd sg13_lv_pmos w=163.8u l=0.13u ng=63
-XMfanout_n fanout drive_n 0 0 sg13_lv_nmos w=81.9u l=0.13u ng=63
-
 * bias current into the pin, and the preamplifier's reference diode
 Iibias vdd ibias 100u
 Ribias vdd ibias 10meg
@@ -31,33 +27,34 @@ XMpre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=5u l=0.5u
 
 * control lines, 100 ps edges through 500 ohm
 * start_level = 1 holds active and segments 0 to 4 on from the operating point
+* Each bias_en leads its drive_en by one 26 MHz tick, as the ramp sequencer drives them
 Vactive active_source 0 PULSE({start_level*vdd} {vdd} 5n 100p 100p 1 2)
 Ractive active_source active 500
 Vrange range_source 0 {range_level*vdd}
 Rrange range_source range_hi 500
 Vbias_en0 bias_en0_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en0 bias_en0_source bias_en0 500
-Vdrive_en0 drive_en0_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vdrive_en0 drive_en0_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
 Rdrive_en0 drive_en0_source drive_en0 500
 Vbias_en1 bias_en1_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en1 bias_en1_source bias_en1 500
-Vdrive_en1 drive_en1_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vdrive_en1 drive_en1_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
 Rdrive_en1 drive_en1_source drive_en1 500
 Vbias_en2 bias_en2_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en2 bias_en2_source bias_en2 500
-Vdrive_en2 drive_en2_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vdrive_en2 drive_en2_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
 Rdrive_en2 drive_en2_source drive_en2 500
 Vbias_en3 bias_en3_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en3 bias_en3_source bias_en3 500
-Vdrive_en3 drive_en3_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vdrive_en3 drive_en3_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
 Rdrive_en3 drive_en3_source drive_en3 500
 Vbias_en4 bias_en4_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
 Rbias_en4 bias_en4_source bias_en4 500
-Vdrive_en4 drive_en4_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vdrive_en4 drive_en4_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
 Rdrive_en4 drive_en4_source drive_en4 500
-Vbias_en5 bias_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
+Vbias_en5 bias_en5_source 0 PWL(0 0 135n 0 135.1n {vdd})
 Rbias_en5 bias_en5_source bias_en5 500
-Vdrive_en5 drive_en5_source 0 PWL(0 0 90n 0 90.1n {vdd})
+Vdrive_en5 drive_en5_source 0 PWL(0 0 {135n+tick} 0 {135.1n+tick} {vdd})
 Rdrive_en5 drive_en5_source drive_en5 500
 
 Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
@@ -65,84 +62,19 @@ Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
 * AC probe on the internal node rdrain, the buffer input
 Iprobe 0 xmirror.rdrain DC 0 AC 1u
 
-* six segments of side p with their units
-Xsegment0 drive_p drive_en0 bias_en0 vbias segment_drive0 gate0 vdd 0 segment_driver weight=1
-XMunit0_0 drain_p gate0 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Xsegment1 drive_p drive_en1 bias_en1 vbias segment_drive1 gate1 vdd 0 segment_driver weight=2
-XMunit1_0 drain_p gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit1_1 drain_p gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Xsegment2 drive_p drive_en2 bias_en2 vbias segment_drive2 gate2 vdd 0 segment_driver weight=4
-XMunit2_0 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit2_1 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit2_2 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit2_3 drain_p gate2 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Xsegment3 drive_p drive_en3 bias_en3 vbias segment_drive3 gate3 vdd 0 segment_driver weight=8
-XMunit3_0 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_1 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_2 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_3 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_4 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_5 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_6 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit3_7 drain_p gate3 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Xsegment4 drive_p drive_en4 bias_en4 vbias segment_drive4 gate4 vdd 0 segment_driver weight=16
-XMunit4_0 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_1 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_2 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_3 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_4 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_5 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_6 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_7 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_8 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_9 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_10 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_11 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_12 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_13 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_14 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit4_15 drain_p gate4 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Xsegment5 drive_p drive_en5 bias_en5 vbias segment_drive5 gate5 vdd 0 segment_driver weight=32
-XMunit5_0 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_1 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_2 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_3 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_4 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_5 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_6 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_7 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_8 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_9 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_10 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_11 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_12 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_13 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_14 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_15 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_16 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_17 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_18 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_19 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_20 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_21 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_22 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_23 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_24 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_25 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_26 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_27 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_28 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_29 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_30 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit5_31 drain_p gate5 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-Rdrain vpa drain_p 30
+* Whole output stage on the buffered carrier, into the off-core network
+xstage drive_p drive_n drive_en0 drive_en1 drive_en2 drive_en3 drive_en4 drive_en5
++ bias_en0 bias_en1 bias_en2 bias_en3 bias_en4 bias_en5 vbias out_p out_n vdd 0 output_stage
+xnet out_p out_n vpa load_p load_n output_network
+Rload_p load_p 0 50
+Rload_n load_n 0 50
 
 .control
 let step = 1/(836.5e6*120)
 let samples = 120
 let t_active = 5.05e-9
 let t_codes = 55e-9
-let t_event = 90.05e-9
+let t_event = 135.05e-9
 
 foreach level 1 0
   echo "mirror bias bench: range_hi = $level, active rising at 5 ns"
@@ -150,7 +82,7 @@ foreach level 1 0
   alterparam start_level = 0
   reset
   save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
-  tran $&step 128n
+  tran $&step 215n
   linearize v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
 
   * start from failure markers

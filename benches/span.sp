@@ -2,14 +2,14 @@ KENSA span: code 1 in the low range and code 63 in the high range
 .include ../spice/kensa.spice
 .include network.spice
 .param code=1 range_hi=0
-.param fc=836.5e6 settle=30n
-.param tstop={settle+10/fc}
+.param fc=836.5e6
 .include carrier.spice
 
 .options method=gear
 .tran 20p {tstop}
 
 .control
+save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
 set wr_singlescale
 set wr_vecnames
 run

@@ -31,18 +31,18 @@ vport5 port5 0 dc 0 ac 1 portnum 5 z0 50
 vport6 port6 0 dc 0 ac 1 portnum 6 z0 50
 vport7 load_p 0 dc 0 ac 1 portnum 7 z0 50
 vport8 load_n 0 dc 0 ac 1 portnum 8 z0 50
-rtie_p0 drive_p0 drive_port_p {on0 > 0.5 ? 1m : 1T}
-rtie_p1 drive_p1 drive_port_p {on1 > 0.5 ? 1m : 1T}
-rtie_p2 drive_p2 drive_port_p {on2 > 0.5 ? 1m : 1T}
-rtie_p3 drive_p3 drive_port_p {on3 > 0.5 ? 1m : 1T}
-rtie_p4 drive_p4 drive_port_p {on4 > 0.5 ? 1m : 1T}
-rtie_p5 drive_p5 drive_port_p {on5 > 0.5 ? 1m : 1T}
-rtie_n0 drive_n0 drive_port_n {on0 > 0.5 ? 1m : 1T}
-rtie_n1 drive_n1 drive_port_n {on1 > 0.5 ? 1m : 1T}
-rtie_n2 drive_n2 drive_port_n {on2 > 0.5 ? 1m : 1T}
-rtie_n3 drive_n3 drive_port_n {on3 > 0.5 ? 1m : 1T}
-rtie_n4 drive_n4 drive_port_n {on4 > 0.5 ? 1m : 1T}
-rtie_n5 drive_n5 drive_port_n {on5 > 0.5 ? 1m : 1T}
+rtie_p0 xstage.drive_p0 drive_port_p {on0 > 0.5 ? 1m : 1T}
+rtie_p1 xstage.drive_p1 drive_port_p {on1 > 0.5 ? 1m : 1T}
+rtie_p2 xstage.drive_p2 drive_port_p {on2 > 0.5 ? 1m : 1T}
+rtie_p3 xstage.drive_p3 drive_port_p {on3 > 0.5 ? 1m : 1T}
+rtie_p4 xstage.drive_p4 drive_port_p {on4 > 0.5 ? 1m : 1T}
+rtie_p5 xstage.drive_p5 drive_port_p {on5 > 0.5 ? 1m : 1T}
+rtie_n0 xstage.drive_n0 drive_port_n {on0 > 0.5 ? 1m : 1T}
+rtie_n1 xstage.drive_n1 drive_port_n {on1 > 0.5 ? 1m : 1T}
+rtie_n2 xstage.drive_n2 drive_port_n {on2 > 0.5 ? 1m : 1T}
+rtie_n3 xstage.drive_n3 drive_port_n {on3 > 0.5 ? 1m : 1T}
+rtie_n4 xstage.drive_n4 drive_port_n {on4 > 0.5 ? 1m : 1T}
+rtie_n5 xstage.drive_n5 drive_port_n {on5 > 0.5 ? 1m : 1T}
 
 .control
 set wr_singlescale

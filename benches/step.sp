@@ -1,8 +1,7 @@
 KENSA step: output stage at codes 31 and 32, one mismatch sample
 .include network.spice
 .param code=31 range_hi=1
-.param fc=836.5e6 settle=30n
-.param tstop={settle+10/fc}
+.param fc=836.5e6
 .param edge=60p
 .include output_stage.spice
 
@@ -19,6 +18,7 @@ rload_n load_n 0 50
 .tran 20p {tstop}
 
 .control
+save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
 set wr_singlescale
 set wr_vecnames
 run

@@ -245,8 +245,8 @@ T {78.75u: low-range share,
 150 uA at slow_hot} 1240 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
 l=0.5u
-w=100u
-ng=6
+w=145u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -258,8 +258,10 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l132 sig_type=std_logic lab=share_hi}
 N 1640 -270 1640 -250 {lab=rdrain}
 C {lab_pin.sym} 1640 -250 0 1 {name=l134 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1640 -300 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {100u: adds the high-range share,
-about 315 uA in all at slow_hot by width, for 12 dBm there} 1560 -230 0 0 0.2 0.2 {}
+T {145u: adds the high-range share, about 390 uA
+in all at slow_hot by width, 1.25 times the 16 um unit's
+share for the 20 um unit. The low share is not scaled,
+which widens the range offset for the span} 1560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
 l=0.13u
 w=16u
@@ -332,7 +334,7 @@ T {Replica driver: a weight-1 segment
 driver, enabled while active} 180 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mreplica
 l=0.45u
-w=16u
+w=20u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -345,7 +347,7 @@ C {lab_pin.sym} 680 800 0 0 {name=l186 sig_type=std_logic lab=replica_gate}
 N 740 830 740 850 {lab=vss}
 C {lab_pin.sym} 740 850 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {One output unit, 16u/0.45u} 660 870 0 0 0.2 0.2 {}
+T {One output unit, 20u/0.45u} 660 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
 model=cap_cmim
 w=25.8e-6
@@ -424,7 +426,7 @@ T {Dummy driver: gives drive_n the
 replica's input load, gate held low} 1460 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M20
 l=0.45u
-w=16u
+w=20u
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -700,3 +702,41 @@ N 2580 -270 2580 -250 {lab=vss}
 C {lab_pin.sym} 2580 -250 0 1 {name=l369 sig_type=std_logic lab=vss}
 T {Wire load, route
 to the preamplifier} 2520 -230 0 0 0.2 0.2 {}
+N 360 810 380 810 {lab=replica_hold}
+C {lab_pin.sym} 380 810 0 1 {name=l300 sig_type=std_logic lab=replica_hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2050 0 0 {name=M33
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 740 2020 740 2000 {lab=replica_gate}
+C {lab_pin.sym} 740 2000 0 1 {name=l301 sig_type=std_logic lab=replica_gate}
+N 700 2050 680 2050 {lab=replica_hold}
+C {lab_pin.sym} 680 2050 0 0 {name=l302 sig_type=std_logic lab=replica_hold}
+N 740 2080 740 2100 {lab=vss}
+C {lab_pin.sym} 740 2100 0 1 {name=l303 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2050 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {1u: holds the replica gate at vss
+while active is low, as the array's
+gate switches hold an off segment} 660 2120 0 0 0.2 0.2 {}
+N 1640 810 1660 810 {lab=dummy_hold}
+C {lab_pin.sym} 1660 810 0 1 {name=l305 sig_type=std_logic lab=dummy_hold}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2050 0 0 {name=M34
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2020 2020 2020 2000 {lab=dummy_gate}
+C {lab_pin.sym} 2020 2000 0 1 {name=l306 sig_type=std_logic lab=dummy_gate}
+N 1980 2050 1960 2050 {lab=dummy_hold}
+C {lab_pin.sym} 1960 2050 0 0 {name=l307 sig_type=std_logic lab=dummy_hold}
+N 2020 2080 2020 2100 {lab=vss}
+C {lab_pin.sym} 2020 2100 0 1 {name=l308 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 2050 0 1 {name=l309 sig_type=std_logic lab=vss}
+T {1u: holds the dummy gate at vss} 1940 2120 0 0 0.2 0.2 {}

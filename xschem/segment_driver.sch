@@ -10,6 +10,7 @@ C {ipin.sym} -700 -320 0 0 {name=p2 lab=bias_en}
 C {ipin.sym} -700 -280 0 0 {name=p3 lab=vbias}
 C {opin.sym} -700 -240 0 0 {name=p4 lab=drive}
 C {opin.sym} -700 -200 0 0 {name=p5 lab=gate}
+C {opin.sym} -700 -180 0 0 {name=p8 lab=hold}
 C {iopin.sym} -700 -160 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -700 -120 0 0 {name=p7 lab=vss}
 T {segment_driver} -720 -520 0 0 0.4 0.4 {}
@@ -53,7 +54,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {0.5u per unit: static control line} -60 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -450 0 0 {name=M3
 l=0.13u
-w='weight*5.2e-6'
+w='weight*6.4e-6'
 ng='2*weight'
 m=1
 model=sg13_lv_pmos
@@ -66,11 +67,11 @@ C {lab_pin.sym} 310 -450 0 0 {name=l32 sig_type=std_logic lab=en_b}
 N 370 -420 370 -400 {lab=stack}
 C {lab_pin.sym} 370 -400 0 1 {name=l34 sig_type=std_logic lab=stack}
 C {lab_pin.sym} 370 -450 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {5.2u per unit: twice the input pmos
+T {6.4u per unit: twice the input pmos
 to keep the stacked pull-up fast} 290 -380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -250 0 0 {name=M4
 l=0.13u
-w='weight*2.6e-6'
+w='weight*3.2e-6'
 ng='weight'
 m=1
 model=sg13_lv_pmos
@@ -83,11 +84,11 @@ C {lab_pin.sym} 310 -250 0 0 {name=l41 sig_type=std_logic lab=in}
 N 370 -220 370 -200 {lab=drive}
 C {lab_pin.sym} 370 -200 0 1 {name=l43 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 370 -250 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {2.6u per unit: with M5 the input load
-is 3.9u per unit, inside 4u} 290 -180 0 0 0.2 0.2 {}
+T {3.2u per unit: with M5 the input load
+is 4.8u per unit} 290 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -20 0 0 {name=M5
 l=0.13u
-w='weight*1.3e-6'
+w='weight*1.6e-6'
 ng='weight'
 m=1
 model=sg13_lv_nmos
@@ -100,7 +101,7 @@ C {lab_pin.sym} 310 -20 0 0 {name=l50 sig_type=std_logic lab=in}
 N 370 10 370 30 {lab=vss}
 C {lab_pin.sym} 370 30 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 -20 0 1 {name=l53 sig_type=std_logic lab=vss}
-T {1.3u per unit: pull-down
+T {1.6u per unit: pull-down
 matched to the stacked pull-up} 290 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -20 0 0 {name=M6
 l=0.13u
@@ -121,16 +122,16 @@ T {0.5u per unit: only holds drive
 low while disabled} 590 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 950 -250 0 0 {name=C1
 model=cap_cmim
-w=8.5e-6
-l=8.5e-6
+w=9.5e-6
+l=9.5e-6
 m=weight
 spiceprefix=X}
 N 950 -280 950 -300 {lab=gate}
 C {lab_pin.sym} 950 -300 0 1 {name=l66 sig_type=std_logic lab=gate}
 N 950 -220 950 -200 {lab=drive}
 C {lab_pin.sym} 950 -200 0 1 {name=l68 sig_type=std_logic lab=drive}
-T {8.5u x 8.5u per unit (110 fF):
-about 3 times the unit gate load,
+T {9.5u x 9.5u per unit (137 fF):
+about 3 times the 20 um unit's gate load,
 for 0.9 Vpp from a 1.2 V drive.
 Bottom plate on the driven side.} 890 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7
@@ -145,8 +146,8 @@ N 20 220 20 200 {lab=vdd}
 C {lab_pin.sym} 20 200 0 1 {name=l72 sig_type=std_logic lab=vdd}
 N -20 250 -40 250 {lab=bias_en}
 C {lab_pin.sym} -40 250 0 0 {name=l74 sig_type=std_logic lab=bias_en}
-N 20 280 20 300 {lab=bias_b}
-C {lab_pin.sym} 20 300 0 1 {name=l76 sig_type=std_logic lab=bias_b}
+N 20 280 20 300 {lab=hold}
+C {lab_pin.sym} 20 300 0 1 {name=l76 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 250 0 1 {name=l77 sig_type=std_logic lab=vdd}
 T {1u per unit: static control line} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M8
@@ -157,8 +158,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 470 20 450 {lab=bias_b}
-C {lab_pin.sym} 20 450 0 1 {name=l81 sig_type=std_logic lab=bias_b}
+N 20 470 20 450 {lab=hold}
+C {lab_pin.sym} 20 450 0 1 {name=l81 sig_type=std_logic lab=hold}
 N -20 500 -40 500 {lab=bias_en}
 C {lab_pin.sym} -40 500 0 0 {name=l83 sig_type=std_logic lab=bias_en}
 N 20 530 20 550 {lab=vss}
@@ -192,8 +193,8 @@ spiceprefix=X
 }
 N 370 520 370 500 {lab=vbias}
 C {lab_pin.sym} 370 500 0 1 {name=l99 sig_type=std_logic lab=vbias}
-N 330 550 310 550 {lab=bias_b}
-C {lab_pin.sym} 310 550 0 0 {name=l101 sig_type=std_logic lab=bias_b}
+N 330 550 310 550 {lab=hold}
+C {lab_pin.sym} 310 550 0 0 {name=l101 sig_type=std_logic lab=hold}
 N 370 580 370 600 {lab=feed}
 C {lab_pin.sym} 370 600 0 1 {name=l103 sig_type=std_logic lab=feed}
 C {lab_pin.sym} 370 550 0 1 {name=l104 sig_type=std_logic lab=vdd}
@@ -202,7 +203,7 @@ that the gate swing across the switch
 barely shifts the gate mean} 290 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 650 300 0 0 {name=R1
 w=0.5e-6
-l=21e-6
+l=16.8e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -212,26 +213,9 @@ N 650 270 650 250 {lab=feed}
 C {lab_pin.sym} 650 250 0 1 {name=l108 sig_type=std_logic lab=feed}
 N 650 330 650 350 {lab=gate}
 C {lab_pin.sym} 650 350 0 1 {name=l110 sig_type=std_logic lab=gate}
-T {0.5u x 21u per unit (10.9 kohm):
+T {0.5u x 16.8u per unit (8.7 kohm):
 bias time constant near 2 ns
 with the coupling cap and the gate} 590 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 300 0 0 {name=M11
-l=0.13u
-w='weight*1e-6'
-ng='weight'
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 970 270 970 250 {lab=gate}
-C {lab_pin.sym} 970 250 0 1 {name=l114 sig_type=std_logic lab=gate}
-N 930 300 910 300 {lab=bias_b}
-C {lab_pin.sym} 910 300 0 0 {name=l116 sig_type=std_logic lab=bias_b}
-N 970 330 970 350 {lab=vss}
-C {lab_pin.sym} 970 350 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 970 300 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {1u per unit: holds an off gate near vss
-against the drain's Cgd current} 890 370 0 0 0.2 0.2 {}
 C {capa.sym} 1250 -250 0 0 {name=C2
 m=1
 value='weight*1f'}

@@ -17,6 +17,7 @@ L 4 -100 10 -120 10 {}
 L 4 -100 30 -120 30 {}
 L 4 100 -30 120 -30 {}
 L 4 100 -10 120 -10 {}
+L 4 100 10 120 10 {}
 L 4 -60 -50 -60 -70 {}
 L 4 -60 50 -60 70 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=in dir=in}
@@ -25,6 +26,7 @@ B 5 -122.5 7.5 -117.5 12.5 {name=bias_en dir=in}
 B 5 -122.5 27.5 -117.5 32.5 {name=vbias dir=in}
 B 5 117.5 -32.5 122.5 -27.5 {name=drive dir=out}
 B 5 117.5 -12.5 122.5 -7.5 {name=gate dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=hold dir=out}
 B 5 -62.5 -72.5 -57.5 -67.5 {name=vdd dir=inout}
 B 5 -62.5 67.5 -57.5 72.5 {name=vss dir=inout}
 T {in} -95 -36 0 0 0.2 0.2 {}
@@ -33,6 +35,7 @@ T {bias_en} -95 4 0 0 0.2 0.2 {}
 T {vbias} -95 24 0 0 0.2 0.2 {}
 T {drive} 95 -36 0 1 0.2 0.2 {}
 T {gate} 95 -16 0 1 0.2 0.2 {}
+T {hold} 95 4 0 1 0.2 0.2 {}
 T {vdd} -70 -46 0 0 0.2 0.2 {}
 T {vss} -70 34 0 0 0.2 0.2 {}
 T {@symname} -90 75 0 0 0.25 0.25 {}
