@@ -1,10 +1,9 @@
 KENSA window: drain currents, drain voltages and load voltage at a steady code
 .include ../spice/kensa.spice
 .include network.spice
-.include controls.spice
 .param code=63 range_hi=1
-.param fc=836.5e6 settle=30n
-.param tstop={settle+10/fc}
+.param fc=836.5e6
+.include controls.spice
 
 * Carrier, 0.5 Vpp differential behind 50 ohm a side
 vrf_p rf_src_p 0 sin(0 0.125 {fc})
@@ -28,6 +27,7 @@ rload_n load_n 0 50
 .tran 20p {tstop}
 
 .control
+save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vsense_p) i(vsense_n)
 run
 let vload = v(load_p) - v(load_n)
 let ipa = -i(vvpa)
