@@ -2,7 +2,7 @@ KENSA full: whole circuit at a steady code
 .include ../spice/kensa.spice
 .include network.spice
 .param code=63 range_hi=1
-.param fc=836.5e6
+.param fc=836.5e6 steady=0
 .include carrier.spice
 
 .options method=gear

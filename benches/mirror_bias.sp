@@ -2,7 +2,7 @@ Mirror bias bench
 
 .include ../spice/output_stage.spice
 .include network.spice
-.options method=gear reltol=1e-4
+.options method=gear
 
 .param fc=836.5e6 range_level=1 start_level=0 tick={1/26e6}
 
@@ -10,15 +10,15 @@ Mirror bias bench
 Vdd vdd 0 {vdd}
 Vpa vpa 0 {vpa}
 
-* carrier in antiphase through the buffer chain's last stages
+* carrier in antiphase through stages sized as the buffer chain's last
 Vcarrier_p carrier_p 0 PULSE(0 {vdd} 0.2n 60p 60p {0.5/fc-60p} {1/fc})
 Vcarrier_n carrier_n 0 PULSE({vdd} 0 0.2n 60p 60p {0.5/fc-60p} {1/fc})
 Rcarrier_p carrier_p buffer_p 50
 Rcarrier_n carrier_n buffer_n 50
-XMbuffer_pp drive_p buffer_p vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-XMbuffer_pn drive_p buffer_p 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
-XMbuffer_np drive_n buffer_n vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-XMbuffer_nn drive_n buffer_n 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+XMbuffer_pp drive_p buffer_p vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32
+XMbuffer_pn drive_p buffer_p 0 0 sg13_lv_nmos w=40u l=0.13u ng=16
+XMbuffer_np drive_n buffer_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32
+XMbuffer_nn drive_n buffer_n 0 0 sg13_lv_nmos w=40u l=0.13u ng=16
 
 * bias current into the pin, and the preamplifier's reference diode
 Iibias vdd ibias 100u
@@ -70,8 +70,8 @@ Rload_p load_p 0 50
 Rload_n load_n 0 50
 
 .control
-let step = 1/(836.5e6*120)
-let samples = 120
+let step = 1/(836.5e6*60)
+let samples = 60
 let t_active = 5.05e-9
 let t_codes = 55e-9
 let t_event = 135.05e-9

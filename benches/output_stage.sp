@@ -1,12 +1,10 @@
 KENSA output stage, code 63, high range
-* gate bias for about 19 mA per side (slow_hot 0.92, slow_cold 0.845, fast_cold 0.535)
+* ideal gate bias near the mirror bias's high-range level at typical
 .param vbias_set=0.735
 .param period={1/836.5e6} edge=60p
 .options method=gear reltol=1e-4
 
-.include $ROOT/build/xschem/segment_driver.spice
-.include $ROOT/build/xschem/output_array.spice
-.include $ROOT/build/xschem/drain_tank.spice
+.include $ROOT/spice/output_stage.spice
 .include $ROOT/benches/network.spice
 
 * supplies
@@ -32,24 +30,8 @@ Rbias bias_source vbias 1k
 XCB1 vbias 0 cap_cmim w=58u l=58u
 XCB2 vbias 0 cap_cmim w=58u l=58u
 
-* segment drivers at code 63
-XDP0 buffer_p vdd vdd vbias drive_p0 gate_p0 vdd 0 segment_driver weight=1
-XDP1 buffer_p vdd vdd vbias drive_p1 gate_p1 vdd 0 segment_driver weight=2
-XDP2 buffer_p vdd vdd vbias drive_p2 gate_p2 vdd 0 segment_driver weight=4
-XDP3 buffer_p vdd vdd vbias drive_p3 gate_p3 vdd 0 segment_driver weight=8
-XDP4 buffer_p vdd vdd vbias drive_p4 gate_p4 vdd 0 segment_driver weight=16
-XDP5 buffer_p vdd vdd vbias drive_p5 gate_p5 vdd 0 segment_driver weight=32
-XDN0 buffer_n vdd vdd vbias drive_n0 gate_n0 vdd 0 segment_driver weight=1
-XDN1 buffer_n vdd vdd vbias drive_n1 gate_n1 vdd 0 segment_driver weight=2
-XDN2 buffer_n vdd vdd vbias drive_n2 gate_n2 vdd 0 segment_driver weight=4
-XDN3 buffer_n vdd vdd vbias drive_n3 gate_n3 vdd 0 segment_driver weight=8
-XDN4 buffer_n vdd vdd vbias drive_n4 gate_n4 vdd 0 segment_driver weight=16
-XDN5 buffer_n vdd vdd vbias drive_n5 gate_n5 vdd 0 segment_driver weight=32
-
-* array, tank and off-core network
-XARRAY out_p out_n gate_p0 gate_p1 gate_p2 gate_p3 gate_p4 gate_p5
-+ gate_n0 gate_n1 gate_n2 gate_n3 gate_n4 gate_n5 0 output_array
-XTANK out_p out_n 0 drain_tank
+* output stage at code 63
+XSTAGE buffer_p buffer_n vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vbias out_p out_n vdd 0 output_stage
 Vsense_p out_p network_p 0
 Vsense_n out_n network_n 0
 XNETWORK network_p network_n vpa load_p load_n output_network
@@ -64,10 +46,10 @@ Rload_mid load_mid 0 1k
 * The offset is the drive's mean step through the coupling capacitor and gate divider. The
 * 1 kohm feed and the gate network still leave a 30 ns mode on vbias, which the settling check watches.
 .param gate_offset={0.37*vdd}
-.ic v(gate_p0)={vbias_set-gate_offset} v(gate_p1)={vbias_set-gate_offset} v(gate_p2)={vbias_set-gate_offset}
-.ic v(gate_p3)={vbias_set-gate_offset} v(gate_p4)={vbias_set-gate_offset} v(gate_p5)={vbias_set-gate_offset}
-.ic v(gate_n0)={vbias_set+gate_offset} v(gate_n1)={vbias_set+gate_offset} v(gate_n2)={vbias_set+gate_offset}
-.ic v(gate_n3)={vbias_set+gate_offset} v(gate_n4)={vbias_set+gate_offset} v(gate_n5)={vbias_set+gate_offset}
+.ic v(xstage.gate_p0)={vbias_set-gate_offset} v(xstage.gate_p1)={vbias_set-gate_offset} v(xstage.gate_p2)={vbias_set-gate_offset}
+.ic v(xstage.gate_p3)={vbias_set-gate_offset} v(xstage.gate_p4)={vbias_set-gate_offset} v(xstage.gate_p5)={vbias_set-gate_offset}
+.ic v(xstage.gate_n0)={vbias_set+gate_offset} v(xstage.gate_n1)={vbias_set+gate_offset} v(xstage.gate_n2)={vbias_set+gate_offset}
+.ic v(xstage.gate_n3)={vbias_set+gate_offset} v(xstage.gate_n4)={vbias_set+gate_offset} v(xstage.gate_n5)={vbias_set+gate_offset}
 .ic v(vbias)={vbias_set}
 
 .control

@@ -33,48 +33,50 @@ Venable32 enable32_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Renable32 enable32_source enable32 500
 
 * weight 1 and weight 32 segments with their units
-X1 in drive_en1 bias_en1 vbias drive1 gate1 vdd 0 segment_driver weight=1
-XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+X1 in drive_en1 bias_en1 vbias drive1 gate1 hold1 vdd 0 segment_driver weight=1
+XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain1 vpa drain1 2.4k
 
-X32 in enable32 enable32 vbias drive32 gate32 vdd 0 segment_driver weight=32
-XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_2 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_3 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_4 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_5 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_6 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_7 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_8 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_9 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_10 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_11 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_12 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_13 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_14 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_15 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_16 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_17 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_18 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_19 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_20 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_21 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_22 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_23 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_24 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_25 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_26 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_27 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_28 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_29 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_30 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
-XMunit32_31 drain32 gate32 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+X32 in enable32 enable32 vbias drive32 gate32 hold32 vdd 0 segment_driver weight=32
+XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_2 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_3 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_4 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_5 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_6 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_7 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_8 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_9 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_10 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_11 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_12 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_13 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_14 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_15 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_16 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_17 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_18 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_19 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_20 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_21 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_22 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_23 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_24 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_25 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_26 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_27 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_28 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_29 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_30 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
+XMunit32_31 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain32 vpa drain32 75
 
 * disabled weight 1 segment whose drain swings 1.2 V around vpa
-Xoff in 0 0 vbias drive_off gate_off vdd 0 segment_driver weight=1
-XMunit_off drain_off gate_off 0 0 sg13_hv_nmos w=16u l=0.45u ng=4
+Xoff in 0 0 vbias drive_off gate_off hold_off vdd 0 segment_driver weight=1
+* gate-to-ground switch of a weight-1 segment, as placed in the output array
+XMhold_off gate_off hold_off 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XMunit_off drain_off gate_off 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Vswing swing 0 SIN({vpa} 1.2 {fc})
 Rswing swing drain_off 50
 

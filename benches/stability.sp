@@ -1,6 +1,6 @@
 KENSA stability: preamplifier and output stage as differential two-ports
 .include network.spice
-.param code=63 range_hi=1
+.param code=63 range_hi=1 fc=836.5e6 steady=1
 .include output_stage.spice
 
 * Segments on the drive port: the enabled ones, or every one at code 0

@@ -1,7 +1,7 @@
 KENSA step: output stage at codes 31 and 32, one mismatch sample
 .include network.spice
 .param code=31 range_hi=1
-.param fc=836.5e6
+.param fc=836.5e6 steady=0
 .param edge=60p
 .include output_stage.spice
 

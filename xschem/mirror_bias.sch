@@ -228,7 +228,7 @@ T {Copy of M10: 100 uA
 into the preamplifier} 920 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13
 l=0.5u
-w=78.75u
+w=55u
 ng=6
 m=1
 model=sg13_lv_pmos
