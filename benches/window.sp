@@ -2,7 +2,7 @@ KENSA window: drain currents, drain voltages and load voltage at a steady code
 .include ../spice/kensa.spice
 .include network.spice
 .param code=63 range_hi=1
-.param fc=836.5e6
+.param fc=836.5e6 steady=0
 .include controls.spice
 
 * Carrier, 0.5 Vpp differential behind 50 ohm a side
