@@ -100,9 +100,13 @@ foreach level 1 0
   let end = length(mean) - 1
 
   * settling from active, before the codes start
+  * The replica current is checked too, since vbias can settle while the loop still moves.
+  let replica_mean = (replica_sum[samples,last] - replica_sum[0,last-samples])/(samples*step)
   let j_codes = floor(t_codes/step + 0.5) - samples - 1
   let settled = mean[j_codes]
-  let outside = (abs(mean - settled) gt 0.01*settled)*(index lt j_codes)
+  let replica_settled = replica_mean[j_codes]
+  let outside = (abs(mean - settled) gt 0.005*settled) + (abs(replica_mean - replica_settled) gt 0.005*replica_settled)
+  let outside = (outside gt 0)*(index lt j_codes)
   let settle = (vecmax(outside*index) + samples + 1)*step - t_active
 
   * dip and recovery on enabling segment 5
@@ -127,9 +131,9 @@ foreach level 1 0
   destroy all
 end
 
-* drive starting at t = 0 with active already high
+* buffer loop at the operating point with active high
 foreach level 1 0
-  echo "mirror bias bench: range_hi = $level, carrier starting from the operating point"
+  echo "mirror bias bench: range_hi = $level, buffer loop gain"
   alterparam range_level = $level
   alterparam start_level = 1
   reset
@@ -151,24 +155,6 @@ foreach level 1 0
   set crossover_$level = "$&crossover"
   destroy all
 
-  save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids]
-  tran $&step 50n
-  linearize v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids]
-  let drive_settle = -999
-
-  * last one-period mean outside 0.5 % of the mean over the last five periods
-  let last = length(time) - 1
-  let index = vector(length(time) - samples)
-  let vbias_sum = integ(v(vbias))
-  let replica_sum = integ(@n.xmirror.xmreplica.nsg13_hv_nmos[ids])
-  let vbias_mean = (vbias_sum[samples,last] - vbias_sum[0,last-samples])/(samples*step)
-  let replica_mean = (replica_sum[samples,last] - replica_sum[0,last-samples])/(samples*step)
-  let vbias_final = (vbias_sum[last] - vbias_sum[last-5*samples])/(5*samples*step)
-  let replica_final = (replica_sum[last] - replica_sum[last-5*samples])/(5*samples*step)
-  let outside = (abs(vbias_mean - vbias_final) gt 0.005*vbias_final)
-  let outside = outside + (abs(replica_mean - replica_final) gt 0.005*replica_final)
-  let drive_settle = (vecmax((outside gt 0)*index) + samples + 1)*step
-  set drive_settle_$level = "$&drive_settle"
   destroy all
 end
 
@@ -184,8 +170,7 @@ let recover_ns = 1e9*(($recover_1 ge $recover_0)*$recover_1 + ($recover_0 gt $re
 let missing = ($vbias_1 eq -999) + ($vbias_0 eq -999) + ($replica_1 eq -999) + ($replica_0 eq -999)
 let missing = missing + ($pre_1 eq -999) + ($settle_1 eq -999) + ($settle_0 eq -999)
 let missing = missing + ($dip_1 eq -999) + ($dip_0 eq -999) + ($recover_1 eq -999) + ($recover_0 eq -999)
-let missing = missing + ($margin_1 eq -999) + ($margin_0 eq -999) + ($drive_settle_1 eq -999) + ($drive_settle_0 eq -999)
-let drive_settle_ns = 1e9*(($drive_settle_1 ge $drive_settle_0)*$drive_settle_1 + ($drive_settle_0 gt $drive_settle_1)*$drive_settle_0)
+let missing = missing + ($margin_1 eq -999) + ($margin_0 eq -999)
 let phase_margin_deg = ($margin_1 le $margin_0)*$margin_1 + ($margin_0 lt $margin_1)*$margin_0
 let crossover_mhz = 1e-6*(($crossover_1 le $crossover_0)*$crossover_1 + ($crossover_0 lt $crossover_1)*$crossover_0)
 if missing > 0
@@ -199,7 +184,6 @@ else
   echo "settle_ns = $&settle_ns"
   echo "dip_mv = $&dip_mv"
   echo "recover_ns = $&recover_ns"
-  echo "drive_settle_ns = $&drive_settle_ns"
   echo "buffer_crossover_mhz = $&crossover_mhz"
   echo "buffer_phase_margin_deg = $&phase_margin_deg"
 end

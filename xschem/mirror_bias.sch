@@ -23,7 +23,7 @@ out of the replica loop. The buffer offset (a few mV) adds to the segment bias,
 because the replica gate is not fed from vbias.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink (M31) sets that slew.
-The shares are set for 150 and about 315 uA at slow_hot and run about 10 % higher at
+The shares are set for about 105 and 390 uA at slow_hot and run about 10 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
@@ -241,8 +241,9 @@ C {lab_pin.sym} 1260 -300 0 0 {name=l123 sig_type=std_logic lab=pbias}
 N 1320 -270 1320 -250 {lab=rdrain}
 C {lab_pin.sym} 1320 -250 0 1 {name=l125 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1320 -300 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {78.75u: low-range share,
-150 uA at slow_hot} 1240 -230 0 0 0.2 0.2 {}
+T {55u: low-range share, about 105 uA at
+slow_hot, set low for the range offset
+that the span needs} 1240 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
 l=0.5u
 w=145u
@@ -350,20 +351,20 @@ C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {One output unit, 20u/0.45u} 660 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
 model=cap_cmim
-w=25.8e-6
-l=25.8e-6
+w=18.2e-6
+l=18.2e-6
 m=1
 spiceprefix=X}
 N 980 770 980 750 {lab=rdrain}
 C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rdrain}
 N 980 830 980 850 {lab=vss}
 C {lab_pin.sym} 980 850 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {1 pF: carrier filter on rdrain.
-More puts a pole near the
-loop crossover} 920 870 0 0 0.2 0.2 {}
+T {0.5 pF: carrier filter on rdrain.
+More puts a pole near the loop
+crossover and slows the start} 920 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=R2
 w=1e-6
-l=7.5e-6
+l=15e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -373,21 +374,22 @@ N 2300 770 2300 750 {lab=rdrain}
 C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rdrain}
 N 2300 830 2300 850 {lab=rdamp}
 C {lab_pin.sym} 2300 850 0 1 {name=l371 sig_type=std_logic lab=rdamp}
-T {2 kohm with C6: the zero at 2 ns
+T {4 kohm with C6: the zero at 2 ns
 cancels the replica gate's bias
 pole, so the loop settles as one pole} 2240 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2620 800 0 0 {name=C6
 model=cap_cmim
-w=25.8e-6
-l=25.8e-6
+w=18.2e-6
+l=18.2e-6
 m=1
 spiceprefix=X}
 N 2620 770 2620 750 {lab=rdamp}
 C {lab_pin.sym} 2620 750 0 1 {name=l372 sig_type=std_logic lab=rdamp}
 N 2620 830 2620 850 {lab=vss}
 C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=vss}
-T {1 pF: integrating capacitor
-of the replica loop} 2560 870 0 0 0.2 0.2 {}
+T {0.5 pF: integrating capacitor of the
+replica loop, small for a fast start
+with the low-range share} 2560 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M19
 l=0.13u
 w=1u

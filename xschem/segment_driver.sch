@@ -203,7 +203,7 @@ that the gate swing across the switch
 barely shifts the gate mean} 290 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 650 300 0 0 {name=R1
 w=0.5e-6
-l=16.8e-6
+l='spread*16.8e-6'
 model=rppd
 body=vss
 spiceprefix=X
@@ -213,9 +213,11 @@ N 650 270 650 250 {lab=feed}
 C {lab_pin.sym} 650 250 0 1 {name=l108 sig_type=std_logic lab=feed}
 N 650 330 650 350 {lab=gate}
 C {lab_pin.sym} 650 350 0 1 {name=l110 sig_type=std_logic lab=gate}
-T {0.5u x 16.8u per unit (8.7 kohm):
-bias time constant near 2 ns
-with the coupling cap and the gate} 590 370 0 0 0.2 0.2 {}
+T {0.5u x 16.8u per unit (8.7 kohm) times spread:
+bias time constant near 2 ns with the coupling
+cap and the gate. spread = 3 on the two largest
+segments spreads their enable charge over 5 ns,
+which the vbias buffer can follow} 590 370 0 0 0.2 0.2 {}
 C {capa.sym} 1250 -250 0 0 {name=C2
 m=1
 value='weight*1f'}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.8RC file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname weight=@weight"
-template="name=x1 weight=1"
+format="@name @pinlist @symname weight=@weight spread=@spread"
+template="name=x1 weight=1 spread=1"
 }
 V {}
 S {}
@@ -40,4 +40,4 @@ T {vdd} -70 -46 0 0 0.2 0.2 {}
 T {vss} -70 34 0 0 0.2 0.2 {}
 T {@symname} -90 75 0 0 0.25 0.25 {}
 T {@name} 60 -75 0 0 0.25 0.25 {}
-T {weight=@weight} 110 55 0 0 0.2 0.2 {}
+T {weight=@weight spread=@spread} 110 55 0 0 0.2 0.2 {}
