@@ -4,7 +4,7 @@ CELLS := preamp buffer_chain segment_driver output_array drain_tank mirror_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typical
 
-.PHONY: all deps netlists test full signoff clean
+.PHONY: all deps netlists test full signoff clean layout
 
 all: netlists
 
@@ -38,3 +38,11 @@ signoff: deps netlists
 
 clean:
 	rm -rf build
+
+# Draw the output array
+layout: build/layout/output_array.gds
+
+build/layout/output_array.gds: layout/output_array.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_array.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s $@
