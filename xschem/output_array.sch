@@ -26,7 +26,7 @@ C {ipin.sym} 500 -280 0 0 {name=p19 lab=hold4}
 C {ipin.sym} 500 -250 0 0 {name=p20 lab=hold5}
 C {iopin.sym} 500 -220 0 0 {name=p21 lab=vss}
 T {Every MOS leaves as, ad, ps and pd at 0, so the kit model computes them from w and ng.} 900 -420 0 0 0.3 0.3 {}
-T {Estimated wire loads (capa) stand in for the drain straps and gate buses until the array is drawn.} 900 -390 0 0 0.3 0.3 {}
+T {The array is drawn, so its wiring comes from the extracted layout and the schematic holds no wire loads.} 900 -390 0 0 0.3 0.3 {}
 T {Side p units} 0 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 0 0 0 {name=M0P
 l=0.45u
@@ -505,139 +505,3 @@ C {lab_pin.sym} 6380 430 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6380 400 0 1 {name=l132 sig_type=std_logic lab=vss}
 T {The ring of 52 dummy units around the 16 x 8 core is one device with every terminal on vss.
 It carries no signal, and LVS drops it as a shorted dummy in both netlists.} 6460 370 0 0 0.25 0.25 {}
-T {Wire loads} 7300 -120 0 0 0.4 0.4 {}
-C {capa.sym} 7360 0 0 0 {name=CWP
-m=1
-value=150f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 7360 -30 0 1 {name=l133 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 7360 30 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {wire load of the drain_p strap,
-about 1 mm of TopMetal1} 7460 -30 0 0 0.25 0.25 {}
-C {capa.sym} 7360 200 0 0 {name=CWN
-m=1
-value=150f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 7360 170 0 1 {name=l135 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 7360 230 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {wire load of the drain_n strap,
-about 1 mm of TopMetal1} 7460 170 0 0 0.25 0.25 {}
-C {capa.sym} 7360 400 0 0 {name=CWD
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 7360 370 0 1 {name=l137 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 7360 430 0 1 {name=l138 sig_type=std_logic lab=drain_n}
-T {wire load between the interleaved
-drain straps} 7460 370 0 0 0.25 0.25 {}
-C {capa.sym} 8360 0 0 0 {name=CWGP0
-m=1
-value=7f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 -30 0 1 {name=l139 sig_type=std_logic lab=gate_p0}
-C {lab_pin.sym} 8360 30 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {wire load of the segment 0 gate bus,
-12 um per unit plus the run to the edge} 8460 -30 0 0 0.25 0.25 {}
-C {capa.sym} 8360 200 0 0 {name=CWGP1
-m=1
-value=9f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 170 0 1 {name=l141 sig_type=std_logic lab=gate_p1}
-C {lab_pin.sym} 8360 230 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {wire load of the segment 1 gate bus,
-12 um per unit plus the run to the edge} 8460 170 0 0 0.25 0.25 {}
-C {capa.sym} 8360 400 0 0 {name=CWGP2
-m=1
-value=13f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 370 0 1 {name=l143 sig_type=std_logic lab=gate_p2}
-C {lab_pin.sym} 8360 430 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {wire load of the segment 2 gate bus,
-12 um per unit plus the run to the edge} 8460 370 0 0 0.25 0.25 {}
-C {capa.sym} 8360 600 0 0 {name=CWGP3
-m=1
-value=21f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 570 0 1 {name=l145 sig_type=std_logic lab=gate_p3}
-C {lab_pin.sym} 8360 630 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {wire load of the segment 3 gate bus,
-12 um per unit plus the run to the edge} 8460 570 0 0 0.25 0.25 {}
-C {capa.sym} 8360 800 0 0 {name=CWGP4
-m=1
-value=37f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 770 0 1 {name=l147 sig_type=std_logic lab=gate_p4}
-C {lab_pin.sym} 8360 830 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {wire load of the segment 4 gate bus,
-12 um per unit plus the run to the edge} 8460 770 0 0 0.25 0.25 {}
-C {capa.sym} 8360 1000 0 0 {name=CWGP5
-m=1
-value=69f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 8360 970 0 1 {name=l149 sig_type=std_logic lab=gate_p5}
-C {lab_pin.sym} 8360 1030 0 1 {name=l150 sig_type=std_logic lab=vss}
-T {wire load of the segment 5 gate bus,
-12 um per unit plus the run to the edge} 8460 970 0 0 0.25 0.25 {}
-C {capa.sym} 9360 0 0 0 {name=CWGN0
-m=1
-value=7f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 -30 0 1 {name=l151 sig_type=std_logic lab=gate_n0}
-C {lab_pin.sym} 9360 30 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {wire load of the segment 0 gate bus,
-12 um per unit plus the run to the edge} 9460 -30 0 0 0.25 0.25 {}
-C {capa.sym} 9360 200 0 0 {name=CWGN1
-m=1
-value=9f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 170 0 1 {name=l153 sig_type=std_logic lab=gate_n1}
-C {lab_pin.sym} 9360 230 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {wire load of the segment 1 gate bus,
-12 um per unit plus the run to the edge} 9460 170 0 0 0.25 0.25 {}
-C {capa.sym} 9360 400 0 0 {name=CWGN2
-m=1
-value=13f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 370 0 1 {name=l155 sig_type=std_logic lab=gate_n2}
-C {lab_pin.sym} 9360 430 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {wire load of the segment 2 gate bus,
-12 um per unit plus the run to the edge} 9460 370 0 0 0.25 0.25 {}
-C {capa.sym} 9360 600 0 0 {name=CWGN3
-m=1
-value=21f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 570 0 1 {name=l157 sig_type=std_logic lab=gate_n3}
-C {lab_pin.sym} 9360 630 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {wire load of the segment 3 gate bus,
-12 um per unit plus the run to the edge} 9460 570 0 0 0.25 0.25 {}
-C {capa.sym} 9360 800 0 0 {name=CWGN4
-m=1
-value=37f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 770 0 1 {name=l159 sig_type=std_logic lab=gate_n4}
-C {lab_pin.sym} 9360 830 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {wire load of the segment 4 gate bus,
-12 um per unit plus the run to the edge} 9460 770 0 0 0.25 0.25 {}
-C {capa.sym} 9360 1000 0 0 {name=CWGN5
-m=1
-value=69f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 9360 970 0 1 {name=l161 sig_type=std_logic lab=gate_n5}
-C {lab_pin.sym} 9360 1030 0 1 {name=l162 sig_type=std_logic lab=vss}
-T {wire load of the segment 5 gate bus,
-12 um per unit plus the run to the edge} 9460 970 0 0 0.25 0.25 {}
