@@ -77,22 +77,11 @@ set column_bottom [expr {$diffusion_bottom + 0.075}]
 set gate_bar_bottom [expr {$diffusion_top + 0.115}]
 set gate_bar_top [expr {$diffusion_top + 0.325}]
 set half_width [expr {$unit_fingers * $finger_pitch / 2.0 + 0.15}]
-set track_pitch 0.6
+set track_pitch 0.8
 set track_width 0.3
 set first_track [expr {$diffusion_top + 0.9}]
-set tracks_per_row 8
 set tap_top [expr {$diffusion_bottom - 0.66}]
 set tap_bottom [expr {$tap_top - 0.44}]
-
-# Array pitch
-set pitch_x [expr {2 * $half_width + 2.0}]
-set pitch_y [expr {$unit_finger_width + 7.0}]
-set columns [expr {$core_columns + 2}]
-set rows [expr {$core_rows + 2}]
-set array_left [expr {-$pitch_x / 2.0}]
-set array_right [expr {($columns - 0.5) * $pitch_x}]
-set array_bottom [expr {$tap_bottom - 0.3}]
-set array_top [expr {($rows - 1) * $pitch_y + $first_track + $tracks_per_row * $track_pitch}]
 
 # Column order of the sides, so that both share the centroid
 set side_of_column {}
@@ -126,17 +115,35 @@ for {set r 0} {$r < $core_rows} {incr r} {
     }
 }
 
-# Give each row's gate nets their tracks
-set row_tracks [dict create]
+# Give each row's gate nets their tracks, side p below a vss shield and side n above it
+# The shield keeps the antiphase gate buses of a segment from coupling along the row.
+set row_nets [dict create]
 foreach unit $layout_units {
     lassign $unit c r side segment
     if {$segment eq "dummy"} { continue }
-    set net gate_$side$segment
-    if {![dict exists $row_tracks $r]} { dict set row_tracks $r {} }
-    if {[lsearch -exact [dict get $row_tracks $r] $net] < 0} {
-        dict lappend row_tracks $r $net
-    }
+    dict lappend row_nets $r gate_$side$segment
 }
+set row_tracks [dict create]
+set tracks_per_row 0
+dict for {r nets} $row_nets {
+    set nets [lsort -unique $nets]
+    set tracks {}
+    foreach net $nets { if {[string match gate_p* $net]} { lappend tracks $net } }
+    lappend tracks shield
+    foreach net $nets { if {[string match gate_n* $net]} { lappend tracks $net } }
+    dict set row_tracks $r $tracks
+    set tracks_per_row [expr {max($tracks_per_row, [llength $tracks])}]
+}
+
+# Array pitch
+set columns [expr {$core_columns + 2}]
+set rows [expr {$core_rows + 2}]
+set pitch_x [expr {2 * $half_width + 2.0}]
+set pitch_y [expr {$first_track + ($tracks_per_row - 1) * $track_pitch + 0.95 - $tap_bottom}]
+set array_left [expr {-$pitch_x / 2.0}]
+set array_right [expr {($columns - 0.5) * $pitch_x}]
+set array_bottom [expr {$tap_bottom - 0.3}]
+set array_top [expr {($rows - 1) * $pitch_y + $first_track + $tracks_per_row * $track_pitch}]
 
 # Order the edge buses, side p nearest the array
 set gate_nets {}
@@ -157,13 +164,18 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# Tie each row's substrate, and join its sources
+# Tie each row's substrate, and join its sources on Metal2 to Metal5
 for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitch_y}]
     rect hvpsd [expr {$array_left + 0.1}] [expr {$y + $tap_bottom + 0.04}] [expr {$array_right - 0.1}] [expr {$y + $tap_top - 0.04}]
     rect hvpsc [expr {$array_left + 0.4}] [expr {$y + $tap_bottom + 0.04}] [expr {$array_right - 0.4}] [expr {$y + $tap_top - 0.04}]
     rect metal1 $array_left [expr {$y + $tap_bottom}] $array_right [expr {$y + $tap_top}]
-    rect metal2 $array_left [expr {$y + $diffusion_bottom + 0.1}] $array_right [expr {$y - 0.2}]
+    foreach layer {metal2 metal3 metal4 metal5} {
+        rect $layer $array_left [expr {$y + $diffusion_bottom + 0.1}] $array_right [expr {$y - 0.2}]
+    }
+    foreach layer {via2 via3 via4} {
+        rect $layer [expr {$array_left + 0.3}] [expr {$y + $diffusion_bottom + 0.25}] [expr {$array_right - 0.3}] [expr {$y - 0.35}]
+    }
 }
 
 # Draw each unit's own wiring
@@ -247,6 +259,12 @@ dict for {key reach} $track_reach {
     if {![dict exists $bus_high $net] || [dict get $bus_high $net] < $y} { dict set bus_high $net $y }
 }
 
+# Draw the shields into the vss strap
+dict for {r tracks} $row_tracks {
+    set y [expr {$r * $pitch_y + $first_track + [lsearch -exact $tracks shield] * $track_pitch}]
+    rect metal2 $array_left [expr {$y - $track_width / 2.0}] $array_right [expr {$y + $track_width / 2.0}]
+}
+
 # Strap the drains of each core column on TopMetal1, and join each side in a comb
 set drain_width 3.0
 set comb_height 8.0
@@ -269,27 +287,36 @@ rect metal6 $comb_left [expr {$drain_n_top - $comb_height}] $comb_right $drain_n
 port_label drain_p metal6 $comb_left $drain_p_bottom $comb_right [expr {$drain_p_bottom + $comb_height}]
 port_label drain_n metal6 $comb_left [expr {$drain_n_top - $comb_height}] $comb_right $drain_n_top
 
-# Return the sources on the right-hand strap
+# Return the sources on the right-hand strap, Metal1 to Metal5
 set strap_left $array_right
-set strap_right [expr {$array_right + 6.0}]
+set strap_right [expr {$array_right + 12.0}]
 set strap_bottom [expr {$tap_bottom}]
 set strap_top [expr {($rows - 1) * $pitch_y + $diffusion_top}]
 rect metal1 $strap_left $strap_bottom [expr {$strap_left + 2.0}] $strap_top
 rect via1 [expr {$strap_left + 0.3}] [expr {$strap_bottom + 0.3}] [expr {$strap_left + 1.7}] [expr {$strap_top - 0.3}]
-rect via2 $strap_left $strap_bottom $strap_right $strap_top
-rect via3 [expr {$strap_left + 0.3}] [expr {$strap_bottom + 0.3}] [expr {$strap_right - 0.3}] [expr {$strap_top - 0.3}]
-port_label vss metal3 $strap_left $strap_bottom $strap_right $strap_top
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer $strap_left $strap_bottom $strap_right $strap_top
+}
+foreach layer {via2 via3 via4} {
+    rect $layer [expr {$strap_left + 0.3}] [expr {$strap_bottom + 0.3}] [expr {$strap_right - 0.3}] [expr {$strap_top - 0.3}]
+}
+port_label vss metal5 $strap_left $strap_bottom $strap_right $strap_top
 
-# Place the gate-to-ground switches beside the buses, two to a row
-# Each switch's drain bar crosses to its bus between the rows' gate tracks, where Metal2 is free.
+# Place the gate-to-ground switches beside the buses, side p by its capacitors below the array and side n above
 set switch_right [expr {[bus_x gate_n5] - 2.0}]
 set switch_finger_pitch 0.51
+set widest_half [expr {(1 << ($segments - 1)) * $switch_finger_pitch / 2.0 + 0.12}]
+set switch_step 6.0
+set switch_low 0
+set switch_high 0
 for {set k 0} {$k < $segments} {incr k} {
     set fingers [expr {1 << $k}]
     set half [expr {$fingers * $switch_finger_pitch / 2.0 + 0.12}]
     set x0 [expr {$switch_right - $half}]
-    set row_y [expr {($k + 1) * $pitch_y}]
-    set switch_y [dict create p [expr {$row_y - 4.0}] n [expr {$row_y + 0.3}]]
+    set switch_y [dict create \
+        p [expr {$drain_n_top - $comb_height - 4.0 - $k * $switch_step}] \
+        n [expr {$drain_p_bottom + $comb_height + 4.0 + $k * $switch_step}]]
+    set hold_x [expr {$switch_right - 2 * $widest_half - 3.0 - $k * $bus_pitch}]
     foreach side {p n} {
         set y0 [dict get $switch_y $side]
         place [lindex $switch_cells $k] $x0 $y0
@@ -307,6 +334,8 @@ for {set k 0} {$k < $segments} {incr k} {
                 rect metal2 [expr {$x - 0.12}] [expr {$y0 - 0.45}] [expr {$x + 0.12}] [expr {$y0 + 1.4}]
             }
         }
+        set switch_low [expr {min($switch_low, $y0 - 1.46)}]
+        set switch_high [expr {max($switch_high, $y0 - 1.06)}]
 
         # Run the switch drain to its bus
         set net gate_$side$k
@@ -317,21 +346,23 @@ for {set k 0} {$k < $segments} {incr k} {
         if {[dict get $bus_low $net] > $y} { dict set bus_low $net $y }
         if {[dict get $bus_high $net] < $y} { dict set bus_high $net $y }
 
-        # Take the gate bar out to the left
-        rect metal1 [expr {$x0 - $half - 2.0}] [expr {$y0 + 0.52}] [expr {$x0 - $half + 0.2}] [expr {$y0 + 0.72}]
+        # Take the gate bar out to the hold line
+        rect metal1 [expr {$hold_x - 0.2}] [expr {$y0 + 0.52}] [expr {$x0 - $half + 0.2}] [expr {$y0 + 0.72}]
+        rect via1 [expr {$hold_x - 0.12}] [expr {$y0 + 0.5}] [expr {$hold_x + 0.12}] [expr {$y0 + 0.74}]
+        rect metal2 [expr {$hold_x - 0.22}] [expr {$y0 + 0.40}] [expr {$hold_x + 0.22}] [expr {$y0 + 0.84}]
+        rect via2 [expr {$hold_x - 0.15}] [expr {$y0 + 0.47}] [expr {$hold_x + 0.15}] [expr {$y0 + 0.77}]
     }
 
     # Join both switches of segment k on hold_k
-    set xh [expr {$x0 - $half - 2.0}]
-    set low [expr {[dict get $switch_y p] + 0.52}]
-    set high [expr {[dict get $switch_y n] + 0.72}]
-    rect metal1 $xh $low [expr {$xh + 0.3}] $high
-    port_label hold$k metal1 $xh $low [expr {$xh + 0.3}] $high
+    set low [expr {[dict get $switch_y p] + 0.3}]
+    set high [expr {[dict get $switch_y n] + 0.94}]
+    rect metal3 [expr {$hold_x - 0.25}] $low [expr {$hold_x + 0.25}] $high
+    port_label hold$k metal3 [expr {$hold_x - 0.25}] $low [expr {$hold_x + 0.25}] $high
 }
 
 # Return the switch sources to the array's substrate ties
-rect metal1 [expr {$switch_right + 0.4}] $tap_bottom [expr {$switch_right + 1.4}] [expr {($segments + 1) * $pitch_y}]
-for {set r 0} {$r <= $segments + 1} {incr r} {
+rect metal1 [expr {$switch_right + 0.4}] $switch_low [expr {$switch_right + 1.4}] $switch_high
+for {set r 0} {$r < $rows} {incr r} {
     set y [expr {$r * $pitch_y}]
     rect metal1 [expr {$switch_right + 0.4}] [expr {$y + $tap_bottom}] $array_left [expr {$y + $tap_top}]
 }
