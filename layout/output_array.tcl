@@ -8,12 +8,13 @@ set core_columns 16
 set core_rows 8
 set segments 6
 
+# Switch fingers and capacitor sides of segments 0 to 5, as in the schematic
+set switch_finger_width 1.0
+set switch_length 0.13
+set capacitor_sides {1.81 2.58 3.68 5.23 7.42 10.52}
+
 # Output file, relative to the project root
-if {[info exists env(LAYOUT_GDS)]} {
-    set gds_file $env(LAYOUT_GDS)
-} else {
-    set gds_file build/layout/output_array.gds
-}
+set gds_file build/layout/output_array.gds
 
 # Round a coordinate onto the 0.01 um grid
 proc grid {value} {
@@ -51,6 +52,7 @@ proc place {cell x y} {
 }
 
 # Generate the unit, switches and capacitors in a scratch cell, which is never written
+# The generator refuses capacitor sides under 2 um unless its minimum is lowered to the rule's 1.14 um.
 drc off
 load scratch -silent
 set hv_args [list l $unit_length nf $unit_fingers m 1 conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -58,10 +60,9 @@ set unit_cell [generate sg13g2::sg13_hv_nmos unit w $unit_finger_width {*}$hv_ar
 set switch_cells {}
 for {set k 0} {$k < $segments} {incr k} {
     set fingers [expr {1 << $k}]
-    lappend switch_cells [generate sg13g2::sg13_lv_nmos switch$k w 1 l 0.13 nf $fingers m 1 \
+    lappend switch_cells [generate sg13g2::sg13_lv_nmos switch$k w $switch_finger_width l $switch_length nf $fingers m 1 \
         conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 }
-set capacitor_sides {1.81 2.58 3.68 5.23 7.42 10.52}
 set capacitor_cells {}
 foreach side $capacitor_sides {
     lappend capacitor_cells [generate sg13g2::cap_cmim capacitor$side w $side l $side wmin 1.14 lmin 1.14]
@@ -69,6 +70,7 @@ foreach side $capacitor_sides {
 load output_array -silent
 
 # Unit geometry from the generator, with the unit's origin at its centre
+# These offsets copy the kit generator's drawing of the device, so rerun drc and lvs after a kit update.
 set finger_pitch [expr {$unit_length + 0.38}]
 set diffusion_top [expr {$unit_finger_width / 2.0 - 0.095}]
 set diffusion_bottom [expr {-$unit_finger_width / 2.0 - 0.095}]
@@ -179,7 +181,7 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # Draw each unit's own wiring
-proc unit_wiring {c r kind side} {
+proc unit_wiring {c r kind} {
     global unit_fingers finger_pitch column_top column_bottom gate_bar_bottom gate_bar_top
     global diffusion_top diffusion_bottom half_width pitch_x pitch_y tap_top
     set x0 [expr {$c * $pitch_x}]
@@ -215,15 +217,15 @@ proc unit_wiring {c r kind side} {
 foreach unit $layout_units {
     lassign $unit c r side segment
     if {$segment eq "dummy"} {
-        unit_wiring $c $r dummy $side
+        unit_wiring $c $r dummy
     } else {
-        unit_wiring $c $r unit $side
+        unit_wiring $c $r unit
     }
 }
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         if {$r == 0 || $r == $rows - 1 || $c == 0 || $c == $columns - 1} {
-            unit_wiring $c $r ring none
+            unit_wiring $c $r ring
         }
     }
 }
@@ -304,7 +306,9 @@ port_label vss metal5 $strap_left $strap_bottom $strap_right $strap_top
 
 # Place the gate-to-ground switches beside the buses, side p by its capacitors below the array and side n above
 set switch_right [expr {[bus_x gate_n5] - 2.0}]
-set switch_finger_pitch 0.51
+set switch_finger_pitch [expr {$switch_length + 0.38}]
+set switch_top [expr {$switch_finger_width / 2.0 - 0.095}]
+set switch_bottom [expr {-$switch_finger_width / 2.0 - 0.095}]
 set widest_half [expr {(1 << ($segments - 1)) * $switch_finger_pitch / 2.0 + 0.12}]
 set switch_step 6.0
 set switch_low 0
@@ -322,40 +326,40 @@ for {set k 0} {$k < $segments} {incr k} {
         place [lindex $switch_cells $k] $x0 $y0
 
         # Tie the substrate under the switch
-        rect psd [expr {$x0 - $half + 0.05}] [expr {$y0 - 1.42}] [expr {$x0 + $half - 0.05}] [expr {$y0 - 1.1}]
-        rect psc [expr {$x0 - $half + 0.25}] [expr {$y0 - 1.42}] [expr {$x0 + $half - 0.25}] [expr {$y0 - 1.1}]
-        rect metal1 [expr {$x0 - $half}] [expr {$y0 - 1.46}] [expr {$switch_right + 1.4}] [expr {$y0 - 1.06}]
+        rect psd [expr {$x0 - $half + 0.05}] [expr {$y0 + $switch_bottom - 0.825}] [expr {$x0 + $half - 0.05}] [expr {$y0 + $switch_bottom - 0.505}]
+        rect psc [expr {$x0 - $half + 0.25}] [expr {$y0 + $switch_bottom - 0.825}] [expr {$x0 + $half - 0.25}] [expr {$y0 + $switch_bottom - 0.505}]
+        rect metal1 [expr {$x0 - $half}] [expr {$y0 + $switch_bottom - 0.865}] [expr {$switch_right + 1.4}] [expr {$y0 + $switch_bottom - 0.465}]
         for {set i 0} {$i <= $fingers} {incr i} {
             set x [expr {$x0 + ($i - $fingers / 2.0) * $switch_finger_pitch}]
             if {$i % 2 == 0} {
-                rect metal1 [expr {$x - 0.08}] [expr {$y0 - 1.1}] [expr {$x + 0.08}] [expr {$y0 - 0.4}]
+                rect metal1 [expr {$x - 0.08}] [expr {$y0 + $switch_bottom - 0.505}] [expr {$x + 0.08}] [expr {$y0 + $switch_bottom + 0.195}]
             } else {
-                rect via1 [expr {$x - 0.1}] [expr {$y0 - 0.4}] [expr {$x + 0.1}] [expr {$y0 + 0.2}]
-                rect metal2 [expr {$x - 0.12}] [expr {$y0 - 0.45}] [expr {$x + 0.12}] [expr {$y0 + 1.4}]
+                rect via1 [expr {$x - 0.1}] [expr {$y0 + $switch_bottom + 0.195}] [expr {$x + 0.1}] [expr {$y0 + $switch_top - 0.205}]
+                rect metal2 [expr {$x - 0.12}] [expr {$y0 + $switch_bottom + 0.145}] [expr {$x + 0.12}] [expr {$y0 + $switch_top + 0.995}]
             }
         }
-        set switch_low [expr {min($switch_low, $y0 - 1.46)}]
-        set switch_high [expr {max($switch_high, $y0 - 1.06)}]
+        set switch_low [expr {min($switch_low, $y0 + $switch_bottom - 0.865)}]
+        set switch_high [expr {max($switch_high, $y0 + $switch_bottom - 0.465)}]
 
         # Run the switch drain to its bus
         set net gate_$side$k
         set xb [bus_x $net]
-        set y [expr {$y0 + 1.2}]
+        set y [expr {$y0 + $switch_top + 0.795}]
         rect metal2 [expr {$x0 - $half}] [expr {$y - 0.2}] [expr {$xb + $bus_width / 2.0}] [expr {$y + 0.2}]
         rect via2 [expr {$xb - 0.15}] [expr {$y - 0.15}] [expr {$xb + 0.15}] [expr {$y + 0.15}]
         if {[dict get $bus_low $net] > $y} { dict set bus_low $net $y }
         if {[dict get $bus_high $net] < $y} { dict set bus_high $net $y }
 
         # Take the gate bar out to the hold line
-        rect metal1 [expr {$hold_x - 0.2}] [expr {$y0 + 0.52}] [expr {$x0 - $half + 0.2}] [expr {$y0 + 0.72}]
-        rect via1 [expr {$hold_x - 0.12}] [expr {$y0 + 0.5}] [expr {$hold_x + 0.12}] [expr {$y0 + 0.74}]
-        rect metal2 [expr {$hold_x - 0.22}] [expr {$y0 + 0.40}] [expr {$hold_x + 0.22}] [expr {$y0 + 0.84}]
-        rect via2 [expr {$hold_x - 0.15}] [expr {$y0 + 0.47}] [expr {$hold_x + 0.15}] [expr {$y0 + 0.77}]
+        rect metal1 [expr {$hold_x - 0.2}] [expr {$y0 + $switch_top + 0.115}] [expr {$x0 - $half + 0.2}] [expr {$y0 + $switch_top + 0.315}]
+        rect via1 [expr {$hold_x - 0.12}] [expr {$y0 + $switch_top + 0.095}] [expr {$hold_x + 0.12}] [expr {$y0 + $switch_top + 0.335}]
+        rect metal2 [expr {$hold_x - 0.22}] [expr {$y0 + $switch_top - 0.005}] [expr {$hold_x + 0.22}] [expr {$y0 + $switch_top + 0.435}]
+        rect via2 [expr {$hold_x - 0.15}] [expr {$y0 + $switch_top + 0.065}] [expr {$hold_x + 0.15}] [expr {$y0 + $switch_top + 0.365}]
     }
 
     # Join both switches of segment k on hold_k
-    set low [expr {[dict get $switch_y p] + 0.3}]
-    set high [expr {[dict get $switch_y n] + 0.94}]
+    set low [expr {[dict get $switch_y p] + $switch_top - 0.105}]
+    set high [expr {[dict get $switch_y n] + $switch_top + 0.535}]
     rect metal3 [expr {$hold_x - 0.25}] $low [expr {$hold_x + 0.25}] $high
     port_label hold$k metal3 [expr {$hold_x - 0.25}] $low [expr {$hold_x + 0.25}] $high
 }
