@@ -4,7 +4,7 @@ CELLS := preamp buffer_chain segment_driver output_array drain_tank mirror_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typical
 
-.PHONY: all deps netlists test full signoff clean layout
+.PHONY: all deps netlists test full signoff clean
 
 all: netlists
 
@@ -40,9 +40,15 @@ clean:
 	rm -rf build
 
 # Draw the output array
+.PHONY: layout layout-plot
 layout: build/layout/output_array.gds
+signoff: layout
 
 build/layout/output_array.gds: layout/output_array.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_array.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s $@
+
+# Plot the drawn array for the datasheet
+layout-plot: build/layout/output_array.gds
+	python3 layout/plot.py build/layout/output_array.gds layout/output_array.png
