@@ -17,7 +17,7 @@ Vselect select 0 0
 Bhold_low hold_low 0 V = {vdd} * v(select)
 Bhold_high hold_high 0 V = {vdd} * (1 - v(select))
 
-* Feed every gate from the bias; the array's own switches hold the others at ground
+* Feed every gate from the bias, and let the array's own switches hold the others at ground
 Rgate_p0 bias gate_p0 100k
 Rgate_p1 bias gate_p1 100k
 Rgate_p2 bias gate_p2 100k
