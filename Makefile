@@ -38,3 +38,17 @@ signoff: deps netlists
 
 clean:
 	rm -rf build
+
+# Draw the output array
+.PHONY: layout layout-plot
+layout: build/layout/output_array.gds
+signoff: layout
+
+build/layout/output_array.gds: layout/output_array.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_array.tcl > build/layout/magic.log 2>&1 < /dev/null
+	test -s $@
+
+# Plot the drawn array for the datasheet
+layout-plot: build/layout/output_array.gds
+	python3 layout/plot.py build/layout/output_array.gds layout/output_array.png
