@@ -33,4 +33,4 @@ The record below comes from `signoff sim signoff/kensa.toml backoff full span --
 
 The attempt does not meet backoff_dc_ratio at any corner. The ratio falls from 0.95 to 0.97 with the square drive (window bench, runs/backoff/window.md) to 0.79 to 0.81, and every other row that it could break stays met where it settled. The high range is untouched, so s_hi(0 dBm) is the square drive's, and the measured ratios give s_lo of about 1.78 at typical, 1.72 at slow_hot and 1.85 at slow_cold (s_hi(0 dBm) of runs/backoff/window.md over the ratio). The ratio would need s_lo of 2.8 to 2.9 with this high range, above the limit of 2.
 
-The pulse width follows gate delay, so the low range's shape moves with the corner, as the design review expects (V4). The replica is driven by the same narrow pulse, and the low range delivers more than the square drive at the same code (6.7 dBm at code 63 at typical), which narrows the span's margin but leaves it at 42.8 dB or more (V3). At fast_cold the low range does not settle within the bench's record.
+The pulse width follows gate delay, so the low range's shape moves with the corner, as the design review expects (V4). The replica is driven by the same narrow pulse, and the low range delivers about 1.5 dB more than the square drive at the same code (1.24 dBm at code 32 in the backoff bench against 0.30 dBm at code 34 in the window bench, both at typical). That is the replica leaving saturation at the top of the pulse (V3). It narrows the span's margin but leaves the span at 42.8 dB or more. At fast_cold the low range does not settle within the bench's record.
