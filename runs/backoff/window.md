@@ -55,3 +55,7 @@ s_hi at 0 dBm is 2.6 to 3.7% above s_hi(63) at every corner. Code 63 runs at the
 | typical, vdd 1.32 V, vpa 1.6 V | 0.968 | 1.94 | 1.444 | 4.4% |
 
 The window is shut at every corner with the square low-range drive, by 22 to 27% of s_hi. It stays shut with a 21.6% low-range pulse, by 3 to 8%. Apart from slow_hot it opens only for a low-range shape above 1.91 to 1.95, a pulse of about 12 to 15% duty held at every corner, and it is then at most 2.5 to 4.9% wide in s_hi. At slow_hot the least s_lo is 2.01, above the limit of 2 for any non-negative current, so the window is shut at slow_hot whatever the low range's shape, by 0.7%, unless v or eta_net rise there. The row can therefore not be met at every corner on this output stage by shaping the current alone.
+
+## Later commits of main
+
+Main 9fd9b97 and 5bda3cc slow the two largest segments' bias feed and change the replica loop's capacitors. A spot check of the window bench at typical on main 5bda3cc (build/signoff/spot_hi and spot_lo) gives s_hi(0 dBm) = 1.407 at code 13 (+1.16 dBm) and s_lo = 1.452 at code 34 (+0.57 dBm), a ratio of 0.969 against 0.968 on 9ee0f9b. The other corners were not rerun on 5bda3cc.
