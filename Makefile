@@ -39,15 +39,21 @@ signoff: deps netlists
 clean:
 	rm -rf build
 
-# Draw the output array
-.PHONY: layout layout-plot
+# Draw the output array, and merge its extracted fingers for the whole-circuit benches
+.PHONY: layout extracted layout-plot
 layout: build/layout/output_array.gds
-signoff: layout
+extracted: build/extracted/output_array.merged.spice
+signoff full: layout extracted
 
 build/layout/output_array.gds: layout/output_array.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_array.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s $@
+
+# Magic extracts every finger as a device, which makes a whole-circuit transient about four times slower
+build/extracted/output_array.merged.spice: build/layout/output_array.gds build/xschem/output_array.spice python/kensa/merge.py
+	signoff extract signoff/output_array.toml output_array
+	PYTHONPATH=python python3 -m kensa.merge build/extracted/output_array.spice $@
 
 # Plot the drawn array for the datasheet
 layout-plot: build/layout/output_array.gds
