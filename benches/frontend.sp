@@ -21,10 +21,18 @@ rsource_n emf_n in_n 50
 ipre vdd ibias_pre dc 100u
 ractive vdd active 10k
 
+* Load the pins as the top level does, 150 fF of pad and ESD a pin and 30 fF of coil line
+cpad_in_p in_p 0 150f
+cpad_in_n in_n 0 150f
+cpad_coil_p pre_p 0 150f
+cpad_coil_n pre_n 0 150f
+cw_coil_p pre_p 0 30f
+cw_coil_n pre_n 0 30f
+
 * Place the front end
 xpreamp in_p in_n pre_p pre_n ibias_pre active vdd 0 preamp
 xcoil pre_p pre_n preamp_coil
-xbuffer pre_p pre_n out_p out_n vdd 0 buffer_chain
+xbuffer pre_p pre_n out_p out_n active vdd 0 buffer_chain
 
 * Load each side with the segment driver inputs, 64 unit weights
 xload_np drive_p out_p 0 0 sg13_lv_nmos w=83.2u l=0.13u ng=64

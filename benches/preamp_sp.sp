@@ -14,10 +14,18 @@ ractive vdd active 10k
 vport1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 vport2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 
+* Load the pins as the top level does, 150 fF of pad and ESD a pin and 30 fF of coil line
+cpad_in_p in_p 0 150f
+cpad_in_n in_n 0 150f
+cpad_coil_p pre_p 0 150f
+cpad_coil_n pre_n 0 150f
+cw_coil_p pre_p 0 30f
+cw_coil_n pre_n 0 30f
+
 * Preamplifier with its coil and the buffer chain
 xpreamp in_p in_n pre_p pre_n ibias_pre active vdd 0 preamp
 xcoil pre_p pre_n preamp_coil
-xbuffer pre_p pre_n buffer_p buffer_n vdd 0 buffer_chain
+xbuffer pre_p pre_n buffer_p buffer_n active vdd 0 buffer_chain
 
 * Output ports behind DC blocks
 cblock3 pre_p port3 10n

@@ -14,7 +14,14 @@ vport2 rf_in_n 0 dc 0 ac 1 portnum 2 z0 50
 ipre vdd ibias_pre_bench 100u
 xpre rf_in_p rf_in_n coil_p coil_n ibias_pre_bench active vdd 0 preamp
 xcoil coil_p coil_n preamp_coil
-xbuf coil_p coil_n buffer_p buffer_n vdd 0 buffer_chain
+* Pin loads of the top level, pad and ESD and coil line
+cpad_rf_in_p rf_in_p 0 150f
+cpad_rf_in_n rf_in_n 0 150f
+cpad_coil_p coil_p 0 150f
+cpad_coil_n coil_n 0 150f
+cw_coil_p coil_p 0 30f
+cw_coil_n coil_n 0 30f
+xbuf coil_p coil_n buffer_p buffer_n active vdd 0 buffer_chain
 cw_buffer_p buffer_p 0 45f
 cw_buffer_n buffer_n 0 45f
 cblock3 coil_p port3 10n

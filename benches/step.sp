@@ -11,7 +11,7 @@ vsq_p sq_src_p 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fc-edge} {1/fc})
 vsq_n sq_src_n 0 pulse({vdd} 0 0 {edge} {edge} {0.5/fc-edge} {1/fc})
 rsq_p sq_src_p sq_p 50
 rsq_n sq_src_n sq_n 50
-xbuf sq_p sq_n carrier_p carrier_n vdd 0 buffer_chain
+xbuf sq_p sq_n carrier_p carrier_n active vdd 0 buffer_chain
 rload_p load_p 0 50
 rload_n load_n 0 50
 

@@ -6,7 +6,7 @@
 
 * Carrier path
 xpre rf_in_p rf_in_n coil_p coil_n ibias_pre active vdd vss preamp
-xbuf coil_p coil_n carrier_p carrier_n vdd vss buffer_chain
+xbuf coil_p coil_n carrier_p carrier_n active vdd vss buffer_chain
 
 * Bias
 xbias ibias range_hi active carrier_p carrier_n vbias ibias_pre vdd vss mirror_bias
@@ -38,4 +38,9 @@ cw_vbias vbias vss 60f
 * Coil pads and their lines
 cw_coil_p coil_p vss 30f
 cw_coil_n coil_n vss 30f
+* Pad and ESD capacitance of the carrier and coil pins, 100 to 200 fF a pin, taken at 150 fF
+cpad_rf_in_p rf_in_p vss 150f
+cpad_rf_in_n rf_in_n vss 150f
+cpad_coil_p coil_p vss 150f
+cpad_coil_n coil_n vss 150f
 .ends kensa

@@ -8,8 +8,9 @@ C {ipin.sym} -300 0 0 0 {name=p_in_p lab=in_p}
 C {ipin.sym} -300 40 0 0 {name=p_in_n lab=in_n}
 C {opin.sym} -300 80 0 0 {name=p_out_p lab=out_p}
 C {opin.sym} -300 120 0 0 {name=p_out_n lab=out_n}
-C {iopin.sym} -300 160 0 0 {name=p_vdd lab=vdd}
-C {iopin.sym} -300 200 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -300 160 0 0 {name=p_active lab=active}
+C {iopin.sym} -300 200 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -300 240 0 0 {name=p_vss lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
 w=8e-6
@@ -31,8 +32,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 0 270 -40 270 {lab=first_p}
-C {lab_pin.sym} -40 270 0 0 {name=l_R1_1 sig_type=std_logic lab=first_p}
+N 0 270 -40 270 {lab=feedback_p}
+C {lab_pin.sym} -40 270 0 0 {name=l_R1_1 sig_type=std_logic lab=feedback_p}
 N 0 330 -40 330 {lab=bias_p}
 C {lab_pin.sym} -40 330 0 0 {name=l_R1_2 sig_type=std_logic lab=bias_p}
 T {About 50 kohm self-bias from the first
@@ -166,8 +167,8 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-N 0 1170 -40 1170 {lab=first_n}
-C {lab_pin.sym} -40 1170 0 0 {name=l_R2_1 sig_type=std_logic lab=first_n}
+N 0 1170 -40 1170 {lab=feedback_n}
+C {lab_pin.sym} -40 1170 0 0 {name=l_R2_1 sig_type=std_logic lab=feedback_n}
 N 0 1230 -40 1230 {lab=bias_n}
 C {lab_pin.sym} -40 1230 0 0 {name=l_R2_2 sig_type=std_logic lab=bias_n}
 T {About 50 kohm self-bias from the first
@@ -280,5 +281,144 @@ N 1600 930 1560 930 {lab=vss}
 C {lab_pin.sym} 1560 930 0 0 {name=l_C4_2 sig_type=std_logic lab=vss}
 T {Estimated wire load, route to the segment
 drivers and replica} 1540 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 20 570 60 570 {lab=first_p}
+C {lab_pin.sym} 60 570 0 1 {name=l_M13_D sig_type=std_logic lab=first_p}
+N -20 600 -60 600 {lab=active}
+C {lab_pin.sym} -60 600 0 0 {name=l_M13_G sig_type=std_logic lab=active}
+N 20 630 60 630 {lab=feedback_p}
+C {lab_pin.sym} 60 630 0 1 {name=l_M13_S sig_type=std_logic lab=feedback_p}
+N 20 600 60 600 {lab=vss}
+C {lab_pin.sym} 60 600 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
+T {Closes the self-bias when active is high.
+At mid-supply its on resistance stays
+well under the 50 kohm of the resistor} -60 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M14
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 420 570 460 570 {lab=first_p}
+C {lab_pin.sym} 460 570 0 1 {name=l_M14_S sig_type=std_logic lab=first_p}
+N 380 600 340 600 {lab=active_b}
+C {lab_pin.sym} 340 600 0 0 {name=l_M14_G sig_type=std_logic lab=active_b}
+N 420 630 460 630 {lab=feedback_p}
+C {lab_pin.sym} 460 630 0 1 {name=l_M14_D sig_type=std_logic lab=feedback_p}
+N 420 600 460 600 {lab=vdd}
+C {lab_pin.sym} 460 600 0 1 {name=l_M14_B sig_type=std_logic lab=vdd}
+T {PMOS half of the self-bias switch,
+twice the NMOS} 340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M15
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 820 570 860 570 {lab=bias_p}
+C {lab_pin.sym} 860 570 0 1 {name=l_M15_D sig_type=std_logic lab=bias_p}
+N 780 600 740 600 {lab=active_b}
+C {lab_pin.sym} 740 600 0 0 {name=l_M15_G sig_type=std_logic lab=active_b}
+N 820 630 860 630 {lab=vss}
+C {lab_pin.sym} 860 630 0 1 {name=l_M15_S sig_type=std_logic lab=vss}
+N 820 600 860 600 {lab=vss}
+C {lab_pin.sym} 860 600 0 1 {name=l_M15_B sig_type=std_logic lab=vss}
+T {Holds the first gate at vss when active
+is low, so every stage rests at a rail.
+Small, to add little to the input node} 740 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M16
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 20 1470 60 1470 {lab=first_n}
+C {lab_pin.sym} 60 1470 0 1 {name=l_M16_D sig_type=std_logic lab=first_n}
+N -20 1500 -60 1500 {lab=active}
+C {lab_pin.sym} -60 1500 0 0 {name=l_M16_G sig_type=std_logic lab=active}
+N 20 1530 60 1530 {lab=feedback_n}
+C {lab_pin.sym} 60 1530 0 1 {name=l_M16_S sig_type=std_logic lab=feedback_n}
+N 20 1500 60 1500 {lab=vss}
+C {lab_pin.sym} 60 1500 0 1 {name=l_M16_B sig_type=std_logic lab=vss}
+T {Closes the self-bias when active is high.
+At mid-supply its on resistance stays
+well under the 50 kohm of the resistor} -60 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M17
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 420 1470 460 1470 {lab=first_n}
+C {lab_pin.sym} 460 1470 0 1 {name=l_M17_S sig_type=std_logic lab=first_n}
+N 380 1500 340 1500 {lab=active_b}
+C {lab_pin.sym} 340 1500 0 0 {name=l_M17_G sig_type=std_logic lab=active_b}
+N 420 1530 460 1530 {lab=feedback_n}
+C {lab_pin.sym} 460 1530 0 1 {name=l_M17_D sig_type=std_logic lab=feedback_n}
+N 420 1500 460 1500 {lab=vdd}
+C {lab_pin.sym} 460 1500 0 1 {name=l_M17_B sig_type=std_logic lab=vdd}
+T {PMOS half of the self-bias switch,
+twice the NMOS} 340 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=M18
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 820 1470 860 1470 {lab=bias_n}
+C {lab_pin.sym} 860 1470 0 1 {name=l_M18_D sig_type=std_logic lab=bias_n}
+N 780 1500 740 1500 {lab=active_b}
+C {lab_pin.sym} 740 1500 0 0 {name=l_M18_G sig_type=std_logic lab=active_b}
+N 820 1530 860 1530 {lab=vss}
+C {lab_pin.sym} 860 1530 0 1 {name=l_M18_S sig_type=std_logic lab=vss}
+N 820 1500 860 1500 {lab=vss}
+C {lab_pin.sym} 860 1500 0 1 {name=l_M18_B sig_type=std_logic lab=vss}
+T {Holds the first gate at vss when active
+is low, so every stage rests at a rail.
+Small, to add little to the input node} 740 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=M19
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 20 1770 60 1770 {lab=vdd}
+C {lab_pin.sym} 60 1770 0 1 {name=l_M19_S sig_type=std_logic lab=vdd}
+N -20 1800 -60 1800 {lab=active}
+C {lab_pin.sym} -60 1800 0 0 {name=l_M19_G sig_type=std_logic lab=active}
+N 20 1830 60 1830 {lab=active_b}
+C {lab_pin.sym} 60 1830 0 1 {name=l_M19_D sig_type=std_logic lab=active_b}
+N 20 1800 60 1800 {lab=vdd}
+C {lab_pin.sym} 60 1800 0 1 {name=l_M19_B sig_type=std_logic lab=vdd}
+T {Enable inverter, logic size} -60 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M20
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 420 1770 460 1770 {lab=active_b}
+C {lab_pin.sym} 460 1770 0 1 {name=l_M20_D sig_type=std_logic lab=active_b}
+N 380 1800 340 1800 {lab=active}
+C {lab_pin.sym} 340 1800 0 0 {name=l_M20_G sig_type=std_logic lab=active}
+N 420 1830 460 1830 {lab=vss}
+C {lab_pin.sym} 460 1830 0 1 {name=l_M20_S sig_type=std_logic lab=vss}
+N 420 1800 460 1800 {lab=vss}
+C {lab_pin.sym} 460 1800 0 1 {name=l_M20_B sig_type=std_logic lab=vss}
+T {Enable inverter, logic size} 340 1850 0 0 0.2 0.2 {}
 T {KENSA buffer chain} -300 -250 0 0 0.4 0.4 {}
 T {MOS junction areas are left at 0, so the kit subcircuits compute them.} -300 -200 0 0 0.25 0.25 {}
+T {With active low the self-bias opens and the first gates are held at vss, so every stage rests at a rail.} -300 -170 0 0 0.25 0.25 {}

@@ -23,6 +23,9 @@ T {out_p} 115 -46 0 1 0.2 0.2 {}
 L 4 140 40 120 40 {}
 B 5 137.5 37.5 142.5 42.5 {name=out_n dir=out}
 T {out_n} 115 34 0 1 0.2 0.2 {}
+L 4 -140 80 -120 80 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=active dir=in}
+T {active} -115 74 0 0 0.2 0.2 {}
 L 4 0 -120 0 -100 {}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 T {vdd} 4 -96 0 0 0.2 0.2 {}

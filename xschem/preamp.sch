@@ -203,18 +203,20 @@ T {Wide, so its source-gate drop stays between
 mid-supply} 1540 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=C4
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=34.3e-6
+l=34.3e-6
 m=1
 spiceprefix=X}
 N 1200 870 1160 870 {lab=out_p}
 C {lab_pin.sym} 1160 870 0 0 {name=l_C4_1 sig_type=std_logic lab=out_p}
 N 1200 930 1160 930 {lab=vss}
 C {lab_pin.sym} 1160 930 0 0 {name=l_C4_2 sig_type=std_logic lab=vss}
-T {1.95 pF to vss tunes the 30 nH off-core coil
+T {1.77 pF to vss tunes the 30 nH off-core coil
 to 836.5 MHz with the device, neutralising and
-wire load, centred a little high for the slow
-corners, whose capacitors are 10% larger.
+wire load and the 180 fF of pad, ESD and coil
+line at each coil pin. It is centred a little
+high for the slow corners, whose capacitors
+are 10% larger.
 It goes to vss rather than across the
 outputs because it must also short the even
 harmonics, which otherwise move the buffer
@@ -321,18 +323,20 @@ T {Wide, so its source-gate drop stays between
 mid-supply} 2340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C8
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=34.3e-6
+l=34.3e-6
 m=1
 spiceprefix=X}
 N 2000 870 1960 870 {lab=out_n}
 C {lab_pin.sym} 1960 870 0 0 {name=l_C8_1 sig_type=std_logic lab=out_n}
 N 2000 930 1960 930 {lab=vss}
 C {lab_pin.sym} 1960 930 0 0 {name=l_C8_2 sig_type=std_logic lab=vss}
-T {1.95 pF to vss tunes the 30 nH off-core coil
+T {1.77 pF to vss tunes the 30 nH off-core coil
 to 836.5 MHz with the device, neutralising and
-wire load, centred a little high for the slow
-corners, whose capacitors are 10% larger.
+wire load and the 180 fF of pad, ESD and coil
+line at each coil pin. It is centred a little
+high for the slow corners, whose capacitors
+are 10% larger.
 It goes to vss rather than across the
 outputs because it must also short the even
 harmonics, which otherwise move the buffer
