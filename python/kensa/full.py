@@ -17,7 +17,7 @@ COLUMNS = ["time", "vload", "ipa", "idd", "vdp", "vdn"]
 
 
 def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_OHMS):
-    """pout_dbm, drain_eff_pct, pdc_total_mw, hd3_dbc and vds_peak_v of one settled record; the peak spans the whole record."""
+    """pout_dbm, drain_eff_pct, pdc_total_mw, hd2_dbc, hd3_dbc and vds_peak_v of one settled record; the peak spans the whole record."""
     time = columns["time"]
     waveform.settled(time, columns["ipa"], frequency)
     tones = waveform.harmonics(time, columns["vload"], frequency, periods, 3)
@@ -33,6 +33,7 @@ def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_
         "drain_eff_pct": 100 * pout / output_stage,
         "pdc_total_mw": 1e3 * (output_stage + drivers),
         "pdc_output_mw": 1e3 * output_stage,
+        "hd2_dbc": 20 * np.log10(abs(tones[2]) / abs(tones[1])),
         "hd3_dbc": 20 * np.log10(abs(tones[3]) / abs(tones[1])),
         "vds_peak_v": peak,
     }

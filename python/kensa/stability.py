@@ -36,11 +36,24 @@ def read(path, ports=4):
     return data[:, 0], matrix
 
 
-def differential(frequency, matrix, z0=50.0):
-    """The differential-mode two-port of a four-port whose ports are in+, in-, out+, out-."""
+def mixed(frequency, matrix, z0=50.0):
+    """Mixed-mode S-matrix of a four-port whose ports are in+, in-, out+, out-, ordered as d1, d2, c1, c2."""
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=matrix, z0=z0)
     network.se2gmm(p=2)
-    return network.s[:, :2, :2]
+    return network.s
+
+
+def differential(frequency, matrix, z0=50.0):
+    """The differential-mode two-port of a four-port whose ports are in+, in-, out+, out-."""
+    return mixed(frequency, matrix, z0)[:, :2, :2]
+
+
+def common(frequency, matrix, z0=50.0):
+    """The common-mode two-port, as both sides of each pair driven 1:1 in phase."""
+    return mixed(frequency, matrix, z0)[:, 2:, 2:]
+
+
+MODES = {"differential": differential, "common": common}
 
 
 def rollett(two_port):
@@ -54,14 +67,16 @@ def rollett(two_port):
     return k, np.abs(delta)
 
 
-def worst(records, band=BAND_HZ):
-    """Least K and largest |delta| over the band, across every record."""
+def worst(records, band=BAND_HZ, mode="differential"):
+    """Least K and largest |delta| over the band, across every record, in one mode."""
+    if mode not in MODES:
+        raise MeasureError(f"no mode {mode!r}; the modes are {', '.join(MODES)}")
     k_min, delta_max = np.inf, -np.inf
     for path in records:
         frequency, matrix = read(path)
         if frequency.min() > band[0] * 1.001 or frequency.max() < band[1] * 0.999:
             raise MeasureError(f"{path}: covers {frequency.min():.3g} to {frequency.max():.3g} Hz, not the whole band")
-        k, delta = rollett(differential(frequency, matrix))
+        k, delta = rollett(MODES[mode](frequency, matrix))
         inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
         k_min, delta_max = min(k_min, float(k[inside].min())), max(delta_max, float(delta[inside].max()))
     return k_min, delta_max
@@ -71,11 +86,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", nargs="*", default=["preamp_sp.dat", "output_sp.dat"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--mode", default="differential", help="differential or common")
     args = parser.parse_args()
     try:
         if not args.records:
             raise MeasureError("no record given")
-        k_min, delta_max = worst([Path(args.dir) / record for record in args.records])
+        k_min, delta_max = worst([Path(args.dir) / record for record in args.records], mode=args.mode)
     except MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

@@ -66,3 +66,18 @@ def test_peak_during_start_up_counts():
     early = columns["vdn"].copy()
     early[5] = 3.4
     assert full.figures(dict(columns, vdn=early), 1.5, 1.2)["vds_peak_v"] == pytest.approx(3.4)
+
+
+def test_second_harmonic_is_its_own_tone():
+    values = full.record(CASES / "full_hd2.dat", vpa=1.5, vdd=1.2)
+    assert values["hd2_dbc"] == pytest.approx(-36.0, abs=0.05)
+    assert values["hd3_dbc"] == pytest.approx(-30.0, abs=0.05)
+    assert values["pout_dbm"] == pytest.approx(13.0103, abs=0.01)
+
+
+def test_second_harmonic_tracks_its_amplitude():
+    columns = read(CASES / "full_hd2.dat", full.COLUMNS)
+    clean = read(CASES / "full_settled.dat", full.COLUMNS)["vload"]
+    doubled = dict(columns, vload=clean + 2 * (columns["vload"] - clean))
+    assert full.figures(doubled, 1.5, 1.2)["hd2_dbc"] == pytest.approx(-36.0 + 6.0206, abs=0.05)
+    assert full.figures(doubled, 1.5, 1.2)["hd3_dbc"] == pytest.approx(-30.0, abs=0.05)

@@ -71,3 +71,40 @@ def test_ports_that_skip_a_number_fail(tmp_path):
     gapped.write_text(text)
     with pytest.raises(MeasureError):
         stability.worst([gapped])
+
+
+def test_common_mode_is_taken_from_its_own_mode():
+    k_min, delta_max = stability.worst([CASES / "sp_cm_unstable.dat"], mode="common")
+    assert k_min == pytest.approx(-0.04525, abs=1e-3)
+    assert delta_max == pytest.approx(0.24, abs=1e-3)
+    k_min, delta_max = stability.worst([CASES / "sp_dm_unstable.dat"], mode="common")
+    assert k_min == pytest.approx(2.11613, abs=1e-3)
+    assert delta_max == pytest.approx(0.251189, abs=1e-3)
+
+
+def test_differential_mode_ignores_an_unstable_common_mode():
+    assert stability.worst([CASES / "sp_cm_unstable.dat"])[0] == pytest.approx(1.24822, abs=1e-3)
+    assert stability.worst([CASES / "sp_dm_unstable.dat"])[0] == pytest.approx(-0.04525, abs=1e-3)
+
+
+def test_common_mode_worst_of_two_in_either_order():
+    unstable, stable = CASES / "sp_cm_unstable.dat", CASES / "sp_dm_unstable.dat"
+    for order in ([unstable, stable], [stable, unstable]):
+        k_min, delta_max = stability.worst(order, mode="common")
+        assert k_min == pytest.approx(-0.04525, abs=1e-3)
+        assert delta_max == pytest.approx(0.251189, abs=1e-3)
+
+
+def test_common_mode_sees_both_sides_in_phase():
+    frequency, matrix = stability.read(CASES / "sp_unstable.dat")
+    two_port = stability.common(frequency, matrix)
+    assert two_port[0] == pytest.approx(np.array([[0.8, 0.2], [4.0, 0.7]]), abs=1e-9)
+    crossed = matrix[:, [0, 1, 3, 2]][:, :, [0, 1, 3, 2]]
+    assert stability.common(frequency, crossed)[0, 1, 0] == pytest.approx(4.0, abs=1e-9)
+
+
+def test_unknown_mode_and_missing_record_fail(tmp_path):
+    with pytest.raises(MeasureError, match="mode"):
+        stability.worst([CASES / "sp_pad3db.dat"], mode="even")
+    with pytest.raises(MeasureError):
+        stability.worst([tmp_path / "output_sp.dat"], mode="common")

@@ -46,6 +46,11 @@ def full_cases():
     # Half the load amplitude, for a known 6.02 dB step
     write("full_half.dat", header, [time, vload / 2, ipa, idd, vdp, vdn], "1.0 V peak at the load: pout 6.9897 dBm")
 
+    # Second harmonic 36 dB and third 30 dB down, at unequal phases
+    distorted = (2.0 * np.sin(phase) + 2.0 * 10 ** (-36 / 20) * np.sin(2 * phase + 1.1)
+                 + 2.0 * 10 ** (-30 / 20) * np.sin(3 * phase + 0.4))
+    write("full_hd2.dat", header, [time, distorted, ipa, idd, vdp, vdn], "hd2 -36 dBc and hd3 -30 dBc at the load")
+
     text = (HERE / "full_settled.dat").read_text().split("\n")
     text[40] = text[40].replace("e", "x", 1)
     (HERE / "full_garbled.dat").write_text("\n".join(text))
@@ -96,6 +101,25 @@ def stability_cases():
     write_sparams("sp_narrow.dat", [four_port(pad(3.0))] * narrow.size, narrow, "3 dB pads from 0.5 to 2 GHz only")
 
 
+def mixed_four_port(differential, common):
+    """Single-ended four-port (in+, in-, out+, out-) of given differential and common-mode two-ports, modes uncoupled."""
+    mixed = np.zeros((4, 4), dtype=complex)
+    mixed[:2, :2] = differential
+    mixed[2:, 2:] = common
+    transform = np.array([[1, -1, 0, 0], [0, 0, 1, -1], [1, 1, 0, 0], [0, 0, 1, 1]]) / np.sqrt(2)
+    return transform.T @ mixed @ transform
+
+
+def common_mode_cases():
+    frequency = np.linspace(0.1e9, 3e9, 30)
+    amplifier = np.array([[0.8, 0.2], [4.0, 0.7]], dtype=complex)
+    write_sparams("sp_cm_unstable.dat", [mixed_four_port(pad(3.0), amplifier)] * frequency.size, frequency,
+                  "differential mode 3 dB pads, common mode the amplifier of sp_unstable.dat (K = -0.04525)")
+    write_sparams("sp_dm_unstable.dat", [mixed_four_port(amplifier, pad(6.0))] * frequency.size, frequency,
+                  "differential mode the amplifier, common mode 6 dB pads: K = 2.11613, |delta| = 0.251189")
+
+
 if __name__ == "__main__":
     full_cases()
     stability_cases()
+    common_mode_cases()
