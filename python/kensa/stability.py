@@ -67,18 +67,41 @@ def rollett(two_port):
     return k, np.abs(delta)
 
 
-def worst(records, band=BAND_HZ, mode="differential"):
-    """Least K and largest |delta| over the band, across every record, in one mode."""
+def open_input(two_port):
+    """|S11| seen with port 2 open, for a port that nothing outside the core terminates (reflection +1)."""
+    s11, s12, s21, s22 = two_port[:, 0, 0], two_port[:, 0, 1], two_port[:, 1, 0], two_port[:, 1, 1]
+    if np.any(np.isclose(s22, 1)):
+        raise MeasureError("S22 is 1, so the input with port 2 open is undefined")
+    return np.abs(s11 + s12 * s21 / (1 - s22))
+
+
+def modal(path, band, mode):
+    """Frequencies inside the band and the two-port of one mode, from one record."""
     if mode not in MODES:
         raise MeasureError(f"no mode {mode!r}; the modes are {', '.join(MODES)}")
+    frequency, matrix = read(path)
+    if frequency.min() > band[0] * 1.001 or frequency.max() < band[1] * 0.999:
+        raise MeasureError(f"{path}: covers {frequency.min():.3g} to {frequency.max():.3g} Hz, not the whole band")
+    inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
+    return frequency[inside], MODES[mode](frequency, matrix)[inside]
+
+
+def worst_open(records, band=BAND_HZ, mode="differential"):
+    """Largest input reflection with port 2 open over the band, across every record."""
+    largest = -np.inf
+    for path in records:
+        _, two_port = modal(path, band, mode)
+        largest = max(largest, float(open_input(two_port).max()))
+    return largest
+
+
+def worst(records, band=BAND_HZ, mode="differential"):
+    """Least K and largest |delta| over the band, across every record, in one mode."""
     k_min, delta_max = np.inf, -np.inf
     for path in records:
-        frequency, matrix = read(path)
-        if frequency.min() > band[0] * 1.001 or frequency.max() < band[1] * 0.999:
-            raise MeasureError(f"{path}: covers {frequency.min():.3g} to {frequency.max():.3g} Hz, not the whole band")
-        k, delta = rollett(MODES[mode](frequency, matrix))
-        inside = (frequency >= band[0] * 0.999) & (frequency <= band[1] * 1.001)
-        k_min, delta_max = min(k_min, float(k[inside].min())), max(delta_max, float(delta[inside].max()))
+        _, two_port = modal(path, band, mode)
+        k, delta = rollett(two_port)
+        k_min, delta_max = min(k_min, float(k.min())), max(delta_max, float(delta.max()))
     return k_min, delta_max
 
 
@@ -87,16 +110,22 @@ def main():
     parser.add_argument("records", nargs="*", default=["preamp_sp.dat", "output_sp.dat"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--mode", default="differential", help="differential or common")
+    parser.add_argument("--open", action="store_true", help="also print the worst input reflection with port 2 open")
+    parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args()
     try:
         if not args.records:
             raise MeasureError("no record given")
-        k_min, delta_max = worst([Path(args.dir) / record for record in args.records], mode=args.mode)
+        records = [Path(args.dir) / record for record in args.records]
+        k_min, delta_max = worst(records, mode=args.mode)
+        reflection = worst_open(records, mode=args.mode) if args.open else None
     except MeasureError as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
-    print(f"k_min = {k_min:.6g}")
-    print(f"delta_max = {delta_max:.6g}")
+    print(f"{args.prefix}k_min = {k_min:.6g}")
+    print(f"{args.prefix}delta_max = {delta_max:.6g}")
+    if reflection is not None:
+        print(f"{args.prefix}input_open_max = {reflection:.6g}")
     return 0
 
 

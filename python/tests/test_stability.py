@@ -108,3 +108,28 @@ def test_unknown_mode_and_missing_record_fail(tmp_path):
         stability.worst([CASES / "sp_pad3db.dat"], mode="even")
     with pytest.raises(MeasureError):
         stability.worst([tmp_path / "output_sp.dat"], mode="common")
+
+
+def test_open_output_reflection_has_the_sign_of_an_open():
+    amplifier = np.array([[[0.8, 0.2], [4.0, 0.7]]], dtype=complex)
+    assert stability.open_input(amplifier)[0] == pytest.approx(0.8 + 0.8 / 0.3, abs=1e-9)
+    shorted = amplifier.copy()
+    shorted[0, 1, 1] = -0.7
+    assert stability.open_input(shorted)[0] == pytest.approx(0.8 + 0.8 / 1.7, abs=1e-9)
+
+
+def test_open_output_worst_of_two_in_either_order():
+    unstable, stable = CASES / "sp_cm_unstable.dat", CASES / "sp_dm_unstable.dat"
+    for order in ([unstable, stable], [stable, unstable]):
+        assert stability.worst_open(order, mode="common") == pytest.approx(0.8 + 0.8 / 0.3, abs=1e-3)
+    assert stability.worst_open([stable], mode="common") == pytest.approx(0.251189, abs=1e-3)
+    assert stability.worst_open([unstable]) == pytest.approx(0.501187, abs=1e-3)
+
+
+def test_open_output_fails_on_a_lossless_output_or_a_bad_record(tmp_path):
+    with pytest.raises(MeasureError, match="open"):
+        stability.open_input(np.array([[[0.5, 0.1], [2.0, 1.0]]], dtype=complex))
+    with pytest.raises(MeasureError, match="band"):
+        stability.worst_open([CASES / "sp_narrow.dat"], mode="common")
+    with pytest.raises(MeasureError):
+        stability.worst_open([tmp_path / "preamp_sp.dat"], mode="common")
