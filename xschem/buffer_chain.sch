@@ -283,8 +283,8 @@ T {Estimated wire load, route to the segment
 drivers and replica} 1540 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -297,12 +297,13 @@ C {lab_pin.sym} 60 630 0 1 {name=l_M13_S sig_type=std_logic lab=feedback_p}
 N 20 600 60 600 {lab=vss}
 C {lab_pin.sym} 60 600 0 1 {name=l_M13_B sig_type=std_logic lab=vss}
 T {Closes the self-bias when active is high.
-At mid-supply its on resistance stays
-well under the 50 kohm of the resistor} -60 650 0 0 0.2 0.2 {}
+At mid-supply it adds 0.5 kohm (fast_cold)
+to 23 kohm (slow_cold) to the 50 kohm of
+the resistor, which only slows the bias} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M14
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -336,8 +337,8 @@ is low, so every stage rests at a rail.
 Small, to add little to the input node} 740 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M16
 l=0.13u
-w=2u
-ng=1
+w=4u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -350,12 +351,13 @@ C {lab_pin.sym} 60 1530 0 1 {name=l_M16_S sig_type=std_logic lab=feedback_n}
 N 20 1500 60 1500 {lab=vss}
 C {lab_pin.sym} 60 1500 0 1 {name=l_M16_B sig_type=std_logic lab=vss}
 T {Closes the self-bias when active is high.
-At mid-supply its on resistance stays
-well under the 50 kohm of the resistor} -60 1550 0 0 0.2 0.2 {}
+At mid-supply it adds 0.5 kohm (fast_cold)
+to 23 kohm (slow_cold) to the 50 kohm of
+the resistor, which only slows the bias} -60 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=M17
 l=0.13u
-w=4u
-ng=2
+w=8u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
