@@ -45,6 +45,11 @@ sp lin 146 0.1G 3G
 set wr_singlescale
 set wr_vecnames
 wrdata preamp_sp.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* Print the peak of the differential gain into the 100 ohm output port
+let differential_gain = (S_3_1 - S_3_2 - S_4_1 + S_4_2)/2
+let sdd21_peak_db = vecmax(db(differential_gain))
+print sdd21_peak_db
 .endc
 
 .end
