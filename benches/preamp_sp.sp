@@ -14,10 +14,18 @@ ractive vdd active 10k
 vport1 in_p 0 dc 0 ac 1 portnum 1 z0 50
 vport2 in_n 0 dc 0 ac 1 portnum 2 z0 50
 
+* Load the pins as the top level does, 150 fF of pad and ESD a pin and 30 fF of coil line
+cpad_in_p in_p 0 150f
+cpad_in_n in_n 0 150f
+cpad_coil_p pre_p 0 150f
+cpad_coil_n pre_n 0 150f
+cw_coil_p pre_p 0 30f
+cw_coil_n pre_n 0 30f
+
 * Preamplifier with its coil and the buffer chain
 xpreamp in_p in_n pre_p pre_n ibias_pre active vdd 0 preamp
 xcoil pre_p pre_n preamp_coil
-xbuffer pre_p pre_n buffer_p buffer_n vdd 0 buffer_chain
+xbuffer pre_p pre_n buffer_p buffer_n active vdd 0 buffer_chain
 
 * Output ports behind DC blocks
 cblock3 pre_p port3 10n
@@ -37,6 +45,11 @@ sp lin 146 0.1G 3G
 set wr_singlescale
 set wr_vecnames
 wrdata preamp_sp.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+
+* Print the peak of the differential gain into the 100 ohm output port
+let differential_gain = (S_3_1 - S_3_2 - S_4_1 + S_4_2)/2
+let sdd21_peak_db = vecmax(db(differential_gain))
+print sdd21_peak_db
 .endc
 
 .end
