@@ -32,12 +32,14 @@ Rdrive1 drive1_source drive_en1 500
 Venable32 enable32_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Renable32 enable32_source enable32 500
 
-* weight 1 and weight 32 segments with their units
+* weight 1 and weight 32 segments with their units and the array's gate-to-ground switches
 X1 in drive_en1 bias_en1 vbias drive1 gate1 hold1 vdd 0 segment_driver weight=1
+XMhold1 gate1 hold1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain1 vpa drain1 2.4k
 
 X32 in enable32 enable32 vbias drive32 gate32 hold32 vdd 0 segment_driver weight=32
+XMhold32 gate32 hold32 0 0 sg13_lv_nmos w=32u l=0.13u ng=32
 XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XMunit32_2 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
