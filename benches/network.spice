@@ -2,16 +2,16 @@
 * The balun and the L-match are off-core coils. Each coil has a series resistance
 * for Q 10 at 836.5 MHz. The primary's Q is taken on its whole differential
 * inductance (4.5 nH) and its resistance is split between the two halves.
-* With 5.8 pF across the drains (tank and array) the drains see about 85 ohm
-* differential at a loaded Q near 2.6, and 69% of the fundamental reaches the load.
+* With 5.5 pF across the drains (tank and drawn array) the drains see about 73 ohm
+* differential, and about 69% of the fundamental reaches the load.
 
 .subckt output_network out_p out_n vpa load_p load_n
 .param omega={2*3.14159265359*836.5e6}
 .param half=1.36n khalf=0.9 ksec=0.73
 .param primary={2*half*(1+khalf)}
 .param secondary=5.45n
-.param series=2.5n
-.param shunt=2.0p
+.param series=3.0n
+.param shunt=2.5p
 
 * primary halves, centre tap on vpa
 Lpa out_p pa {half}

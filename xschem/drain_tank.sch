@@ -7,15 +7,15 @@ E {}
 C {iopin.sym} 0 -200 0 0 {name=p1 lab=drain_p}
 C {iopin.sym} 0 -170 0 0 {name=p2 lab=drain_n}
 C {iopin.sym} 0 -140 0 0 {name=p3 lab=vss}
-T {Four MIM units of 1.15 pF (4.6 pF in all) across the drains tune the balun primary with the drawn array's
+T {Four MIM units of 1.08 pF (4.3 pF in all) across the drains tune the balun primary with the drawn array's
 extracted drain capacitance (about 1.26 pF a drain) to 836.5 MHz at a loaded Q near 2.6. The value was set for the most
 power at slow_hot and at ss with bcs capacitors, because the array's drain capacitance under full swing is larger than at its bias point.
 A split into two capacitors with the midpoint on vss would need four times the MIM area,
 and the off-core centre tap already holds the even harmonics, so the tank stays across the drains.} 300 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 60 0 0 0 {name=CTP[1:0]
 model=cap_cmim
-w=27.6u
-l=27.6u
+w=26.75u
+l=26.75u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 60 -30 0 1 {name=l1 sig_type=std_logic lab=drain_p}
@@ -25,8 +25,8 @@ Half of the units face each way, so the
 bottom-plate parasitic loads both drains alike.} 160 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=CTN[1:0]
 model=cap_cmim
-w=27.6u
-l=27.6u
+w=26.75u
+l=26.75u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 1 {name=l3 sig_type=std_logic lab=drain_n}

@@ -23,7 +23,7 @@ out of the replica loop. The buffer offset (a few mV) adds to the segment bias,
 because the replica gate is not fed from vbias.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink (M31) sets that slew.
-The shares are set for about 105 and 390 uA at slow_hot and run about 10 % higher at
+The shares are set for about 100 and 420 uA at slow_hot and run about 10 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
@@ -228,8 +228,8 @@ T {Copy of M10: 100 uA
 into the preamplifier} 920 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13
 l=0.5u
-w=55u
-ng=6
+w=50u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -241,13 +241,13 @@ C {lab_pin.sym} 1260 -300 0 0 {name=l123 sig_type=std_logic lab=pbias}
 N 1320 -270 1320 -250 {lab=rdrain}
 C {lab_pin.sym} 1320 -250 0 1 {name=l125 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1320 -300 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {55u: low-range share, about 105 uA at
-slow_hot, set low for the range offset
-that the span needs} 1240 -230 0 0 0.2 0.2 {}
+T {50u in 12.5 um fingers like M10: low-range
+share, about 100 uA, set low for the range
+offset that the span needs} 1240 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
 l=0.5u
-w=145u
-ng=8
+w=200u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -259,10 +259,10 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l132 sig_type=std_logic lab=share_hi}
 N 1640 -270 1640 -250 {lab=rdrain}
 C {lab_pin.sym} 1640 -250 0 1 {name=l134 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1640 -300 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {145u: adds the high-range share, about 390 uA
-in all at slow_hot by width, 1.25 times the 16 um unit's
-share for the 20 um unit. The low share is not scaled,
-which widens the range offset for the span} 1560 -230 0 0 0.2 0.2 {}
+T {200u in 12.5 um fingers like M10: adds the high-range
+share, about 420 uA in all at slow_hot, for 12 dBm there
+into the 73 ohm load line. Fingers of another width than
+M10's mirror with an error of up to 45 % in these models} 1560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
 l=0.13u
 w=16u
