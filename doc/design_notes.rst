@@ -35,3 +35,54 @@ No follower could hold vbias at 1.08 V
 
 Drain peak taken after settling only
    The full bench first took the drain peak over the measured window only, which gave 2.84 V at fast_cold in the high range. Each transient starts from the carrier-less operating point, where vbias sits about 0.3 V above its driven value, so the first periods run hot, and over the whole record the drain reaches 3.21 V at 2.8 ns (fast_cold, records of the sign-off run of commit 1f48cc9). The measurement now takes the peak over the whole record. The margin to 3.3 V is 0.09 V, and a power-up through the sequencer's ramp is still to be shown.
+
+Array widened for the drawn layout's margin
+   With 16 um units the whole circuit gave 12.05 dBm at slow_hot, 0.05 dB over the specification's limit, before any layout parasitics. The units were widened to 20 um (63 a side, 1260 um per side), the drivers and coupling capacitors were scaled by 1.25 and the bias feed rppd shortened by the same factor, so the bias time constant stays near 2 ns (``benches/segment_driver.sp``, 1.81 ns at typical). With the high-range share scaled too, the schematic gave 12.98 dBm at slow_hot (full bench, code 63, high range).
+
+Share devices of another finger width than their reference
+   Widening the high-range share device M14 from 145u in 8 fingers to 170u gave less replica current, not more: 289 uA in 8 fingers and 177 uA in 6 fingers, against 324 uA before (``benches/bias_offset.sp``, slow_hot). The reference diode M10 has fingers of 12.5 um, and in these models a mirror whose fingers are wider than its reference's carries up to 45% less than its width ratio. Both share devices are now drawn in 12.5 um fingers (M13 = 50u in 4, M14 = 200u in 16), and the share rises with width again (366 uA at 150u, 423 uA at 200u).
+
+Load line moved to about 73 ohm
+   The drawn array's extraction cost 0.45 dB at slow_hot (12.79 dBm on the schematic, 12.34 dBm extracted), and ss transistors with bcs capacitors gave about 0.5 dB less again. A higher drain resistance gave less power, since the stage is at its knee at slow_hot. The L-match now has a 3.0 nH series coil and a 2.5 pF shunt capacitor, so the drains see about 73 ohm in place of 85 ohm, and the high-range share is about 420 uA a unit at slow_hot. The drain tank was retuned for the extracted drain capacitance to four units of 26.75 um (4.3 pF). Extracted, this gives 13.55 dBm at slow_hot and 13.16 dBm at slow_bcs, with 3.05 V of drain peak at fast_cold. The trials are recorded in ``runs/load_line.md``.
+
+Lower low-range share slowed the replica loop's start
+   The low-range share was lowered to widen the range offset, from about 150 uA to about 105 uA a unit at slow_hot. The replica loop then took 38 ns from active rising to settle within 1% in the low range (slow_hot), because the smaller share charges the loop capacitors more slowly. The loop's two 1 pF capacitors were halved and the zero resistor R2 doubled, which keeps the zero at 2 ns and brings the start back to 20 ns within 1% (design runs at slow_hot, not kept).
+
+Whole output stage on vbias in the sequencer's order
+   The mirror-bias bench loaded vbias with side p's segments only, and enabled bias and drive of segment 5 together. With both sides' output stage and each bias_en one 26 MHz tick ahead of its drive_en, as the ramp sequencer drives them, vbias dipped 88 to 100 mV (typical, slow_hot), against the 50 mV limit of the row vbias_dip. Enabling segment 5's bias pulls vbias down as the gates charge, and starting its drive one tick later pushes vbias up as the drive's mean steps through the coupling capacitors. The two largest segments now have three times the bias-feed resistance (spread = 3), which spreads their charge over about 5 ns.
+
+Stability bench at code 0
+   Once the control pins of the benches became ramps in the product's order, they started at 0 V, so the stability bench's operating point had active low and code 0. The S-parameters were then of a dead stage. A bench that needs the final operating point now sets steady = 1, which holds every pin at its final level from t = 0.
+
+Mirror-bias bench over ten minutes a corner
+   With the whole output stage in the bench, a 10 ps print step and reltol = 1e-4, one corner of the mirror-bias bench ran for more than 11 minutes. It now samples 60 points a carrier period (20 ps) at the default reltol and takes 4.5 to 6 minutes a corner on a shared machine.
+
+Extracted array four times slower to simulate
+   Magic extracts every finger as a device, 846 MOS in the array against 141 in the schematic, and one whole-circuit transient took 3 minutes 42 seconds. ``python/kensa/merge.py`` merges parallel fingers of equal nets and size into one device each (27 devices), and keeps every extracted capacitor, so the transient takes 51 seconds. At typical the merged netlist gave 13.58 dBm against 13.71 dBm for Magic's own netlist (full bench, code 63, high range, before the load line was moved), so it is 0.13 dB pessimistic. The kit scales MOS mismatch with the device area, so a merged segment keeps the spread of its units.
+
+Buffer chain drew crowbar current with no carrier
+   With no carrier the self-biased first stage of the buffer chain rests at its trip point, so the chain and the segment-driver inputs conducted 2.8 mA at typical and 6.4 mA at fast_cold (``benches/frontend_startup.sp``). The chain now has an active input. With active low, transmission gates open the self-bias and small pull-downs hold the first gates at vss, so every stage rests at a rail, and the whole core draws 2.3 to 100 nA (``benches/idle.sp``, row idle_current).
+
+Self-bias switch nearly off at slow_cold
+   A transmission gate of 2 um and 4 um in the self-bias path measured 46 kohm at mid-supply at slow_cold, against the 50 kohm resistor that it switches. It is now 4 um and 8 um, 0.5 to 23 kohm over the corners, and the front-end rows did not move.
+
+Preamplifier tank detuned by the pin loads
+   150 fF of pad and ESD capacitance at the carrier and coil pins, with the 30 fF coil line, moved the tank's peak down by 3.0 to 3.5% (typical 881 to 849 MHz, slow_hot 844 to 814 MHz), and preamp_gain fell to 12.57 dB at slow_cold. The tank capacitors C4 and C8 went from 1.95 pF to 1.77 pF, which brings the peaks back to 881, 846, 848 and 920 MHz (typical, slow_hot, slow_cold, fast_cold).
+
+Preamplifier common-mode K below 1
+   The cross-coupled neutralising capacitors add to the gate-drain capacitance in common mode, and the common-mode input has little loss, so the preamplifier's common-mode Rollett K is 0.42 to 0.44 at every corner (``benches/stability_cm.sp``). The off-core coil leaves the preamplifier's outputs open in common mode, and with them open the common-mode reflection at the carrier pins stays at 0.94 to 0.95, so the preamplifier is stable with any passive carrier source. That reflection is held as the row stability_cm_preamp. A common-mode network at the inputs raised K to 1.3 in design runs but cost 1.4 to 1.6 dB of differential gain, which slow_cold cannot spare.
+
+Capacitor generator refused small sides
+   Magic's cap_cmim generator refuses sides under 2 um and would have drawn 2 um capacitors for the neutralisation of the small segments, which fails LVS on size. The layout script passes the rule's minimum of 1.14 um to the generator.
+
+Contacts at the ends of the tap rows
+   Contacts painted to the end of each substrate-tap diffusion broke rules Cnt.c and Cnt.g2. The tap diffusion now runs 0.3 um past its last contact.
+
+Gate switches fed through the substrate
+   The gate-to-ground switches' sources and bulk reached vss only through the substrate, which LVS takes as open. A Metal1 strap joins the switch taps to the array's tap rows.
+
+Small Metal2 pads
+   The Metal2 landing pads of the hold vias were 0.09 um2, under the 0.144 um2 minimum of rule M2.d. They are now 0.44 um squares.
+
+Antiphase gate tracks side by side
+   The first extraction gave 113 fF between gate_p5 and gate_n5, because the two sides' gate tracks ran next to each other in every row. The tracks are now ordered by side with a vss shield track between them, and no gate-to-gate coupling is among the largest extracted pairs, which are all above 17 fF.
