@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. Every row names the test or run that covers it. A row whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). Every row names the test or run that covers it. A row whose part is not built yet says so, and its part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - serious
      - No configuration checks the drawn array, so a layout that swaps two gate buses or adds drain-to-gate capacitance would still pass on the schematic.
      - A configuration of kind analog for ``output_array`` with DRC, LVS and extraction, and the full and stability benches on the extracted array for the rows that need it.
-     - not built yet (drawn output array)
+     - ``signoff/output_array.toml``, and the extracted array in ``signoff/kensa.toml``
    * - S3
      - serious
      - Nothing in the plan's output stage brings Rollett K above 1; by hand K is about 0.3 at the carrier.
@@ -92,3 +92,98 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - vbias cannot be both stiff and settled in 20 ns, an NMOS follower lacks headroom at 1.08 V, and every row starts from settled capacitors at a steady code.
      - vbias is driven by a unity-gain buffer (OTA, PMOS pass device and NMOS sink) that works from vdd = 1.08 V, with 6 pF on vbias. It settles within 0.5% in 17 to 19 ns after the carrier starts, and the dip on enabling segment 5 is 17 to 44 mV. The sequencer's settle count must cover the slowest start-up of the chain, and a transistor run from active low into the first code steps comes with the sequencer.
      - rows vbias_settle, vbias_dip, vbias_buffer_margin and frontend_start; the sequencer part is not built yet
+   * - V1
+     - fatal for one row
+     - A standing current of a fifth of the peak under the 0.9 Vpp square gate swing needs vbias of 1.2 to 1.7 V, above the 0.9 V that the bias path reaches from vdd, so the high range's fundamental-to-DC ratio stays near 1.35 and the 0 dBm ratio near 0.73.
+     - A class-AB standing current is tried as one of three recorded attempts, with a reduced high-range gate swing.
+     - ``runs/backoff/``, ``backoff`` bench
+   * - V2
+     - fatal for two rows
+     - The replica holds each unit's mean current, not its shape, so the high range's ratio moves with the gate swing and the device strength over the corners, against a window of a few percent.
+     - The window's quantities are measured at every corner and at both supply ends before any attempt, and a closed-loop shape is one of the attempts.
+     - ``runs/backoff/window.md``, ``runs/backoff/``
+   * - V3
+     - fatal for the span as budgeted
+     - A replica biased from its own drain goes into triode at the top of a narrow AC-coupled pulse, so the array carries up to 1.8 times the share and the span at fast_cold falls to about 39 dB.
+     - The square drive is kept in both ranges. The narrow low-range pulse is recorded as an attempt only.
+     - ``span`` bench at every corner, ``runs/backoff/``
+   * - V4
+     - serious
+     - A pulse made from sg13_lv gate delay moves by 1.7 to 1.8 times over the corners, more than the band of duty that the 0 dBm row allows.
+     - The pulse attempt is recorded with its corner spread.
+     - ``runs/backoff/``
+   * - V5
+     - serious
+     - A wider array's two weight-32 segments hold 10 to 24 pF of gate and coupling capacitance, and the full bench, which enables all 63 units at once, measures before vbias recovers.
+     - The two largest segments have three times the bias-feed resistance, the vbias buffer is sized for the enable charge, and the whole-circuit benches apply the code after the sequencer's settle count and measure once the output-stage current has settled.
+     - rows vbias_dip and vbias_settle in the sequencer's order, settledness check of every whole-circuit bench
+   * - C1
+     - serious
+     - Delivered power was 12.05 dBm at slow_hot on the schematic, 0.05 dB over the limit, before the drawn array's wiring capacitance.
+     - Units of 20 um, the load line moved to about 73 ohm by the L-match, a wider high-range share in the reference's finger width, and the drain tank retuned for the extracted drain capacitance.
+     - rows pout and drain_efficiency on the extracted array, pout_crossing at the crossings, ``runs/load_line.md``
+   * - C2
+     - fatal for one row
+     - The 0 dBm DC-power ratio stood at 0.958 to 0.976, and the window that it shares with the efficiency row had not been measured.
+     - The window is measured and three different attempts are recorded at every corner. The row stays open with its best figure.
+     - ``runs/backoff/``, row backoff_dc_ratio in ``signoff/pending``
+   * - C3
+     - serious
+     - With bias_en one tick ahead of the drive, as the sequencer drives it, enabling segment 5 dipped vbias 63 mV at slow_hot in the first cut, and 88 to 100 mV with the whole revised output stage on vbias.
+     - Slower bias feed on the two largest segments and a vbias buffer with a reservoir, an input stage with headroom at the low range's bias, and a faster tail.
+     - row vbias_dip, ``benches/mirror_bias.sp`` in the sequencer's order
+   * - C4
+     - serious
+     - The whole-circuit benches applied the code at the instant the carrier started, so vbias slewed by up to 0.4 V during the measurement, and one crossing took about 35 ns to settle.
+     - The benches raise active with the carrier running, apply the code and bias_en after the sequencer's settle count of two 26 MHz ticks, and measure 36 ns later. The drain peak is still taken over the whole record.
+     - ``benches/controls.spice``, settledness check of the full, span, backoff and step benches
+   * - C5
+     - minor
+     - The step and stability benches repeated the top level's segment drivers and array, so they could drift from the product.
+     - The output stage is one subcircuit, ``spice/output_stage.spice``, which the top level and every bench include.
+     - every bench that places the output stage
+   * - C6
+     - serious
+     - The buffer chain had no enable and drew 2.8 to 6.4 mA of crowbar current with no carrier, the pins carried no pad capacitance, and the second harmonic at the load was not printed.
+     - An active input that parks every stage at a rail, 150 fF of pad load at the carrier and coil pins with the preamplifier tank retuned, and hd2 printed by the full bench.
+     - rows idle_current, preamp_swing, preamp_gain and frontend_start, ``full`` bench hd2_dbc
+   * - C7
+     - minor
+     - A corner runner of the project's own built its own corner header, which could drift from the sign-off's.
+     - The runner is removed and the block benches are benches of the sign-off configurations, run with ``signoff sim``.
+     - ``signoff/kensa.toml``, ``signoff/crossings.toml``
+   * - C8
+     - serious
+     - No block had been run at the crossings that the specification's ranges allow.
+     - Each block's shortest bench was run at fast transistors hot at the low supply ends, slow transistors with bcs passives, and fast transistors with wcs passives. Delivered power and the drain peak are rows there.
+     - ``signoff/crossings.toml``, ``runs/crossings.md``
+   * - C9
+     - serious
+     - Common-mode stability of the output stage and the preamplifier had not been shown, and the neutralising capacitors add to the gate-drain capacitance in common mode.
+     - Common-mode two-ports of both stages. The output stage's common-mode K and delta are rows. The preamplifier's common-mode K is below 1, so its common-mode input reflection with the coil pins open is the row.
+     - rows stability_cm_k, stability_cm_delta and stability_cm_preamp
+   * - C10
+     - serious
+     - Mismatch had been run on the 31-to-32 step only.
+     - Ten fixed-seed samples at typical of the carrier's duty cycle, the second harmonic at the load, the vbias buffer's offset against the replica with what it does to the range offset, and the step on the revised stage.
+     - rows carrier_duty, second_harmonic, vbias_offset and monotonic_step
+   * - C11
+     - minor
+     - The gate-to-ground switches sat in the segment drivers, outside the cell that is drawn with the array.
+     - The twelve switches are in ``output_array``, beside their segments' gate buses.
+     - ``signoff/output_array.toml`` LVS
+   * - C12
+     - serious
+     - No drawn array existed, so a layout that swaps two gate buses or adds drain-to-gate capacitance would have passed.
+     - ``layout/output_array.tcl`` draws the common-centroid array, and ``signoff/output_array.toml`` checks DRC, LVS, extraction and the array_step row on the extracted array with mismatch.
+     - ``signoff/output_array.toml``
+   * - C13
+     - serious
+     - pout, drain_efficiency, stability_k and stability_delta were judged on the schematic.
+     - The array has its layout key in ``signoff/kensa.toml`` and loses its estimated wire loads, so every bench that places it simulates its extraction, with parallel fingers merged for speed.
+     - rows pout, drain_efficiency, stability_k and stability_delta
+   * - C14
+     - minor
+     - No planted fault tested the layout.
+     - A patch to the layout script wires every gate-to-ground switch to side p's gate buses, which LVS catches.
+     - ``tests/faults/switches_on_side_p.patch``, a [[fault]] of ``signoff/output_array.toml``
