@@ -35,8 +35,8 @@ The attempts confirm the window's algebra on measured data. In attempt 3 the win
 
 The low-range pulse (attempt 1) raises s_lo from 1.39 to 1.52 with the square drive to 1.72 to 1.85, but the pulse is made from gate delay, so it follows the corner, and at fast_cold the low range did not settle within the bench's record. The high-range standing current (attempt 2) lowers s_hi(0 dBm) where the devices are weak and hardly at all where they are strong: about 0.87 at slow_hot and 1.24 at fast_cold, while drain efficiency at typical is already down to 25.6%. The replica holds each unit's mean current, not its shape, so the standing current follows the threshold and the device strength. At the slow corners the divided swing no longer drives the units to the knee, and delivered power falls to 9.06 dBm at slow_hot. Both effects are those that the design review predicted (V2 and V4).
 
-A shape held in closed loop, which the plan lists as a third kind of attempt, was not built. The window shows what such a loop would have to hold: s_hi(0 dBm) within 0.953 to 1.007 and s_lo above 1.91 at every corner together, which still leaves slow_hot shut.
+A shape held in closed loop (a trough-current or duty loop), which the architecture lists as a third kind of attempt, was not built. The window shows what such a loop would have to hold at every corner together. s_hi(0 dBm) must stay above the corner's efficiency bound (0.953 to 1.007) and below s_lo / 2, with s_lo above 1.91, and that still leaves slow_hot shut.
 
 ## What was not run
 
-The baseline backoff bench was not run on main 9ee0f9b without a patch; the window bench's s_hi / s_lo stands for it. The records ran on main 9ee0f9b. Main 9fd9b97 and 5bda3cc, which slow the two largest segments' bias feed and change the replica loop's capacitors, came in after the runs had started and were not rerun. They change the bias settling, not the steady current shape, and a spot check of the window bench at typical on 5bda3cc gives a ratio of 0.969 against 0.968 (window.md). The sign-off commands ran with `-j 1` instead of `-j 2`, so that two of them could run side by side within the two simulations allowed at a time, and attempt 3 ran as two commands of two corners each.
+The baseline backoff bench was not run on main 9ee0f9b without a patch, and the window bench's s_hi / s_lo stands for it. The records ran on main 9ee0f9b. Main 9fd9b97, 5bda3cc and 4bbb8a8, which slow the two largest segments' bias feed and change the replica loop's capacitors, came in after the runs had started and were not rerun. They change the bias settling, not the steady current shape, and a spot check of the window bench at typical on 5bda3cc gives a ratio of 0.969 against 0.968 (window.md). The sign-off commands ran with `-j 1` instead of `-j 2`, so that two of them could run side by side within the two simulations allowed at a time, and attempt 3 ran as two commands of two corners each.
