@@ -19,8 +19,8 @@ backoff.dc_ratio from `signoff sim signoff/kensa.toml backoff full span` at each
 | Shape | typical | slow_hot | slow_cold | fast_cold | Other rows |
 |---|---|---|---|---|---|
 | Square drive in both ranges (window bench) | 0.968 | 0.948 | 0.960 | 0.964 | not run here |
-| Attempt 1, low-range pulse | 0.794 | 0.814 | 0.787 | unsettled | met where settled; the low range is unsettled at fast_cold |
-| Attempt 2, high-range standing current | 0.739 | 0.588 | 0.728 | 0.892 | unsettled at slow_hot and slow_cold in the sign-off run; a settled trial gives 9.06 dBm and 14.2% at slow_hot |
+| Attempt 1, low-range pulse | 0.794 | 0.814 | 0.787 | unsettled | met where settled, and the low range is unsettled at fast_cold |
+| Attempt 2, high-range standing current | 0.739 | 0.588 | 0.728 | 0.892 | unsettled at slow_hot and slow_cold in the sign-off run, and a settled trial gives 9.06 dBm and 14.2% at slow_hot |
 | Attempt 3, both shapes | 0.605 | 0.506 | 0.595 | 0.765 | pout and drain efficiency unsettled at slow_hot and slow_cold (attempt 2's high range), low range unsettled at fast_cold |
 
 No attempt meets backoff_dc_ratio at any corner, so none is offered for the product. The row stays unmet, and its best figure is 0.506 at slow_hot (attempt 3), where the same change fails delivered power and drain efficiency. At typical, where every other row is still met, the best figure is 0.605 (attempt 3).
@@ -39,4 +39,4 @@ A shape held in closed loop (a trough-current or duty loop), which the architect
 
 ## What was not run
 
-The baseline backoff bench was not run on main 9ee0f9b without a patch, and the window bench's s_hi / s_lo stands for it. The records ran on main 9ee0f9b. Main 9fd9b97, 5bda3cc and 4bbb8a8, which slow the two largest segments' bias feed and change the replica loop's capacitors, came in after the runs had started and were not rerun. They change the bias settling, not the steady current shape, and a spot check of the window bench at typical on 5bda3cc gives a ratio of 0.969 against 0.968 (window.md). The sign-off commands ran with `-j 1` instead of `-j 2`, so that two of them could run side by side within the two simulations allowed at a time, and attempt 3 ran as two commands of two corners each.
+The baseline backoff bench was not run on main 9ee0f9b without a patch, and the window bench's s_hi / s_lo stands for it. The records ran on main 9ee0f9b. Main 9fd9b97, 5bda3cc and 4bbb8a8, which slow the two largest segments' bias feed and change the replica loop and the preamplifier, came in after the runs had started and were not rerun. They change the bias settling, not the steady current shape, and a spot check of the window bench at typical on 5bda3cc gives a ratio of 0.969 against 0.968 (window.md). The sign-off commands ran with `-j 1` instead of `-j 2`, so that two of them could run side by side within the two simulations allowed at a time, and attempt 3 ran as two commands of two corners each.
