@@ -15,14 +15,25 @@ C {iopin.sym} -900 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -900 -180 0 0 {name=p8 lab=vss}
 T {mirror_bias} -920 -620 0 0 0.4 0.4 {}
 T {The replica unit is biased from its own drain (rdrain) through its own driver, and its
-mean current equals the share fed into rdrain. The loop integrates on C1 + C6, and R2
+mean current equals the share fed into rdrain. The loop integrates on C1, C6 and C8, and R2
 places a zero on the 2 ns bias pole of the replica gate, so the loop settles like one
-pole. Keep R2 x C6 equal to that time constant if the driver's rppd or coupling
+pole. Keep R2 x (C6 + C8) equal to that time constant if the driver's rppd or coupling
 capacitor changes. vbias is a buffered copy of rdrain, which keeps segment enables
-out of the replica loop. The buffer offset (a few mV) adds to the segment bias,
-because the replica gate is not fed from vbias.
+out of the replica loop. The buffer offset adds to the segment bias, because the
+replica gate is not fed from vbias.
+vbias runs from about 0.32 V (low range, fast_cold) to 0.83 V (high range, slow_hot) on a
+1.08 V supply, so the buffer has an nmos pair (M22, M23) and a pmos pair (M41, M42) in
+parallel. M43 to M46 fold the pmos pair's currents into the same load mirror. Near 0.6 V
+at slow_cold both pairs are weak, and the buffer is slowest there.
+A segment's bias feed takes its first charge from vbias within a nanosecond, faster than
+the buffer can answer, so C2 holds that step. The pass device then sources the gates'
+charge, and the sink (M31) takes back what the coupling capacitors return when the drive
+starts. The sink follows the load current, so it swings only from about 1 to 2 mA.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
-far when the drive starts after the operating point. The sink (M31) sets that slew.
+far when the drive starts after the operating point. The sink sets that slew.
+When active rises, kick falls and lift rises. C7 pulls pbias most of the way to its level,
+and C6 lifts rdrain, because M9 and the low-range share alone take several ns to charge
+pbias and the loop capacitors.
 The shares are set for about 105 and 390 uA at slow_hot and run about 10 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
@@ -110,8 +121,8 @@ T {4u/1u: sinks ibias, long for
 matching to the nmos legs} -360 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 250 0 0 {name=M6
 l=0.13u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -126,11 +137,12 @@ C {lab_pin.sym} 40 250 0 1 {name=l63 sig_type=std_logic lab=vss}
 T {Gate-line switch with M7, a
 transmission gate because
 0.6 V is marginal for one nmos
-at slow_cold} -40 320 0 0 0.2 0.2 {}
+at slow_cold. 8u, so nmir
+charges within 3 ns of active} -40 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 480 0 0 {name=M7
 l=0.13u
-w=4u
-ng=1
+w=16u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -142,7 +154,8 @@ C {lab_pin.sym} -20 480 0 0 {name=l69 sig_type=std_logic lab=active_b}
 N 40 510 40 530 {lab=nmir}
 C {lab_pin.sym} 40 530 0 1 {name=l71 sig_type=std_logic lab=nmir}
 C {lab_pin.sym} 40 480 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {Gate-line switch with M6} -40 550 0 0 0.2 0.2 {}
+T {Gate-line switch with M6,
+16u for the same reason} -40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 250 0 0 {name=M8
 l=0.13u
 w=1u
@@ -374,22 +387,24 @@ N 2300 770 2300 750 {lab=rdrain}
 C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rdrain}
 N 2300 830 2300 850 {lab=rdamp}
 C {lab_pin.sym} 2300 850 0 1 {name=l371 sig_type=std_logic lab=rdamp}
-T {4 kohm with C6: the zero at 2 ns
+T {4 kohm with C6 + C8: the zero at 2 ns
 cancels the replica gate's bias
 pole, so the loop settles as one pole} 2240 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2620 800 0 0 {name=C6
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=12.9e-6
+l=12.9e-6
 m=1
 spiceprefix=X}
 N 2620 770 2620 750 {lab=rdamp}
 C {lab_pin.sym} 2620 750 0 1 {name=l372 sig_type=std_logic lab=rdamp}
-N 2620 830 2620 850 {lab=vss}
-C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=vss}
-T {0.5 pF: integrating capacitor of the
-replica loop, small for a fast start
-with the low-range share} 2560 870 0 0 0.2 0.2 {}
+N 2620 830 2620 850 {lab=lift}
+C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=lift}
+T {0.25 pF, half of the integrating capacitor
+with C8. Its bottom plate on lift raises
+rdrain about 0.2 V when active rises, which
+shortens the start with the low-range share.
+The whole 0.5 pF on lift overshoots at slow_cold} 2560 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M19
 l=0.13u
 w=1u
@@ -443,9 +458,9 @@ C {lab_pin.sym} 2020 850 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 800 0 1 {name=l231 sig_type=std_logic lab=vss}
 T {Dummy unit load} 1940 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1350 0 0 {name=M21
-l=1u
-w=8u
-ng=2
+l=0.5u
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -457,12 +472,13 @@ C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nmir}
 N -280 1380 -280 1400 {lab=vss}
 C {lab_pin.sym} -280 1400 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1350 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {8u/1u: 200 uA tail, enough
-for slew at the pass gate} -360 1420 0 0 0.2 0.2 {}
+T {12u/0.5u: 600 uA tail, for slew at
+the pass gate. Short, to keep the
+capacitance on nmir low} -360 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M22
 l=0.25u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -474,13 +490,13 @@ C {lab_pin.sym} -20 1350 0 0 {name=l246 sig_type=std_logic lab=rdrain}
 N 40 1380 40 1400 {lab=tail}
 C {lab_pin.sym} 40 1400 0 1 {name=l248 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 40 1350 0 1 {name=l249 sig_type=std_logic lab=vss}
-T {10u/0.25u pair, low Vgs so the
+T {20u/0.25u pair, low Vgs so the
 tail keeps headroom from
-0.4 to 0.9 V of input} -40 1420 0 0 0.2 0.2 {}
+0.5 to 1 V of input} -40 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 1350 0 0 {name=M23
 l=0.25u
-w=10u
-ng=2
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -495,8 +511,8 @@ C {lab_pin.sym} 360 1350 0 1 {name=l258 sig_type=std_logic lab=vss}
 T {Pair, vbias side} 280 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1100 0 0 {name=M24
 l=0.25u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -508,13 +524,14 @@ C {lab_pin.sym} 300 1100 0 0 {name=l264 sig_type=std_logic lab=load}
 N 360 1130 360 1150 {lab=load}
 C {lab_pin.sym} 360 1150 0 1 {name=l266 sig_type=std_logic lab=load}
 C {lab_pin.sym} 360 1100 0 1 {name=l267 sig_type=std_logic lab=vdd}
-T {20u/0.25u loads: their Vsg at 100 uA
-matches the pass device's, which
-keeps the systematic offset near 6 mV} 280 1170 0 0 0.2 0.2 {}
+T {40u/0.25u loads: their Vsg at 300 uA matches
+the pass device's, which keeps the systematic
+offset small, and leaves the pair's drains
+out of triode at vbias = 1 V} 280 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 1100 0 0 {name=M25
 l=0.25u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -580,8 +597,8 @@ the gate charge of 32 units
 with 0.2 V across it at slow_hot} 920 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1100 0 0 {name=M29
 l=0.25u
-w=20u
-ng=4
+w=40u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -593,12 +610,12 @@ C {lab_pin.sym} 1260 1100 0 0 {name=l309 sig_type=std_logic lab=load}
 N 1320 1130 1320 1150 {lab=sink_gate}
 C {lab_pin.sym} 1320 1150 0 1 {name=l311 sig_type=std_logic lab=sink_gate}
 C {lab_pin.sym} 1320 1100 0 1 {name=l312 sig_type=std_logic lab=vdd}
-T {Copies the vbias-side
-pair current} 1240 1170 0 0 0.2 0.2 {}
+T {Copies the load diode: the
+vbias-side current of both pairs} 1240 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1350 0 0 {name=M30
 l=0.5u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -610,11 +627,12 @@ C {lab_pin.sym} 1260 1350 0 0 {name=l318 sig_type=std_logic lab=sink_gate}
 N 1320 1380 1320 1400 {lab=vss}
 C {lab_pin.sym} 1320 1400 0 1 {name=l320 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 1350 0 1 {name=l321 sig_type=std_logic lab=vss}
-T {Sink reference} 1240 1420 0 0 0.2 0.2 {}
+T {8u: low Vgs keeps M29
+saturated at vdd = 1.08 V} 1240 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1620 1350 0 0 {name=M31
 l=0.5u
-w=12u
-ng=6
+w=24u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -626,22 +644,23 @@ C {lab_pin.sym} 1580 1350 0 0 {name=l327 sig_type=std_logic lab=sink_gate}
 N 1640 1380 1640 1400 {lab=vss}
 C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {x6 sink, 600 uA idle and 1.2 mA at
+T {x3 sink, about 1 mA idle and 2 mA at
 full swing: pulls vbias down when the
-carrier starts, fast enough at fast_cold} 1560 1420 0 0 0.2 0.2 {}
+carrier starts and when a drive starts} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
 model=cap_cmim
-w=63.2e-6
-l=63.2e-6
+w=130e-6
+l=130e-6
 m=1
 spiceprefix=X}
 N 1940 1070 1940 1050 {lab=vbias}
 C {lab_pin.sym} 1940 1050 0 1 {name=l334 sig_type=std_logic lab=vbias}
 N 1940 1130 1940 1150 {lab=vss}
 C {lab_pin.sym} 1940 1150 0 1 {name=l336 sig_type=std_logic lab=vss}
-T {6 pF: ripple filter only. The pass
-device holds vbias on enables, and a
-larger value slows the pull-down} 1880 1170 0 0 0.2 0.2 {}
+T {25 pF reservoir: holds the step when a
+segment's bias feed connects to vbias,
+faster than the buffer can answer.
+About 130 x 130 um of MIM} 1880 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 1100 0 0 {name=C3
 model=cap_cmim
 w=18.3e-6
@@ -742,3 +761,214 @@ N 2020 2080 2020 2100 {lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l308 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 2050 0 1 {name=l309 sig_type=std_logic lab=vss}
 T {1u: holds the dummy gate at vss} 1940 2120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 2450 0 0 {name=M40
+l=0.5u
+w=50u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -280 2420 -280 2400 {lab=vdd}
+C {lab_pin.sym} -280 2400 0 1 {name=l401 sig_type=std_logic lab=vdd}
+N -320 2450 -340 2450 {lab=pbias}
+C {lab_pin.sym} -340 2450 0 0 {name=l402 sig_type=std_logic lab=pbias}
+N -280 2480 -280 2500 {lab=ptail}
+C {lab_pin.sym} -280 2500 0 1 {name=l403 sig_type=std_logic lab=ptail}
+C {lab_pin.sym} -280 2450 0 1 {name=l404 sig_type=std_logic lab=vdd}
+T {50u/0.5u: 100 uA tail of the
+pmos pair, a copy of M10} -360 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 2450 0 0 {name=M41
+l=0.25u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 2420 40 2400 {lab=ptail}
+C {lab_pin.sym} 40 2400 0 1 {name=l405 sig_type=std_logic lab=ptail}
+N 0 2450 -20 2450 {lab=rdrain}
+C {lab_pin.sym} -20 2450 0 0 {name=l406 sig_type=std_logic lab=rdrain}
+N 40 2480 40 2500 {lab=fold_a}
+C {lab_pin.sym} 40 2500 0 1 {name=l407 sig_type=std_logic lab=fold_a}
+C {lab_pin.sym} 40 2450 0 1 {name=l408 sig_type=std_logic lab=vdd}
+T {pmos pair, rdrain side. It works
+with vbias near 0.3 V (low range at
+fast_cold), where the nmos pair
+has no headroom} -40 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 2450 0 0 {name=M42
+l=0.25u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 360 2420 360 2400 {lab=ptail}
+C {lab_pin.sym} 360 2400 0 1 {name=l409 sig_type=std_logic lab=ptail}
+N 320 2450 300 2450 {lab=vbias}
+C {lab_pin.sym} 300 2450 0 0 {name=l410 sig_type=std_logic lab=vbias}
+N 360 2480 360 2500 {lab=fold_b}
+C {lab_pin.sym} 360 2500 0 1 {name=l411 sig_type=std_logic lab=fold_b}
+C {lab_pin.sym} 360 2450 0 1 {name=l412 sig_type=std_logic lab=vdd}
+T {pmos pair, vbias side} 280 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 2800 0 0 {name=M43
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 40 2770 40 2750 {lab=fold_a}
+C {lab_pin.sym} 40 2750 0 1 {name=l413 sig_type=std_logic lab=fold_a}
+N 0 2800 -20 2800 {lab=fold_a}
+C {lab_pin.sym} -20 2800 0 0 {name=l414 sig_type=std_logic lab=fold_a}
+N 40 2830 40 2850 {lab=vss}
+C {lab_pin.sym} 40 2850 0 1 {name=l415 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 2800 0 1 {name=l416 sig_type=std_logic lab=vss}
+T {Folds the rdrain-side current} -40 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 2800 0 0 {name=M44
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 2770 360 2750 {lab=fold_b}
+C {lab_pin.sym} 360 2750 0 1 {name=l417 sig_type=std_logic lab=fold_b}
+N 320 2800 300 2800 {lab=fold_b}
+C {lab_pin.sym} 300 2800 0 0 {name=l418 sig_type=std_logic lab=fold_b}
+N 360 2830 360 2850 {lab=vss}
+C {lab_pin.sym} 360 2850 0 1 {name=l419 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 2800 0 1 {name=l420 sig_type=std_logic lab=vss}
+T {Folds the vbias-side current} 280 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 2800 0 0 {name=M45
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 680 2770 680 2750 {lab=load}
+C {lab_pin.sym} 680 2750 0 1 {name=l421 sig_type=std_logic lab=load}
+N 640 2800 620 2800 {lab=fold_a}
+C {lab_pin.sym} 620 2800 0 0 {name=l422 sig_type=std_logic lab=fold_a}
+N 680 2830 680 2850 {lab=vss}
+C {lab_pin.sym} 680 2850 0 1 {name=l423 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2800 0 1 {name=l424 sig_type=std_logic lab=vss}
+T {Adds the rdrain-side current
+to the load diode} 600 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 2800 0 0 {name=M46
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1000 2770 1000 2750 {lab=pass_gate}
+C {lab_pin.sym} 1000 2750 0 1 {name=l425 sig_type=std_logic lab=pass_gate}
+N 960 2800 940 2800 {lab=fold_b}
+C {lab_pin.sym} 940 2800 0 0 {name=l426 sig_type=std_logic lab=fold_b}
+N 1000 2830 1000 2850 {lab=vss}
+C {lab_pin.sym} 1000 2850 0 1 {name=l427 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 2800 0 1 {name=l428 sig_type=std_logic lab=vss}
+T {Adds the vbias-side
+current at the pass gate} 920 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2450 0 0 {name=M54
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1320 2420 1320 2400 {lab=vdd}
+C {lab_pin.sym} 1320 2400 0 1 {name=l429 sig_type=std_logic lab=vdd}
+N 1280 2450 1260 2450 {lab=active}
+C {lab_pin.sym} 1260 2450 0 0 {name=l430 sig_type=std_logic lab=active}
+N 1320 2480 1320 2500 {lab=kick}
+C {lab_pin.sym} 1320 2500 0 1 {name=l431 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1320 2450 0 1 {name=l432 sig_type=std_logic lab=vdd}
+T {Kick driver, falls
+when active rises} 1240 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2800 0 0 {name=M55
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1320 2770 1320 2750 {lab=kick}
+C {lab_pin.sym} 1320 2750 0 1 {name=l433 sig_type=std_logic lab=kick}
+N 1280 2800 1260 2800 {lab=active}
+C {lab_pin.sym} 1260 2800 0 0 {name=l434 sig_type=std_logic lab=active}
+N 1320 2830 1320 2850 {lab=vss}
+C {lab_pin.sym} 1320 2850 0 1 {name=l435 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2800 0 1 {name=l436 sig_type=std_logic lab=vss}
+T {Kick driver} 1240 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2450 0 0 {name=M56
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1640 2420 1640 2400 {lab=vdd}
+C {lab_pin.sym} 1640 2400 0 1 {name=l437 sig_type=std_logic lab=vdd}
+N 1600 2450 1580 2450 {lab=kick}
+C {lab_pin.sym} 1580 2450 0 0 {name=l438 sig_type=std_logic lab=kick}
+N 1640 2480 1640 2500 {lab=lift}
+C {lab_pin.sym} 1640 2500 0 1 {name=l439 sig_type=std_logic lab=lift}
+C {lab_pin.sym} 1640 2450 0 1 {name=l440 sig_type=std_logic lab=vdd}
+T {Lift driver, rises
+when active rises} 1560 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2800 0 0 {name=M57
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1640 2770 1640 2750 {lab=lift}
+C {lab_pin.sym} 1640 2750 0 1 {name=l441 sig_type=std_logic lab=lift}
+N 1600 2800 1580 2800 {lab=kick}
+C {lab_pin.sym} 1580 2800 0 0 {name=l442 sig_type=std_logic lab=kick}
+N 1640 2830 1640 2850 {lab=vss}
+C {lab_pin.sym} 1640 2850 0 1 {name=l443 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 2800 0 1 {name=l444 sig_type=std_logic lab=vss}
+T {Lift driver} 1560 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1940 2450 0 0 {name=C7
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X}
+N 1940 2420 1940 2400 {lab=pbias}
+C {lab_pin.sym} 1940 2400 0 1 {name=l445 sig_type=std_logic lab=pbias}
+N 1940 2480 1940 2500 {lab=kick}
+C {lab_pin.sym} 1940 2500 0 1 {name=l446 sig_type=std_logic lab=kick}
+T {0.6 pF: kicks pbias most of the way
+from vdd to its level when active
+rises. M9 alone takes about 8 ns.
+More overshoots at slow_cold} 1880 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2260 2450 0 0 {name=C8
+model=cap_cmim
+w=12.9e-6
+l=12.9e-6
+m=1
+spiceprefix=X}
+N 2260 2420 2260 2400 {lab=rdamp}
+C {lab_pin.sym} 2260 2400 0 1 {name=l447 sig_type=std_logic lab=rdamp}
+N 2260 2480 2260 2500 {lab=vss}
+C {lab_pin.sym} 2260 2500 0 1 {name=l448 sig_type=std_logic lab=vss}
+T {0.25 pF: the other half
+of the integrating
+capacitor, see C6} 2200 2520 0 0 0.2 0.2 {}
