@@ -28,7 +28,7 @@ at slow_cold both pairs are weak, and the buffer is slowest there.
 A segment's bias feed takes its first charge from vbias within a nanosecond, faster than
 the buffer can answer, so C2 holds that step. The pass device then sources the gates'
 charge, and the sink (M31) takes back what the coupling capacitors return when the drive
-starts. The sink follows the load current, so it swings only from about 1 to 2 mA.
+starts. The sink follows the load current, so it swings only from about 1.2 to 2.4 mA.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink sets that slew.
 When active rises, kick falls and lift rises. C7 pulls pbias most of the way to its level,
@@ -278,8 +278,8 @@ into the 73 ohm load line. Fingers of another width than
 M10's mirror with an error of up to 45 % in these models} 1560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
 l=0.13u
-w=16u
-ng=4
+w=48u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -291,13 +291,14 @@ C {lab_pin.sym} 1580 -550 0 0 {name=l141 sig_type=std_logic lab=range_b}
 N 1640 -520 1640 -500 {lab=pbias}
 C {lab_pin.sym} 1640 -500 0 1 {name=l143 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1640 -550 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {Range switch with M16. Wide,
-because pbias is near the
-thresholds at slow_cold} 1560 -480 0 0 0.2 0.2 {}
+T {Range switch with M16. 48u, because
+pbias is near the thresholds at
+slow_cold and M14's gate must charge
+through it within a few ns of active} 1560 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -550 0 0 {name=M16
 l=0.13u
-w=8u
-ng=2
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -309,7 +310,7 @@ C {lab_pin.sym} 1900 -550 0 0 {name=l150 sig_type=std_logic lab=range_hi}
 N 1960 -520 1960 -500 {lab=share_hi}
 C {lab_pin.sym} 1960 -500 0 1 {name=l152 sig_type=std_logic lab=share_hi}
 C {lab_pin.sym} 1960 -550 0 1 {name=l153 sig_type=std_logic lab=vss}
-T {Range switch with M15} 1880 -480 0 0 0.2 0.2 {}
+T {Range switch with M15, 24u} 1880 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -300 0 0 {name=M17
 l=0.13u
 w=1u
@@ -644,7 +645,7 @@ C {lab_pin.sym} 1580 1350 0 0 {name=l327 sig_type=std_logic lab=sink_gate}
 N 1640 1380 1640 1400 {lab=vss}
 C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {x3 sink, about 1 mA idle and 2 mA at
+T {x3 sink, about 1.2 mA idle and 2.4 mA at
 full swing: pulls vbias down when the
 carrier starts and when a drive starts} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
@@ -763,8 +764,8 @@ C {lab_pin.sym} 2020 2050 0 1 {name=l309 sig_type=std_logic lab=vss}
 T {1u: holds the dummy gate at vss} 1940 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 2450 0 0 {name=M40
 l=0.5u
-w=50u
-ng=4
+w=100u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -776,8 +777,9 @@ C {lab_pin.sym} -340 2450 0 0 {name=l402 sig_type=std_logic lab=pbias}
 N -280 2480 -280 2500 {lab=ptail}
 C {lab_pin.sym} -280 2500 0 1 {name=l403 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -280 2450 0 1 {name=l404 sig_type=std_logic lab=vdd}
-T {50u/0.5u: 100 uA tail of the
-pmos pair, a copy of M10} -360 2520 0 0 0.2 0.2 {}
+T {100u/0.5u: 200 uA tail of the
+pmos pair, twice M10. It sets
+the sink's swing in the low range} -360 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 2450 0 0 {name=M41
 l=0.25u
 w=20u
