@@ -28,7 +28,7 @@ at slow_cold both pairs are weak, and the buffer is slowest there.
 A segment's bias feed takes its first charge from vbias within a nanosecond, faster than
 the buffer can answer, so C2 holds that step. The pass device then sources the gates'
 charge, and the sink (M31) takes back what the coupling capacitors return when the drive
-starts. The sink follows the load current, so it swings only from about 1.2 to 2.4 mA.
+starts. The sink follows the load current, so it swings to about twice its idle current at most.
 Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink sets that slew.
 When active rises, kick falls and lift rises. C7 pulls pbias most of the way to its level,
@@ -645,9 +645,10 @@ C {lab_pin.sym} 1580 1350 0 0 {name=l327 sig_type=std_logic lab=sink_gate}
 N 1640 1380 1640 1400 {lab=vss}
 C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {x3 sink, about 1.2 mA idle and 2.4 mA at
-full swing: pulls vbias down when the
-carrier starts and when a drive starts} 1560 1420 0 0 0.2 0.2 {}
+T {x3 sink: follows the load diode, so it
+sinks more as vbias rises above rdrain.
+It pulls vbias down when the carrier
+starts and when a drive starts} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
 model=cap_cmim
 w=130e-6
