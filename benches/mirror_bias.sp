@@ -59,8 +59,12 @@ Rdrive_en5 drive_en5_source drive_en5 500
 
 Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
 
-* AC probe on the internal node rdrain, the buffer input
-Iprobe 0 xmirror.rdrain DC 0 AC 1u
+* Buffer input held at its driven level for the loop-gain run
+* Without the carrier the replica needs about 0.3 V more gate bias, which leaves the pass
+* device no headroom at slow_hot, so the loop is measured with rdrain held where it runs.
+.param force_on=0 force_level=0
+Vforce force_source 0 DC {force_level} AC 1
+Rforce force_source xmirror.rdrain {force_on > 0.5 ? 1m : 1T}
 
 * Whole output stage on the buffered carrier, into the off-core network
 xstage drive_p drive_n drive_en0 drive_en1 drive_en2 drive_en3 drive_en4 drive_en5
@@ -131,11 +135,18 @@ foreach level 1 0
   destroy all
 end
 
-* buffer loop at the operating point with active high
+* buffer loop with active high and rdrain at the level that the transient settled to
 foreach level 1 0
   echo "mirror bias bench: range_hi = $level, buffer loop gain"
   alterparam range_level = $level
   alterparam start_level = 1
+  alterparam force_on = 1
+  let high = $level
+  if high > 0.5
+    alterparam force_level = $vbias_1
+  else
+    alterparam force_level = $vbias_0
+  end
   reset
 
   * buffer loop gain, taken as H/(1 - H) because its feedback path is a wire
@@ -153,6 +164,7 @@ foreach level 1 0
   end
   set margin_$level = "$&margin"
   set crossover_$level = "$&crossover"
+  alterparam force_on = 0
   destroy all
 
   destroy all

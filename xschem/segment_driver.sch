@@ -215,8 +215,8 @@ N 650 330 650 350 {lab=gate}
 C {lab_pin.sym} 650 350 0 1 {name=l110 sig_type=std_logic lab=gate}
 T {0.5u x 16.8u per unit (8.7 kohm) times spread:
 bias time constant near 2 ns with the coupling
-cap and the gate. spread = 3 on the two largest
-segments spreads their enable charge over 5 ns,
+cap and the gate. spread = 3 on weight 16 and 5 on
+weight 32 spreads their enable charge over 5 to 9 ns,
 which the vbias buffer can follow} 590 370 0 0 0.2 0.2 {}
 C {capa.sym} 1250 -250 0 0 {name=C2
 m=1
