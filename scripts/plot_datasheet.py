@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the records of a sign-off run."""
+"""Draw the datasheet's plots from the records of a sign-off run"""
 
 import argparse
 import sys
@@ -71,9 +71,9 @@ def main():
     args = parser.parse_args()
     run, out = ROOT / args.run, ROOT / args.out
     output_plot(run / "spec/full/typical_range_hi_1/full.dat", out / "output_typical.png",
-                "Code 63, high range, typical corner (schematic, sign-off run)")
+                "Code 63, high range, typical corner (extracted array, sign-off run)")
     stability_plot(run / "spec/stability/typical_code_63_range_hi_1", out / "stability_typical.png",
-                   "Code 63, high range, typical corner (schematic, sign-off run)")
+                   "Code 63, high range, typical corner (extracted array, sign-off run)")
 
 
 if __name__ == "__main__":
