@@ -8,7 +8,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | slow_bcs | ss | bcs | 1.08 V | 1.4 V | 85 C |
 | fast_wcs | ff | wcs | 1.32 V | 1.6 V | -40 C |
 
-Every figure is from the schematic, except the benches that place the output array (full, stability), which simulate its extraction with parallel fingers merged. The runs were made on main after the load line was moved (commit 6b1b8d3 and its parents), and their folders are not kept.
+Every figure is from the schematic, except the benches that place the output array (full, stability), which simulate its extraction with parallel fingers merged. The runs were made on main at commit 18f628e, after the load line was moved, except the frontend and frontend_startup rows, which ran at commit 77f1ecd with the same front end. Their folders are not kept.
 
 ## Figures
 
@@ -24,6 +24,9 @@ Every figure is from the schematic, except the benches that place the output arr
 | segment_driver | off_gate_mv (mV) | 21.1 | 20.9 | 14.7 | printed |
 | bias_offset | offset_mv (mV), worse range | 17.6 | 4.2 | 34.1 | at most 20 with mismatch at typical (vbias_offset) |
 | bias_offset | range_shift_db (dB) | -1.22 | -1.02 | -1.03 | printed |
+| mirror_bias | settle_ns (ns), worse range | 19.5 | 21.8 | 17.1 | at most 25 (vbias_settle) |
+| mirror_bias | dip_mv (mV), worse range | 36.8 | 49.6 | 20.1 | at most 50 (vbias_dip) |
+| mirror_bias | buffer_phase_margin_deg (deg), worse range | 51.2 | 51.1 | 49.7 | at least 45 (vbias_buffer_margin) |
 | stability | k_min, code 63, high range | 1.83 | 1.92 | 1.88 | at least 1 (stability_k) |
 | stability | delta_max, code 63, high range | 0.79 | 0.81 | 0.80 | at most 1 (stability_delta) |
 | full | pout_dbm, high range (dBm) | 14.01 | 13.16 | 16.08 | at least 12 (row pout_crossing) |
@@ -32,4 +35,4 @@ Every figure is from the schematic, except the benches that place the output arr
 | full | vds_peak_v, high / low range (V) | 2.58 / 1.80 | 2.44 / 1.77 | 3.04 / 2.49 | at most 3.3 (row drain_peak_crossing) |
 | full | pout_dbm, low range (dBm) | 4.62 | 4.32 | 6.69 | 0 dBm reachable in the low range |
 
-Every block works at the three crossings. Delivered power and the drain peak are kept as the rows pout_crossing and drain_peak_crossing of `signoff/crossings.toml`, which CI runs. The vbias buffer's offset against the replica reaches 34 mV at fast_wcs with nominal devices, in the high range, where its folded input stage is furthest from balance. That moves each unit's mean current by about 1.9 dB over the replica's at that crossing, and delivered power there is still 16.1 dBm. It is printed here and is not a row, since the row vbias_offset holds the offset with mismatch at typical.
+Every block works at the three crossings. The vbias dip at slow_bcs, 49.6 mV, is the closest to its limit, because bcs capacitors make the vbias reservoir smaller. Delivered power and the drain peak are kept as the rows pout_crossing and drain_peak_crossing of `signoff/crossings.toml`, which CI runs. The vbias buffer's offset against the replica reaches 34 mV at fast_wcs with nominal devices, in the high range, where its folded input stage is furthest from balance. That moves each unit's mean current by about 1.9 dB over the replica's at that crossing, and delivered power there is still 16.1 dBm. It is printed here and is not a row, since the row vbias_offset holds the offset with mismatch at typical.
