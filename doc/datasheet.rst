@@ -1,9 +1,9 @@
 KENSA datasheet
 ===============
 
-KENSA drives a 100 ohm differential antenna load at 824 to 849 MHz from a 0.5 Vpp differential carrier. Its output stage is a common-source sg13_hv array of 63 units of 16 um per side, split into six binary-weighted segments. A 6-bit code selects the segments and a range bit selects the bias that the mirror bias gives every enabled unit, so you step the delivered power by code within a range and by about 8 dB between ranges. The output drains feed an off-core balun, resonated on chip by the drain tank, and a low-pass L-match.
+KENSA drives a 100 ohm differential antenna load at 824 to 849 MHz from a 0.5 Vpp differential carrier. Its output stage is a drawn common-source sg13_hv array of 63 units of 20 um per side, split into six binary-weighted segments. A 6-bit code selects the segments and a range bit selects the bias that the mirror bias gives every enabled unit, so you step the delivered power by code within a range and by about 9 dB between ranges. The output drains feed an off-core balun, resonated on chip by the drain tank, and a low-pass L-match that presents about 73 ohm differential at the drains.
 
-Every figure on this page comes from the schematic netlists (no layout is drawn yet), simulated in ngspice with the kit's models, and names its run.
+Every figure on this page names its run. The rows that place the output array come from its extracted layout with the other blocks as schematics, and the rest come from the schematics, all simulated in ngspice with the kit's models.
 
 Pins
 ----
@@ -42,7 +42,7 @@ Pins
    * - active
      - input
      - vdd
-     - Powers the preamplifier and the mirror bias
+     - Powers the preamplifier, the buffer chain and the mirror bias. With active low the core draws under 0.1 uA
    * - ibias
      - input
      - analog
@@ -59,7 +59,16 @@ Pins
 Operation
 ---------
 
-The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. Its gates are biased from vbias through rppd with a time constant under 2.2 ns, and when bias_en is low they are held at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 315 uA in the high range and 150 uA in the low range, set at slow_hot), and a unity-gain buffer copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages unconditionally stable.
+The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 2 ns, and the two largest segments have three and five times that, so that their enable charge does not dip vbias. When bias_en is low, a switch in the output array holds the segment's gates at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 420 uA in the high range and 100 uA in the low range at slow_hot), and a unity-gain buffer with a 25 pF reservoir copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable.
+
+Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. The front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within about 30 ns of a code step.
+
+Layout
+------
+
+.. image:: ../layout/output_array.png
+
+The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain.
 
 Results
 -------

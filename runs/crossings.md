@@ -8,7 +8,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | slow_bcs | ss | bcs | 1.08 V | 1.4 V | 85 C |
 | fast_wcs | ff | wcs | 1.32 V | 1.6 V | -40 C |
 
-Every figure is from the schematic, except the benches that place the output array (full, stability), which simulate its extraction with parallel fingers merged. The runs were made on main at commit 18f628e, after the load line was moved, except the frontend and frontend_startup rows, which ran at commit 77f1ecd with the same front end. Their folders are not kept.
+Every figure is from the schematic, except the benches that place the output array (full, stability), which simulate its extraction with parallel fingers merged. The runs were made on main after the load line was moved. The mirror_bias rows ran at commit 18f628e. The full, stability and bias_offset rows ran on the tree of commit 45eca17 with the mirror-bias bench's loop-gain change, when segment 5's bias feed was still at spread = 3 (at slow_hot spread = 5 moved delivered power by -0.06 dB). The frontend and frontend_startup rows ran at commit 77f1ecd and the segment_driver rows on the tree of commit 45eca17, with the same front end and drivers as now. Their folders are not kept. The rows pout_crossing and drain_peak_crossing are run again by CI on every landing.
 
 ## Figures
 
