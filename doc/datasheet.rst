@@ -61,7 +61,7 @@ Operation
 
 The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 2 ns, and the two largest segments have three and five times that, so that their enable charge does not dip vbias. When bias_en is low, a switch in the output array holds the segment's gates at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 420 uA in the high range and 100 uA in the low range at slow_hot), and a unity-gain buffer with a 25 pF reservoir copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable.
 
-Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. The front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within about 30 ns of a code step.
+Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. The front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, sign-off run of commit a1d96c5).
 
 Layout
 ------
@@ -73,7 +73,7 @@ The output array is drawn by ``layout/output_array.tcl`` as a common-centroid un
 Results
 -------
 
-The figures come from the sign-off run of commit 1f48cc9, simulated on the schematic netlists at the four locked corners (see the README for their conditions). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``.
+The figures come from the sign-off run of commit a1d96c5 at the four locked corners (see the README for their conditions). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, or schematics only.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,7 @@ The figures come from the sign-off run of commit 1f48cc9, simulated on the schem
    * - Row
      - Limit
      - Unit
+     - View
      - typical
      - slow_hot
      - slow_cold
@@ -88,160 +89,238 @@ The figures come from the sign-off run of commit 1f48cc9, simulated on the schem
    * - main_typical
      - >= 12
      - dBm
-     - 13.13
+     - extracted array
+     - 14.84
      -  
      -  
      -  
    * - pout
      - >= 12
      - dBm
-     - 13.13
-     - 12.05
-     - 12.43
-     - 13.72
+     - extracted array
+     - 14.84
+     - 13.55
+     - 14.24
+     - 15.79
    * - pout_stretch
      - >= 14 (stretch)
      - dBm
-     - 13.13
+     - extracted array
+     - 14.84
      -  
      -  
      -  
    * - drain_efficiency
      - >= 25
      - %
-     - 35.16
-     - 33.03
-     - 36.29
-     - 33.46
+     - extracted array
+     - 37.92
+     - 36.22
+     - 40.82
+     - 37.34
    * - dc_power_total
      - <= 150
      - mW
-     - 72.31
+     - extracted array
+     - 96.13
      -  
      -  
      -  
    * - third_harmonic (range_hi=0)
      - <= -25
      - dBc
-     - -33.71
-     - -37.87
-     - -39.32
-     - -30.29
+     - extracted array
+     - -36.09
+     - -41.6
+     - -42.94
+     - -32.25
    * - third_harmonic (range_hi=1)
      - <= -25
      - dBc
-     - -31.59
-     - -34.53
-     - -35.66
-     - -29.56
+     - extracted array
+     - -31.17
+     - -34.73
+     - -34.62
+     - -28.7
    * - drain_peak (range_hi=0)
      - <= 3.3
      - V
-     - 2.558
-     - 2.161
-     - 2.241
-     - 3.009
+     - extracted array
+     - 1.938
+     - 1.776
+     - 1.765
+     - 2.372
    * - drain_peak (range_hi=1)
      - <= 3.3
      - V
-     - 2.808
-     - 2.387
-     - 2.501
-     - 3.21
+     - extracted array
+     - 2.757
+     - 2.442
+     - 2.532
+     - 3.072
    * - span
      - >= 40
      - dB
-     - 41.21
-     - 40.73
-     - 41.24
-     - 41.48
+     - extracted array
+     - 49.51
+     - 48.09
+     - 49.6
+     - 50.67
    * - span_stretch
      - >= 50 (stretch)
      - dB
-     - 41.21
+     - extracted array
+     - 49.51
      -  
      -  
      -  
    * - backoff_dc_ratio
      - <= 0.5
      -  
-     - 0.9739
-     - 0.9584
-     - 0.9661
-     - 0.9755
+     - extracted array
+     - 0.9589
+     - 0.9328
+     - 0.9482
+     - 0.9732
    * - stability_k
      - >= 1
      -  
-     - 1.959
-     - 1.548
-     - 1.704
-     - 1.702
+     - extracted array
+     - 1.955
+     - 1.536
+     - 1.7
+     - 1.7
    * - stability_delta
      - <= 1
      -  
-     - 0.7988
-     - 0.8218
-     - 0.8133
-     - 0.7679
+     - extracted array
+     - 0.8053
+     - 0.8266
+     - 0.8178
+     - 0.7765
    * - monotonic_step (range_hi=0)
      - >= 0
      - dB
-     - 0.3137
+     - extracted array
+     - 1.331
      -  
      -  
      -  
    * - monotonic_step (range_hi=1)
      - >= 0
      - dB
-     - 0.2732
+     - extracted array
+     - 0.2896
      -  
      -  
      -  
    * - preamp_swing
      - >= 0.8
      - V
-     - 1.154
+     - schematic
+     - 1.153
      - 1.032
-     - 1.024
+     - 1.025
      - 1.192
    * - preamp_gain
      - >= 12
      - dB
-     - 13.71
-     - 12.72
-     - 12.66
-     - 13.97
+     - schematic
+     - 13.75
+     - 12.76
+     - 12.69
+     - 14.02
    * - frontend_start
      - <= 38
      - ns
-     - 22.71
+     - schematic
+     - 23.91
      - 27.5
      - 32.28
      - 19.13
    * - vbias_settle
      - <= 25
      - ns
-     - 17.29
-     - 18.6
-     - 18.87
-     - 18.11
+     - extracted array
+     - 18.24
+     - 21.85
+     - 24.22
+     - 18.74
    * - vbias_dip
      - <= 50
      - mV
-     - 30.19
-     - 44.35
-     - 29.47
-     - 17.23
+     - extracted array
+     - 31.32
+     - 41.89
+     - 34.62
+     - 26.93
    * - vbias_buffer_margin
      - >= 45
      - deg
-     - 74.07
-     - 85.23
-     - 82.39
-     - 67.95
+     - extracted array
+     - 51.79
+     - 55.12
+     - 50.5
+     - 47.91
+   * - vbias_offset
+     - <= 20
+     - mV
+     - schematic
+     - 19.09
+     -  
+     -  
+     -  
+   * - stability_cm_k
+     - >= 1
+     -  
+     - extracted array
+     - 28.95
+     - 26.75
+     - 24.15
+     - 38.27
+   * - stability_cm_delta
+     - <= 1
+     -  
+     - extracted array
+     - 0.6964
+     - 0.6446
+     - 0.6677
+     - 0.7269
+   * - stability_cm_preamp
+     - <= 1
+     -  
+     - extracted array
+     - 0.9427
+     - 0.9352
+     - 0.9377
+     - 0.953
+   * - idle_current
+     - <= 10
+     - uA
+     - schematic
+     - 0.07469
+     - 0.0963
+     - 0.002494
+     - 0.1034
+   * - carrier_duty
+     - >= 45 <= 55
+     - %
+     - schematic
+     - 49.21
+     -  
+     -  
+     -  
+   * - second_harmonic
+     - <= -25
+     - dBc
+     - extracted array
+     - -47.26
+     -  
+     -  
+     -  
 
 
-Every row is met except backoff_dc_ratio, whose low range draws 0.96 to 0.98 of the high range's output-stage DC power at 0 dBm against a limit of 0.5, and which stands open in ``signoff/pending``. The stretch goals of 14 dBm and a 50 dB span at typical are missed. pout at slow_hot is met by 0.05 dB only. The specification holds pout, drain_efficiency, stability_k and stability_delta on the extracted output array, and they are met here on the schematic only. The drain_peak figures cover the whole transient, start-up included, and were re-measured from the same run's records; the highest, 3.21 V at fast_cold, comes 2.8 ns after the carrier starts.
+Every built row is met except backoff_dc_ratio. At 0 dBm the low range draws 0.93 to 0.97 of the high range's output-stage DC power, against a limit of 0.5, because both ranges drive every unit with the same square wave. Three recorded attempts and the measured window (``runs/backoff/``) leave it unmet, and it stands open in ``signoff/pending``. The stretch goal of 14 dBm at typical is met and the 50 dB span at typical is missed by 0.5 dB. The drain peak covers the whole record, from active rising through the code step. The array takes 37,407 um2.
 
 Plots
 -----
@@ -250,4 +329,4 @@ Plots
 
 .. image:: stability_typical.png
 
-Both plots are drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit 1f48cc9, on the schematic netlists.
+Both plots are drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit a1d96c5, with the extracted array and the other blocks as schematics. The layout plot above is drawn by ``layout/plot.py`` (``make layout-plot``) from the GDS that ``layout/output_array.tcl`` writes.

@@ -11,16 +11,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
+# Benches that place the output array, which they simulate from its extraction
+EXTRACTED = {"full", "span", "backoff", "stability", "stability_cm", "step", "mirror_bias", "array"}
+
 
 def limits(config):
-    """Each row's limit as text, from the locked limits and the project's own rows."""
-    found = {}
+    """Each row's limit as text and the view that its bench simulates, from the locked limits and the project's own rows."""
+    found, views = {}, {}
     for path in (ROOT / "signoff/kensa.limits.toml", ROOT / config):
         for row in tomllib.loads(path.read_text()).get("spec", []):
             bound = " ".join(part for part in (f">= {row['min']}" if "min" in row else "",
                                                f"<= {row['max']}" if "max" in row else "") if part)
             found[row["name"]] = (bound or "reported") + (" (stretch)" if row.get("stretch") else "")
-    return found
+            bench = row["figure"].split(".")[0]
+            views[row["name"]] = "extracted array" if bench in EXTRACTED else "layout" if bench == "output_array" else "schematic"
+    return found, views
 
 
 def main():
@@ -31,7 +36,7 @@ def main():
     values = ROOT / args.run / "spec/values.csv"
     if not values.is_file():
         sys.exit(f"results_table: {values} is missing")
-    bounds = limits(args.config)
+    bounds, views = limits(args.config)
     table, units, order = {}, {}, []
     with values.open() as stream:
         for entry in csv.DictReader(stream):
@@ -48,12 +53,12 @@ def main():
             low = bounds.get(row, "").startswith(">=")
             if previous is None or (value < previous if low else value > previous):
                 table[key][corner] = value
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
+    print("| Row | Limit | Unit | View | " + " | ".join(CORNERS) + " |")
+    print("|---|---|---|---|" + "---|" * len(CORNERS))
     for key in order:
         row = key.split(" ")[0]
         cells = [f"{table[key][corner]:.4g}" if corner in table[key] else "" for corner in CORNERS]
-        print(f"| {key} | {bounds.get(row, '')} | {units[key]} | " + " | ".join(cells) + " |")
+        print(f"| {key} | {bounds.get(row, '')} | {units[key]} | {views.get(row, '')} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
