@@ -21,7 +21,7 @@ pole. Keep R2 x (C6 + C8) equal to that time constant if the driver's rppd or co
 capacitor changes. vbias is a buffered copy of rdrain, which keeps segment enables
 out of the replica loop. The buffer offset adds to the segment bias, because the
 replica gate is not fed from vbias.
-vbias runs from about 0.32 V (low range, fast_cold) to 0.83 V (high range, slow_hot) on a
+vbias runs from about 0.32 V (low range, fast_cold) to 0.90 V (high range, slow_hot) on a
 1.08 V supply, so the buffer has an nmos pair (M22, M23) and a pmos pair (M41, M42) in
 parallel. M43 to M46 fold the pmos pair's currents into the same load mirror. Near 0.6 V
 at slow_cold both pairs are weak, and the buffer is slowest there.
@@ -34,7 +34,7 @@ far when the drive starts after the operating point. The sink sets that slew.
 When active rises, kick falls and lift rises. C7 pulls pbias most of the way to its level,
 and C6 lifts rdrain, because M9 and the low-range share alone take several ns to charge
 pbias and the loop capacitors.
-The shares are set for about 100 and 420 uA at slow_hot and run about 10 % higher at
+The shares are set for about 100 and 420 uA at slow_hot and run about 5 % and 20 % higher at
 typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
