@@ -61,14 +61,14 @@ Operation
 
 The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 2 ns, and the two largest segments have three and five times that, so that their enable charge does not dip vbias. When bias_en is low, a switch in the output array holds the segment's gates at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 420 uA in the high range and 100 uA in the low range at slow_hot), and a unity-gain buffer with a 25 pF reservoir copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable.
 
-Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. The front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, sign-off run of commit a1d96c5).
+Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. In the sign-off run of commit a1d96c5 the front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, extracted array).
 
 Layout
 ------
 
 .. image:: ../layout/output_array.png
 
-The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain.
+The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI).
 
 Results
 -------

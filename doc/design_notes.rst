@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing KENSA, with its cause and its fix. Figures come from the schematic netlists, simulated in ngspice with the kit's models, and name the bench and corner where they were seen. Block-bench runs were made outside CI and their folders are not kept.
+Each entry is a failure met while designing KENSA, with its cause and its fix. Figures come from ngspice with the kit's models and name the bench and corner where they were seen. They come from the schematic netlists unless the entry says that the drawn array was simulated from its extraction, with the other blocks as schematics. Block-bench runs were made outside CI and their folders are not kept.
 
 Preamplifier tank across the outputs skewed the duty cycle
    A single cap_cmim across the preamplifier outputs tuned the differential mode only, so each side's second harmonic went unfiltered and the buffer chain's duty cycle moved between 48.0% and 52.9% over the corners. The tank is now two capacitors of 2.29 pF from each output to vss, which hold the duty cycle within 49.6% to 50.8% at typical, slow_cold, fast_cold and slow_hot (``benches/frontend.sp``). It costs about 2,300 um2 of MIM more.
@@ -88,22 +88,22 @@ Antiphase gate tracks side by side
    The first extraction gave 113 fF between gate_p5 and gate_n5, because the two sides' gate tracks ran next to each other in every row. The tracks are now ordered by side with a vss shield track between them, and no gate-to-gate coupling is among the largest extracted pairs, which are all above 17 fF.
 
 vbias buffer dead at 0.3 V
-   In the low range at fast_cold vbias sits near 0.32 V, where the buffer's NMOS input pair had no headroom, and vbias stayed at 0 V for 18 ns after active rose (``benches/mirror_bias.sp``, settle 35.4 ns). A PMOS input pair beside the NMOS pair now folds its currents into the same load mirror, and the settling there is 18.7 ns.
+   In the low range at fast_cold vbias sits near 0.32 V, where the buffer's NMOS input pair had no headroom, and vbias stayed at 0 V for 18 ns after active rose (``benches/mirror_bias.sp``, settle 35.4 ns). A PMOS input pair beside the NMOS pair now folds its currents into the same load mirror, and the settling there is 18.7 ns. These runs simulated the drawn array from its extraction.
 
 Slow starts of the mirror bias's references
-   At slow_cold the share gates (pbias) took about 8 ns to fall from vdd through M9 alone, the gate-line switch M6 and M7 was nearly off and made nmir take about 10 ns, and the wider high-range share M14 charged its gate through the range switch in 30 ns, so vbias took 40 ns to settle. A capacitor from pbias to a node that falls when active rises now pulls pbias most of the way, half of the replica loop's integrating capacitor is lifted by a node that rises with active, and the gate-line and range switches are wider. The settling at slow_cold is now 24.2 ns (sign-off run of commit a1d96c5), 0.8 ns inside the row's limit. Lifting all of the integrating capacitor overshot rdrain to 0.57 V against the 0.33 V it needs at fast_cold, so only half is lifted.
+   At slow_cold the share gates (pbias) took about 8 ns to fall from vdd through M9 alone, the gate-line switch M6 and M7 was nearly off and made nmir take about 10 ns, and the wider high-range share M14 charged its gate through the range switch in 30 ns, so vbias took 40 ns to settle. A capacitor from pbias to a node that falls when active rises now pulls pbias most of the way, half of the replica loop's integrating capacitor is lifted by a node that rises with active, and the gate-line and range switches are wider. The settling at slow_cold is now 24.2 ns (sign-off run of commit a1d96c5), 0.8 ns inside the row's limit. Lifting all of the integrating capacitor overshot rdrain to 0.57 V against the 0.33 V it needs at fast_cold, so only half is lifted. These runs simulated the drawn array from its extraction.
 
 vbias dip on enabling segment 5
-   The vbias buffer first sourced the gates' charge through a class-A path and a 6 pF reservoir. It now has a 25 pF reservoir and a 600 uA tail for slew at the pass gate. A boost sink that turned on when the pass device starved was tried and removed, because its delay made vbias undershoot 45 to 64 mV after the drive started. With segment 5's bias feed at spread = 3 the dip at slow_hot was 56.3 mV, at spread = 4 it was 47.8 mV, with spread = 4 and a 33 pF reservoir 44.4 mV, and at spread = 5 41.9 mV (design runs of ``benches/mirror_bias.sp``). spread = 5 was kept, since it costs no area, and the dip is 26.9 to 41.9 mV over the locked corners and 49.6 mV at ss with bcs capacitors (``runs/crossings.md``).
+   The vbias buffer first sourced the gates' charge through a class-A path and a 6 pF reservoir. It now has a 25 pF reservoir and a 600 uA tail for slew at the pass gate. A boost sink that turned on when the pass device starved was tried and removed, because its delay made vbias undershoot 45 to 64 mV after the drive started. With segment 5's bias feed at spread = 3 the dip at slow_hot was 56.3 mV, at spread = 4 it was 47.8 mV, with spread = 4 and a 33 pF reservoir 44.4 mV, and at spread = 5 41.9 mV (design runs of ``benches/mirror_bias.sp``). spread = 5 was kept, since it costs no area, and the dip is 26.9 to 41.9 mV over the locked corners and 49.6 mV at ss with bcs capacitors (``runs/crossings.md``). These runs simulated the drawn array from its extraction.
 
 Buffer loop gain taken at the carrier-less operating point
-   The bench took the vbias buffer's loop gain at the DC operating point, where the carrier is absent and the replica needs about 0.3 V more gate bias. With the wider high-range share rdrain sat at 1.007 V on the 1.08 V supply at slow_hot, the pass device had 78 mV across it, the loop gain never reached 0 dB and no phase margin was printed. The buffer runs at the driven level, so the bench now holds rdrain at the level that its transient settled to while it takes the loop gain. The phase margin is 47.9 to 55.1 degrees over the locked corners.
+   The bench took the vbias buffer's loop gain at the DC operating point, where the carrier is absent and the replica needs about 0.3 V more gate bias. With the wider high-range share rdrain sat at 1.007 V on the 1.08 V supply at slow_hot, the pass device had 78 mV across it, the loop gain never reached 0 dB and no phase margin was printed. The buffer runs at the driven level, so the bench now holds rdrain at the level that its transient settled to while it takes the loop gain. The phase margin is 47.9 to 55.1 degrees over the locked corners. These runs simulated the drawn array from its extraction.
 
 Segment 5 settling after the code step
-   With spread = 5 on segment 5, the backoff bench's runs at code 32 in the high range were refused at slow_hot and slow_cold, because the output-stage current still moved 1.2 to 1.4% between the last two five-period windows 36 ns after the code step. The whole-circuit benches now measure 50 ns after the code step. In the sign-off run of commit a1d96c5 the output-stage current was within 1% of its final value 45 ns after the code step at the slowest (slow_hot and slow_cold) and 22 to 31 ns at typical and fast_cold.
+   With spread = 5 on segment 5, the backoff bench's runs at code 32 in the high range were refused at slow_hot and slow_cold, because the output-stage current still moved 1.2 to 1.4% between the last two five-period windows 36 ns after the code step. The whole-circuit benches now measure 50 ns after the code step. In the sign-off run of commit a1d96c5 the output-stage current was within 1% of its final value 45 ns after the code step at the slowest (slow_hot and slow_cold) and 22 to 31 ns at typical and fast_cold. These runs simulated the drawn array from its extraction.
 
 Settle count and run length for the sequencer
    The whole-circuit benches raise active with the carrier running, apply the code and bias_en two 26 MHz ticks (76.9 ns) later, and end 50 ns and ten carrier periods after the code step, 140 ns in all. Two ticks cover the front end's start (at most 32.3 ns, slow_cold) and the mirror bias's settling after active (at most 24.2 ns, slow_cold), each in the sign-off run of commit a1d96c5, and the crossings (``runs/crossings.md``) stay within them. The ramp sequencer should use the same settle count.
 
 Planted fault lost with the top level's driver lines
-   Moving the segment drivers into ``spice/output_stage.spice`` left the segment-phase fault patch pointing at lines that were no longer in ``spice/kensa.spice``, so the patch did not apply and the fault check failed in a clean-clone run. The patch now changes the same driver line in ``spice/output_stage.spice``, and it drops delivered power at typical from 14.83 to 9.59 dBm, which the row main_typical catches.
+   Moving the segment drivers into ``spice/output_stage.spice`` left the segment-phase fault patch pointing at lines that were no longer in ``spice/kensa.spice``, so the patch did not apply and the fault check failed in a clean-clone run. The patch now changes the same driver line in ``spice/output_stage.spice``, and it drops delivered power at typical from 14.83 to 9.59 dBm, which the row main_typical catches. These runs simulated the drawn array from its extraction.

@@ -1,33 +1,15 @@
 #!/usr/bin/env python3
 """Write the window measurement's test cases in this folder (generated files; rerun this script to remake them)."""
 
-from pathlib import Path
-
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-CARRIER_HZ = 836.5e6
-STOP_S = 30e-9
+from make_cases import CARRIER_HZ, HERE, times, write
+
 HEADER = ["time", "vload", "ipa", "idp", "idn", "vdp", "vdn"]
 
 
-def times(seed=11):
-    """An uneven time grid, as a simulator's adaptive step gives."""
-    generator = np.random.default_rng(seed)
-    steps = generator.uniform(8e-12, 20e-12, size=int(STOP_S / 8e-12))
-    grid = np.concatenate([[0.0], np.cumsum(steps)])
-    return grid[grid <= STOP_S]
-
-
-def write(name, columns, note):
-    rows = np.column_stack(columns)
-    text = " ".join(HEADER) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
-    (HERE / name).write_text(text)
-    print(f"wrote {name}: {note}")
-
-
 def main():
-    time = times()
+    time = times(seed=11)
     phase = 2 * np.pi * CARRIER_HZ * time
 
     # Drains swing 1.125 V on vpa 1.5 V, take 20 mA mean and 26 mA in antiphase, plus 30 mA of reactive current
@@ -39,10 +21,10 @@ def main():
 
     # Load gets 69% of the 29.25 mW that the drains give
     vload = np.sqrt(2 * 100 * 0.69 * 29.25e-3) * np.sin(phase + 0.7)
-    write("window_settled.dat", [time, vload, ipa, idp, idn, vdp, vdn],
+    write("window_settled.dat", HEADER, [time, vload, ipa, idp, idn, vdp, vdn],
           "v 0.75, s 1.3, eta_net 0.69, output stage 60 mW, drain efficiency 33.64%")
 
-    write("window_reversed.dat", [time, vload, ipa, idp, -idn, vdp, vdn], "sense source of side n reversed")
+    write("window_reversed.dat", HEADER, [time, vload, ipa, idp, -idn, vdp, vdn], "sense source of side n reversed")
 
     text = (HERE / "window_settled.dat").read_text().split("\n")
     text[50] = text[50].replace("e", "q", 1)
