@@ -68,7 +68,7 @@ Layout
 
 .. image:: ../layout/output_array.png
 
-The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI).
+The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI). Antenna rules and metal current density were not checked.
 
 Results
 -------

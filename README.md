@@ -53,7 +53,7 @@ Figures from the sign-off run of commit a1d96c5 (`.ci/run` in a clean clone with
 | carrier_duty | >= 45 <= 55 | % | schematic | 49.21 |  |  |  |
 | second_harmonic | <= -25 | dBc | extracted array | -47.26 |  |  |  |
 
-Every binding row that is built is met at every locked corner except backoff_dc_ratio, which stands in `signoff/pending` with its figure after three recorded attempts (`runs/backoff/`). pout, drain_efficiency, stability_k and stability_delta are met on the extracted array, the least delivered power being 13.55 dBm at slow_hot. The stretch row of 14 dBm at typical is met (14.84 dBm), and the stretch span of 50 dB at typical is missed by 0.5 dB (49.51 dB). The drawn array takes 37,407 um2 (159 by 235 um) and passes DRC, LVS and the array_step row (`signoff/output_array.toml`, SIGNOFF PASS in the same run). At the crossings of `signoff/crossings.toml` delivered power is at least 13.16 dBm (ss with bcs passives) and the drain peak at most 3.04 V (ff with wcs passives), SIGNOFF PASS in the same run. The drain peak is taken over the whole record, from active rising through the code step. The vbias buffer's offset (19.09 mV against 20 mV, worst of ten samples) and the vbias settling at slow_cold (24.2 ns against 25 ns) are met with little margin.
+Every binding row that is built is met at every locked corner except backoff_dc_ratio, which stands in `signoff/pending` with its figure after three recorded attempts (`runs/backoff/`). pout, drain_efficiency, stability_k and stability_delta are met on the extracted array, the least delivered power being 13.55 dBm at slow_hot. The stretch row of 14 dBm at typical is met (14.84 dBm), and the stretch span of 50 dB at typical is missed by 0.5 dB (49.51 dB). The drawn array takes 37,407 um2 (159 by 235 um) and passes DRC, LVS and the array_step row (`signoff/output_array.toml`, SIGNOFF PASS in the same run). At the crossings of `signoff/crossings.toml` delivered power is at least 13.16 dBm (ss with bcs passives) and the drain peak at most 3.04 V (ff with wcs passives), SIGNOFF PASS in the same run. The drain peak is taken over the whole record, from active rising through the code step. The vbias buffer's offset (19.09 mV against 20 mV, worst of ten samples) and the vbias settling at slow_cold (24.2 ns against 25 ns) are met with little margin. The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open (0.94 to 0.95) instead, which keeps it stable with any passive carrier source. The layout was not checked for antenna rules or metal current density.
 
 One whole-circuit transient (the full bench at typical, 140 ns from active rising) takes about 60 s of CPU on one thread with the extracted array, over the plan's 45 s, because the record now waits two 26 MHz ticks before the code and 50 ns after it. The whole CI run took 1289 s of wall time on 8 cores. A second clean-clone run, on the commit that added this text to the documents and comments, gave the same figures in 1173 s.
 
