@@ -1,0 +1,74 @@
+// KENSA real-number model
+
+module kensa_model #(
+    // Segment gain, effective units of segment k over its 2^k drawn units
+    parameter real SEGMENT_GAIN_0 = 1.0,
+    parameter real SEGMENT_GAIN_1 = 1.0,
+    parameter real SEGMENT_GAIN_2 = 1.0,
+    parameter real SEGMENT_GAIN_3 = 1.0,
+    parameter real SEGMENT_GAIN_4 = 1.0,
+    parameter real SEGMENT_GAIN_5 = 1.0,
+
+    // Range bias, delivered amplitude (sqrt mW) and output-stage DC current (mA) of one unit
+    parameter real UNIT_AMPLITUDE_LO = 0.0195,
+    parameter real UNIT_AMPLITUDE_HI = 0.0610,
+    parameter real UNIT_CURRENT_LO   = 0.153,
+    parameter real UNIT_CURRENT_HI   = 0.80,
+
+    // Knee compression, saturated amplitude (sqrt mW) and the sharpness of the knee
+    parameter real SATURATED_AMPLITUDE = 7.0,
+    parameter real KNEE_SHARPNESS      = 2.0,
+
+    // Fall of the DC current with compression, as a power of the amplitude's compression
+    parameter real CURRENT_COMPRESSION = 0.5,
+
+    parameter real VPA = 1.5,
+    parameter real FLOOR_DBM = -100.0
+) (
+    input  logic [5:0] code,
+    input  logic [5:0] bias_en,
+    input  logic       range_hi,
+    input  logic       active,
+    output real        pout_dbm,
+    output real        idc_ma,
+    output real        pdc_mw,
+    output logic       unbiased
+);
+
+    real segment_gain [6];
+    real units;
+    real amplitude_linear;
+    real amplitude;
+    real compression;
+
+    assign segment_gain = '{SEGMENT_GAIN_0, SEGMENT_GAIN_1, SEGMENT_GAIN_2,
+                            SEGMENT_GAIN_3, SEGMENT_GAIN_4, SEGMENT_GAIN_5};
+
+    // Flag a segment driven while its gates are still held at ground
+    assign unbiased = active && ((code & ~bias_en) != 6'd0);
+
+    always @* begin
+        // Count effective units that are driven and biased
+        // A driven segment without bias_en has its gates held at ground, so it adds nothing.
+        units = 0.0;
+        for (int k = 0; k < 6; k++)
+            if (active && code[k] && bias_en[k])
+                units += (2.0 ** k) * segment_gain[k];
+
+        // Sum unit currents, then compress at the knee
+        amplitude_linear = units * (range_hi ? UNIT_AMPLITUDE_HI : UNIT_AMPLITUDE_LO);
+        amplitude = amplitude_linear
+            / ((1.0 + (amplitude_linear / SATURATED_AMPLITUDE) ** (2.0 * KNEE_SHARPNESS))
+               ** (1.0 / (2.0 * KNEE_SHARPNESS)));
+        compression = (amplitude_linear > 0.0) ? amplitude / amplitude_linear : 1.0;
+
+        // Delivered power and output-stage supply
+        pout_dbm = (amplitude > 0.0) ? 20.0 * $log10(amplitude) : FLOOR_DBM;
+        if (pout_dbm < FLOOR_DBM)
+            pout_dbm = FLOOR_DBM;
+        idc_ma = units * (range_hi ? UNIT_CURRENT_HI : UNIT_CURRENT_LO)
+            * (compression ** CURRENT_COMPRESSION);
+        pdc_mw = VPA * idc_ma;
+    end
+
+endmodule
