@@ -1,7 +1,7 @@
 // KENSA real-number model
 
 module kensa_model #(
-    // Segment gain, effective units of segment k over its 2^k drawn units
+    // Segment gain, the low-range fundamental of one unit of segment k over one of segment 0
     parameter real SEGMENT_GAIN_0 = 1.0,
     parameter real SEGMENT_GAIN_1 = 1.0,
     parameter real SEGMENT_GAIN_2 = 1.0,
@@ -9,11 +9,18 @@ module kensa_model #(
     parameter real SEGMENT_GAIN_4 = 1.0,
     parameter real SEGMENT_GAIN_5 = 1.0,
 
-    // Range bias, delivered amplitude (sqrt mW) and output-stage DC current (mA) of one unit
+    // Range bias, delivered amplitude (sqrt mW) and output-stage DC current (mA) of one unit of segment 0
     parameter real UNIT_AMPLITUDE_LO = 0.0195,
     parameter real UNIT_AMPLITUDE_HI = 0.0610,
     parameter real UNIT_CURRENT_LO   = 0.153,
     parameter real UNIT_CURRENT_HI   = 0.80,
+
+    // Each range's sensitivity to the segment gain, as its power
+    // The low range defines the gains, so its amplitude power is 1 by construction.
+    parameter real AMPLITUDE_POWER_LO = 1.0,
+    parameter real AMPLITUDE_POWER_HI = 0.4,
+    parameter real CURRENT_POWER_LO   = 1.0,
+    parameter real CURRENT_POWER_HI   = 0.4,
 
     // Knee compression, saturated amplitude (sqrt mW) and the sharpness of the knee
     parameter real SATURATED_AMPLITUDE = 7.0,
@@ -36,8 +43,8 @@ module kensa_model #(
 );
 
     real segment_gain [6];
-    real units;
     real amplitude_linear;
+    real current_linear;
     real amplitude;
     real compression;
 
@@ -48,15 +55,23 @@ module kensa_model #(
     assign unbiased = active && ((code & ~bias_en) != 6'd0);
 
     always @* begin
-        // Count effective units that are driven and biased
+        // Sum the unit currents of the segments that are driven and biased
         // A driven segment without bias_en has its gates held at ground, so it adds nothing.
-        units = 0.0;
-        for (int k = 0; k < 6; k++)
-            if (active && code[k] && bias_en[k])
-                units += (2.0 ** k) * segment_gain[k];
+        amplitude_linear = 0.0;
+        current_linear = 0.0;
+        for (int k = 0; k < 6; k++) begin
+            if (active && code[k] && bias_en[k]) begin
+                if (range_hi) begin
+                    amplitude_linear += (2.0 ** k) * UNIT_AMPLITUDE_HI * segment_gain[k] ** AMPLITUDE_POWER_HI;
+                    current_linear += (2.0 ** k) * UNIT_CURRENT_HI * segment_gain[k] ** CURRENT_POWER_HI;
+                end else begin
+                    amplitude_linear += (2.0 ** k) * UNIT_AMPLITUDE_LO * segment_gain[k] ** AMPLITUDE_POWER_LO;
+                    current_linear += (2.0 ** k) * UNIT_CURRENT_LO * segment_gain[k] ** CURRENT_POWER_LO;
+                end
+            end
+        end
 
-        // Sum unit currents, then compress at the knee
-        amplitude_linear = units * (range_hi ? UNIT_AMPLITUDE_HI : UNIT_AMPLITUDE_LO);
+        // Compress at the knee
         amplitude = amplitude_linear
             / ((1.0 + (amplitude_linear / SATURATED_AMPLITUDE) ** (2.0 * KNEE_SHARPNESS))
                ** (1.0 / (2.0 * KNEE_SHARPNESS)));
@@ -66,8 +81,7 @@ module kensa_model #(
         pout_dbm = (amplitude > 0.0) ? 20.0 * $log10(amplitude) : FLOOR_DBM;
         if (pout_dbm < FLOOR_DBM)
             pout_dbm = FLOOR_DBM;
-        idc_ma = units * (range_hi ? UNIT_CURRENT_HI : UNIT_CURRENT_LO)
-            * (compression ** CURRENT_COMPRESSION);
+        idc_ma = current_linear * compression ** CURRENT_COMPRESSION;
         pdc_mw = VPA * idc_ma;
     end
 

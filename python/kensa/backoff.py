@@ -1,21 +1,16 @@
 """Output-stage DC power of the two ranges at 0 dBm delivered"""
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import full
+from . import deck, full
 from .table import MeasureError
 
 TARGET_DBM = 0.0
 TRIALS = 4
 FIRST_CODE = 32
 CODES = range(1, 64)
-FAILED = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"unable to open input file|^too (few|many) parameters")
 
 
 def nearest_code(code, tried):
@@ -73,22 +68,8 @@ def at_target(found, power, supply, target=TARGET_DBM):
 
 def simulate(template, code, range_hi, folder, vpa, vdd):
     """One whole-circuit run at a code and range: (pout_dbm, output-stage DC power in mW)."""
-    folder.mkdir(parents=True, exist_ok=True)
-    text = template.read_text()
-    here = template.resolve().parent
-
-    # Name the deck's own includes by whole paths, since the run goes on in another folder
-    text = re.sub(r"(?im)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?", lambda match: f'{match[1]}"{(here / match[2]).resolve()}"', text)
-    title, body = text.split("\n", 1)
-    body = re.sub(r"(?im)^\.end\s*$", "", body)
-    deck = folder / "run.sp"
-    deck.write_text("\n".join([title, f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-                               body, f".param code={code} range_hi={range_hi}", ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (folder / "run.log").write_text(done.stdout)
-    if done.returncode or FAILED.search(done.stdout):
-        raise MeasureError(f"ngspice failed at code {code}, range_hi {range_hi}; see {folder / 'run.log'}")
-    values = full.record(folder / "full.dat", vpa, vdd)
+    deck.run(template, folder, {"code": code, "range_hi": range_hi})
+    values = full.record(Path(folder) / "full.dat", vpa, vdd)
     return values["pout_dbm"], values["pdc_output_mw"]
 
 

@@ -51,5 +51,5 @@ def settled(time, current, frequency, periods=5, tolerance=0.01):
     change = abs(last - before) / abs(last)
     if change > tolerance:
         raise MeasureError(f"unsettled: the mean supply current moved {100 * change:.2f}% between its last two "
-                           f"{periods}-period windows (limit {100 * tolerance:.0f}%)")
+                           f"{periods}-period windows (limit {100 * tolerance:.3g}%)")
     return change
