@@ -28,6 +28,7 @@ module ramp_sequencer #(
     logic       range_pending;
 
     logic       keyed;
+    logic       switch_range;
     logic [7:0] interval;
     logic       step;
     logic       ramp_done;
@@ -50,8 +51,11 @@ module ramp_sequencer #(
     assign step = ({1'b0, tick_count} + 8'd1 >= interval);
 
     // Aim at the target while keyed, else at zero
+    // A rising tx_en decides the range switch on its own edge, so that edge never plans a step
+    // up in the range that is being left.
     assign keyed = tx_en && !tx_en_last;
-    assign goal = (tx_en && !switching) ? target : 6'd0;
+    assign switch_range = keyed ? (range_in != range_hi) : switching;
+    assign goal = (tx_en && !switch_range) ? target : 6'd0;
     assign ramp_done = (code == 6'd0) && (next_code == 6'd0);
 
     // Plan one step beyond the committed next code
@@ -118,9 +122,9 @@ module ramp_sequencer #(
                         switching <= 1'b0;
                     end
 
-                    if (ramp_done && (!tx_en || switching) && goal == 6'd0) begin
-                        if (tx_en && switching) begin
-                            range_hi     <= range_pending;
+                    if (ramp_done && (!tx_en || switch_range) && goal == 6'd0) begin
+                        if (tx_en && switch_range) begin
+                            range_hi     <= keyed ? range_in : range_pending;
                             switching    <= 1'b0;
                             settle_count <= 2'd0;
                             state        <= SETTLE;
