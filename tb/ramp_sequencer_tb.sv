@@ -204,7 +204,7 @@ module ramp_sequencer_tb;
 
     // Output checks after each clock edge
     int  previous_code;
-    int  previous_bias;
+    logic [5:0] previous_bias;
     bit  previous_active;
     bit  previous_range;
     real previous_pout;
