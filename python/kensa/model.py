@@ -251,7 +251,8 @@ def main():
 
     def whole_run(code, range_hi):
         folder = deck.run(benches / "full.sp", work / f"whole_range{range_hi}_code{code}", {"code": code, "range_hi": range_hi})
-        return full.record(folder / "full.dat", vpa, vdd)["pout_dbm"]
+        values = full.record(folder / "full.dat", vpa, vdd)
+        return values["pout_dbm"], values["pdc_output_mw"] / vpa
 
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -268,7 +269,8 @@ def main():
             stage = {(code, range_hi): pool.submit(stage_run, code, range_hi, range_bias[range_hi][0])
                      for range_hi in RANGES for code in CALIBRATION_CODES}
             calibration = {key: future.result() for key, future in stage.items()}
-            whole_dbm = {key: future.result() for key, future in whole.items()}
+            whole_runs = {key: future.result() for key, future in whole.items()}
+            whole_dbm = {key: power for key, (power, _) in whole_runs.items()}
 
         # Fit the model to the block runs only
         parameters = fit_power({key: power for key, (power, _) in calibration.items()})
@@ -283,9 +285,18 @@ def main():
         # Sweep every setting, then compare with the whole circuit
         rows, figures = sweep(parameters, work / "sweep", root)
         model_dbm = {key: rows[key][0] for key in rows}
-        for (range_hi, code), power in sorted(whole_dbm.items()):
-            print(f"model: range {range_hi} code {code}: whole circuit {power:.3f} dBm, model {model_dbm[range_hi, code]:.3f} dBm")
+        for (range_hi, code), (power, current) in sorted(whole_runs.items()):
+            print(f"model: range {range_hi} code {code}: whole circuit {power:.3f} dBm, {current:.3f} mA; "
+                  f"model {model_dbm[range_hi, code]:.3f} dBm, {rows[range_hi, code][1]:.3f} mA")
             print(f"whole_range{range_hi}_code{code}_dbm = {power:.6g}")
+
+        # Keep the transistor points beside the sweep for the datasheet's plots
+        with open(work / "points.csv", "w") as handle:
+            handle.write("view,range_hi,code,pout_dbm,idc_ma\n")
+            for (code, range_hi), (power, current) in sorted(calibration.items()):
+                handle.write(f"block,{range_hi},{code},{power:.6g},{current:.6g}\n")
+            for (range_hi, code), (power, current) in sorted(whole_runs.items()):
+                handle.write(f"whole,{range_hi},{code},{power:.6g},{current:.6g}\n")
         agree, worst = agreement(model_dbm, whole_dbm)
         print(f"model: largest difference at range {worst[0]} code {worst[1]}")
     except MeasureError as error:
