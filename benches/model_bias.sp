@@ -21,8 +21,8 @@ xmbuffer_pn drive_p buffer_p 0 0 sg13_lv_nmos w=40u l=0.13u ng=16
 xmbuffer_np drive_n buffer_n vdd vdd sg13_lv_pmos w=80u l=0.13u ng=32
 xmbuffer_nn drive_n buffer_n 0 0 sg13_lv_nmos w=40u l=0.13u ng=16
 
-* control pins at their final levels from the operating point
-vactive active_source 0 {vdd}
+* active rising with the carrier running, as the sequencer drives it
+vactive active_source 0 pwl(0 0 1n 0 1.1n {vdd})
 ractive active_source active 1k
 vrange range_source 0 {vdd*range_hi}
 rrange range_source range_hi 1k
@@ -34,9 +34,8 @@ xnet out_p out_n vpa load_p load_n output_network
 rload_p load_p 0 50
 rload_n load_n 0 50
 
-* The carrier starts at the operating point, so vbias moves by up to 0.4 V and settles
-* within about 20 ns; 36 ns leaves ten periods after that.
-.tran 20p 36n
+* vbias settles within 25 ns of active at every corner, and 45 ns leaves ten periods after that.
+.tran 20p 45n
 
 .control
 save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids]

@@ -2,6 +2,7 @@
 """Draw the datasheet's plots from the records of a sign-off run"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from kensa import full, stability, table, waveform  # noqa: E402
+from kensa import full, model, stability, table, waveform  # noqa: E402
 
 
 def output_plot(record, out, title):
@@ -64,6 +65,65 @@ def stability_plot(folder, out, title):
     print(f"plot_datasheet: wrote {out}")
 
 
+def model_records(folder):
+    """The model's sweep {(range_hi, code): (pout_dbm, idc_ma)}, its VPA and the transistor points of one corner."""
+    rows, _ = model.sweep_table((folder / "sweep" / "sweep.log").read_text())
+    vpa = float(re.search(r"\.VPA\(([^)]+)\)", (folder / "sweep" / "kensa_parameters.svh").read_text())[1])
+    points = [line.split(",") for line in (folder / "points.csv").read_text().splitlines()[1:] if line.strip()]
+    points = [(view, int(range_hi), int(code), float(power), float(current)) for view, range_hi, code, power, current in points]
+    return rows, vpa, points
+
+
+RANGE_STYLE = {1: ("tab:red", "high range"), 0: ("tab:blue", "low range")}
+VIEW_MARK = {"block": ("o", "block run"), "whole": ("s", "whole circuit")}
+
+
+def model_plot(folder, out, title):
+    rows, _, points = model_records(folder)
+    codes = np.arange(1, 64)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
+    for range_hi, (color, label) in RANGE_STYLE.items():
+        left.plot(codes, [rows[range_hi, code][0] for code in codes], color=color, label=f"model, {label}")
+        right.semilogy(codes, [rows[range_hi, code][1] for code in codes], color=color, label=f"model, {label}")
+        for view, (mark, name) in VIEW_MARK.items():
+            chosen = [point for point in points if point[0] == view and point[1] == range_hi]
+            left.plot([p[2] for p in chosen], [p[3] for p in chosen], mark, color=color, fillstyle="none", label=f"{name}, {label}")
+            right.semilogy([p[2] for p in chosen], [p[4] for p in chosen], mark, color=color, fillstyle="none")
+    left.set_xlabel("code")
+    left.set_ylabel("delivered power (dBm)")
+    left.legend(fontsize=6)
+    right.set_xlabel("code")
+    right.set_ylabel("output-stage DC current (mA)")
+    for axis in (left, right):
+        axis.grid(alpha=0.3, which="both")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot_datasheet: wrote {out}")
+
+
+def efficiency_plot(folder, out, title):
+    rows, vpa, points = model_records(folder)
+    codes = np.arange(1, 64)
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for range_hi, (color, label) in RANGE_STYLE.items():
+        power = np.array([rows[range_hi, code][0] for code in codes])
+        supply = vpa * np.array([rows[range_hi, code][1] for code in codes])
+        axis.plot(power, 100 * 10 ** (power / 10) / supply, color=color, label=f"model, {label}")
+        for view, (mark, name) in VIEW_MARK.items():
+            chosen = [point for point in points if point[0] == view and point[1] == range_hi]
+            axis.plot([p[3] for p in chosen], [100 * 10 ** (p[3] / 10) / (vpa * p[4]) for p in chosen], mark,
+                      color=color, fillstyle="none", label=f"{name}, {label}")
+    axis.set_xlabel("delivered power (dBm)")
+    axis.set_ylabel("drain efficiency (%)")
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    print(f"plot_datasheet: wrote {out}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/kensa", help="folder of the sign-off run")
@@ -74,6 +134,10 @@ def main():
                 "Code 63, high range, typical corner (extracted array, sign-off run)")
     stability_plot(run / "spec/stability/typical_code_63_range_hi_1", out / "stability_typical.png",
                    "Code 63, high range, typical corner (extracted array, sign-off run)")
+    model_plot(run / "spec/model/typical", out / "model_power.png",
+               "Typical corner: model calibrated on block runs, and transistor points (extracted array, sign-off run)")
+    efficiency_plot(run / "spec/model/typical", out / "model_efficiency.png",
+                    "Drain efficiency, typical corner (model and extracted-array runs of the sign-off run)")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 # Benches that place the output array, which they simulate from its extraction
 EXTRACTED = {"full", "span", "backoff", "stability", "stability_cm", "step", "mirror_bias", "array"}
+VIEWS = {"model": "model, and extracted-array runs", "sequencer": "RTL", "sequencer_reset": "RTL",
+         "sequencer_flow": "routed layout", "output_array": "layout"}
 
 
 def limits(config):
@@ -24,7 +26,7 @@ def limits(config):
                                                f"<= {row['max']}" if "max" in row else "") if part)
             found[row["name"]] = (bound or "reported") + (" (stretch)" if row.get("stretch") else "")
             bench = row["figure"].split(".")[0]
-            views[row["name"]] = "extracted array" if bench in EXTRACTED else "layout" if bench == "output_array" else "schematic"
+            views[row["name"]] = "extracted array" if bench in EXTRACTED else VIEWS.get(bench, "schematic")
     return found, views
 
 

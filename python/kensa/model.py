@@ -19,9 +19,7 @@ RANGES = (0, 1)
 SEGMENTS = 6
 CARRIER_HZ = full.CARRIER_HZ
 
-# Fitted parameters, in the order of each fit's vector
-POWER_FITTED = ["SEGMENT_GAIN_1", "SEGMENT_GAIN_2", "SEGMENT_GAIN_3", "SEGMENT_GAIN_4", "SEGMENT_GAIN_5",
-                "UNIT_AMPLITUDE_LO", "UNIT_AMPLITUDE_HI", "AMPLITUDE_POWER_HI", "SATURATED_AMPLITUDE", "KNEE_SHARPNESS"]
+# Fitted current parameters, in the order of the fit's vector
 CURRENT_FITTED = ["UNIT_CURRENT_LO", "UNIT_CURRENT_HI", "CURRENT_POWER_LO", "CURRENT_POWER_HI", "CURRENT_COMPRESSION"]
 ROW = re.compile(r"^setting\s+range\s+(\d)\s+code\s+(\d+)\s+pout_dbm\s+(\S+)\s+idc_ma\s+(\S+)\s*$")
 FIGURE = re.compile(r"^(mono_falls|overlap_db)\s*=\s*(\S+)\s*$")
@@ -93,30 +91,41 @@ def check_points(points):
 
 
 def fit_power(points):
-    """Segment gains, range bias and knee from {(code, range_hi): pout_dbm}, in dB."""
+    """Segment gains, range bias and knee from {(code, range_hi): pout_dbm}.
+
+    The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the
+    unit amplitudes of segments 0 to 5. The high range's runs at codes 1 to 24 then give its unit
+    amplitude and its power of the segment gain, and its top runs (48 and 56) give the knee."""
     check_points(points)
-    keys = sorted(points)
-    measured = np.array([points[key] for key in keys])
-    if len(keys) < len(POWER_FITTED) + 1:
-        raise MeasureError(f"{len(keys)} calibration points are too few for {len(POWER_FITTED)} parameters")
+    for range_hi in RANGES:
+        if sorted(code for code, r in points if r == range_hi) != sorted(CALIBRATION_CODES):
+            raise MeasureError(f"range_hi {range_hi} needs block runs at exactly codes {', '.join(map(str, CALIBRATION_CODES))}")
 
-    # Start from unit gains, each range's lowest code and a knee above the top block run
-    start = dict.fromkeys(POWER_FITTED[:5], 1.0)
-    for range_hi, name in zip(RANGES, ("UNIT_AMPLITUDE_LO", "UNIT_AMPLITUDE_HI")):
-        code, power = min((code, power) for (code, r), power in points.items() if r == range_hi)
-        start[name] = 10 ** (power / 20) / code
-    start.update(AMPLITUDE_POWER_HI=0.5, SATURATED_AMPLITUDE=2 * 10 ** (max(measured) / 20), KNEE_SHARPNESS=1.0)
+    # Solve the low range for each segment's unit amplitude
+    weights = np.array([[2 ** k if code >> k & 1 else 0 for k in range(SEGMENTS)] for code in CALIBRATION_CODES], dtype=float)
+    units = np.linalg.solve(weights, [10 ** (points[code, 0] / 20) for code in CALIBRATION_CODES])
+    if np.any(units <= 0):
+        raise MeasureError(f"the low-range block runs give a segment no gain: {np.round(units / units[0], 3)}")
+    values = {f"SEGMENT_GAIN_{k}": units[k] / units[0] for k in range(SEGMENTS)}
+    values.update(UNIT_AMPLITUDE_LO=units[0], AMPLITUDE_POWER_LO=1.0, SATURATED_AMPLITUDE=1e6, KNEE_SHARPNESS=2.0,
+                  UNIT_AMPLITUDE_HI=10 ** (points[1, 1] / 20), AMPLITUDE_POWER_HI=0.5)
 
-    def unpack(vector):
-        return dict(zip(POWER_FITTED, np.exp(vector)))
+    def fit(names, codes):
+        def residual(vector):
+            trial = dict(values, **dict(zip(names, np.exp(vector))))
+            return np.array([power_dbm(code, 1, trial) - points[code, 1] for code in codes])
 
-    def residual(vector):
-        values = unpack(vector)
-        return np.array([power_dbm(code, range_hi, values) for code, range_hi in keys]) - measured
+        vector, _ = least_squares(residual, np.log([values[name] for name in names]))
+        values.update(zip(names, np.exp(vector)))
 
-    vector, error = least_squares(residual, np.log([start[name] for name in POWER_FITTED]))
-    values = unpack(vector)
-    values.update(SEGMENT_GAIN_0=1.0, AMPLITUDE_POWER_LO=1.0, power_fit_rms_db=float(np.sqrt(np.mean(error ** 2))))
+    # Fit the high range below the knee, then the knee on its top runs
+    fit(["UNIT_AMPLITUDE_HI", "AMPLITUDE_POWER_HI"], CALIBRATION_CODES[:4])
+    values["SATURATED_AMPLITUDE"] = 2 * 10 ** (points[CALIBRATION_CODES[-1], 1] / 20)
+    fit(["SATURATED_AMPLITUDE", "KNEE_SHARPNESS"], CALIBRATION_CODES[4:])
+
+    error = np.array([power_dbm(code, range_hi, values) - power for (code, range_hi), power in points.items()])
+    values = {name: float(value) for name, value in values.items()}
+    values["power_fit_rms_db"] = float(np.sqrt(np.mean(error ** 2)))
     return values
 
 
@@ -202,8 +211,8 @@ def bias_record(path):
     """vbias and the replica's current, means of the last ten periods of a settled mirror-bias run."""
     columns = read(path, ["time", "v(vbias)", "ireplica"])
     time = columns["time"]
-    waveform.settled(time, columns["ireplica"], CARRIER_HZ)
-    waveform.settled(time, columns["v(vbias)"], CARRIER_HZ, tolerance=0.002)
+    waveform.settled(time, columns["ireplica"], CARRIER_HZ, what="replica current")
+    waveform.settled(time, columns["v(vbias)"], CARRIER_HZ, tolerance=0.002, what="vbias")
     return (waveform.mean(time, columns["v(vbias)"], CARRIER_HZ, 10),
             1e3 * waveform.mean(time, columns["ireplica"], CARRIER_HZ, 10))
 

@@ -41,15 +41,15 @@ def dbm(peak_volts, ohms):
     return 10 * np.log10(power / 1e-3)
 
 
-def settled(time, current, frequency, periods=5, tolerance=0.01):
+def settled(time, current, frequency, periods=5, tolerance=0.01, what="supply current"):
     """Relative change of the mean over the last two windows of periods; raises past the tolerance."""
     end = np.asarray(time)[-1]
     last = mean(time, current, frequency, periods, end)
     before = mean(time, current, frequency, periods, end - periods / frequency)
     if last == 0:
-        raise MeasureError("the supply current is zero")
+        raise MeasureError(f"the {what} is zero")
     change = abs(last - before) / abs(last)
     if change > tolerance:
-        raise MeasureError(f"unsettled: the mean supply current moved {100 * change:.2f}% between its last two "
+        raise MeasureError(f"unsettled: the mean {what} moved {100 * change:.2f}% between its last two "
                            f"{periods}-period windows (limit {100 * tolerance:.3g}%)")
     return change
