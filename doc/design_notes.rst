@@ -107,3 +107,12 @@ Settle count and run length for the sequencer
 
 Planted fault lost with the top level's driver lines
    Moving the segment drivers into ``spice/output_stage.spice`` left the segment-phase fault patch pointing at lines that were no longer in ``spice/kensa.spice``, so the patch did not apply and the fault check failed in a clean-clone run. The patch now changes the same driver line in ``spice/output_stage.spice``, and it drops delivered power at typical from 14.83 to 9.59 dBm, which the row main_typical catches. These runs simulated the drawn array from its extraction.
+
+Model fitted jointly on every block run
+   The first fit took all ten of the model's power parameters at once from the twelve block runs. It matched them within 0.07 dB, but the segment gains came out as 1, 1.16, 0.32, 1.89, 1.44 and 2.20, so the model fell at every step onto a multiple of 4 (mono_falls 16) and was 3.0 dB off the whole circuit at code 8 in the high range (model bench at typical). The calibration codes mix segments, and the knee traded against the gains. A later joint fit with a separate power of the segment gain for the high range agreed within 0.39 dB at typical, but at slow_hot it settled on a soft knee (sharpness 0.65) that compressed the low range and put the model 1.06 dB above the whole circuit at code 8 in the low range. The fit now solves the low range, which lies 8 dB or more below the knee, as linear for the six segment gains, takes the high range's unit amplitude and power of the gain from codes 1 to 24 and the knee from codes 48 and 56. Refitted on the same block runs, the largest difference from the whole circuit is 0.25 to 0.45 dB at typical, slow_hot and fast_cold, and a model bench run at slow_cold with the final fit gives 0.26 dB. These runs simulated the drawn array from its extraction.
+
+Mirror-bias calibration run left unsettled at slow_cold
+   The model's mirror-bias run first started with active high at the operating point, where the replica is undriven and vbias sits about 0.3 V high, and ended at 36 ns. At slow_cold vbias still moved 1.0% between its last two five-period windows, against the 0.2% that the calibration allows, and the model bench stopped. The run now raises active at 1 ns with the carrier running, as the sequencer does, and ends at 45 ns (vbias 0.558 V and 0.841 V in the two ranges at slow_cold, settled).
+
+Range switch planned from the old range
+   If tx_en returned with the other range_in on a step edge, the sequencer planned one more step up in the range it was leaving before it finished the ramp-down (codes 6, 5, 6, 5, 4), because the goal and the end of the ramp-down read the registered switch flag, which changes only after that edge. The sequencer bench counted 8455 failed checks. A combinational switch decision on the key's own edge now drives the goal and the end of the ramp-down, and a switch on that edge takes range_in directly.
