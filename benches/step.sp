@@ -5,6 +5,11 @@ KENSA step: output stage at codes 31 and 32, one mismatch sample
 .param edge=60p
 .include output_stage.spice
 
+* Code one tick after active
+* This bench has no preamplifier to start, and vbias settles within 25 ns of active at every
+* corner, so one 26 MHz tick is enough and each run is 39 ns shorter.
+.param settle_ticks=1
+
 * Square carrier with real edges into the buffer chain, as the preamplifier gives it
 vsq_p sq_src_p 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fc-edge} {1/fc})
 vsq_n sq_src_n 0 pulse({vdd} 0 0 {edge} {edge} {0.5/fc-edge} {1/fc})

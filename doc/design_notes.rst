@@ -116,3 +116,6 @@ Mirror-bias calibration run left unsettled at slow_cold
 
 Range switch planned from the old range
    If tx_en returned with the other range_in on a step edge, the sequencer planned one more step up in the range it was leaving before it finished the ramp-down (codes 6, 5, 6, 5, 4), because the goal and the end of the ramp-down read the registered switch flag, which changes only after that edge. The sequencer bench counted 8455 failed checks. A combinational switch decision on the key's own edge now drives the goal and the end of the ramp-down, and a switch on that edge takes range_in directly.
+
+Planted model fault that left a run unsettled
+   The first planted fault for the model gave segment 5's drivers weight 16. The model then fell at the 31-to-32 step (mono_falls 2) at typical, slow_hot and fast_cold, but at slow_cold the doubled bias resistance on the slowest feed left a run's output-stage current moving 1.09% between its last two five-period windows, so the model bench stopped there and the fault did not count as caught (clean-clone run of commit 5d2e888). The planted slip is now segment 3's drivers at weight 4, whose feed has no spread, and the model falls at every step onto bit 3 (mono_falls 8 at typical and slow_cold in design runs).

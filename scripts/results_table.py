@@ -34,6 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/kensa")
     parser.add_argument("--config", default="signoff/kensa.toml")
+    parser.add_argument("--rst", action="store_true", help="print an RST list-table instead of Markdown")
     args = parser.parse_args()
     values = ROOT / args.run / "spec/values.csv"
     if not values.is_file():
@@ -44,6 +45,8 @@ def main():
         for entry in csv.DictReader(stream):
             row = entry["row"]
             corner = re.split(r"[ ,]", entry["where"])[0]
+            # Take a figure of no corner, such as the array's area, into the first column
+            corner = corner if corner in CORNERS else CORNERS[0]
             conditions = " ".join(re.findall(r"range_hi=\S+|code=\S+", entry["where"]))
             key = row + (f" ({conditions.replace('.0', '')})" if conditions and row in ("third_harmonic", "drain_peak", "monotonic_step") else "")
             if key not in table:
@@ -55,12 +58,21 @@ def main():
             low = bounds.get(row, "").startswith(">=")
             if previous is None or (value < previous if low else value > previous):
                 table[key][corner] = value
-    print("| Row | Limit | Unit | View | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|---|" + "---|" * len(CORNERS))
+    header = ["Row", "Limit", "Unit", "View"] + CORNERS
+    lines = []
     for key in order:
         row = key.split(" ")[0]
         cells = [f"{table[key][corner]:.4g}" if corner in table[key] else "" for corner in CORNERS]
-        print(f"| {key} | {bounds.get(row, '')} | {units[key]} | {views.get(row, '')} | " + " | ".join(cells) + " |")
+        lines.append([key, bounds.get(row, ""), units[key], views.get(row, "")] + cells)
+    if args.rst:
+        print(".. list-table::\n   :header-rows: 1\n")
+        for line in [header] + lines:
+            print("\n".join(f"   {'*' if index == 0 else ' '} - {cell}" for index, cell in enumerate(line)))
+    else:
+        print("| " + " | ".join(header) + " |")
+        print("|" + "---|" * len(header))
+        for line in lines:
+            print("| " + " | ".join(line) + " |")
 
 
 if __name__ == "__main__":
