@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). Every row names the test or run that covers it. A row whose part is not built yet says so, and its part stands in ``signoff/pending``.
+The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). Every row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -41,17 +41,17 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - serious
      - A model calibrated at single-segment codes agrees at the compared codes while being 4.5 dB low at code 31.
      - Calibrate from block runs at codes 1, 3, 12, 24, 48 and 56, never at the compared codes.
-     - not built yet (model)
+     - ``model`` bench at every corner (its fit refuses a compared code, tested in ``python/tests/test_model.py``), and the planted fault ``tests/faults/segment3_driver_weight4.patch``, which the row model_monotonic catches
    * - R7
      - serious
      - At the 31 to 32 step, segment 5's gates start from ground when its drive starts.
      - bias_en leads the drive by one tick, and a recorded whole-circuit run through 31 to 32 reports the dip.
-     - not built yet (sequencer)
+     - ``sequencer`` bench (bias_en lead and OR checks), the planted fault ``tests/faults/bias_en_present_only.patch``, and the recorded ramp run ``runs/ramp/``
    * - R8
      - serious
      - tx_en returns during a ramp-down with another range_in.
      - Resume only with the same range, otherwise finish the ramp-down, switch, settle and ramp up.
-     - not built yet (sequencer)
+     - ``sequencer`` bench, directed at every prescale and in its random keying cases
    * - R9
      - serious
      - At slow_cold the two thresholds of a self-biased inverter exceed vdd = 1.08 V, and the preamplifier gives 0.2 Vpp a side.
@@ -91,7 +91,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - serious
      - vbias cannot be both stiff and settled in 20 ns, an NMOS follower lacks headroom at 1.08 V, and every row starts from settled capacitors at a steady code.
      - vbias is driven by a unity-gain buffer (OTA, PMOS pass device and NMOS sink) that works from vdd = 1.08 V, with 6 pF on vbias. It settles within 0.5% in 17 to 19 ns after the carrier starts, and the dip on enabling segment 5 is 17 to 44 mV. The sequencer's settle count must cover the slowest start-up of the chain, and a transistor run from active low into the first code steps comes with the sequencer.
-     - rows vbias_settle, vbias_dip, vbias_buffer_margin and frontend_start; the sequencer part is not built yet
+     - rows vbias_settle, vbias_dip, vbias_buffer_margin and frontend_start, the sequencer's settle count of two ticks, and the recorded ramp run ``runs/ramp/`` from active low into the first code steps
    * - V1
      - fatal for one row
      - A standing current of a fifth of the peak under the 0.9 Vpp square gate swing needs vbias of 1.2 to 1.7 V, above the 0.9 V that the bias path reaches from vdd, so the high range's fundamental-to-DC ratio stays near 1.35 and the 0 dBm ratio near 0.73.
