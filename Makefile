@@ -58,3 +58,17 @@ build/extracted/output_array.merged.spice: build/layout/output_array.gds build/x
 # Plot the drawn array for the datasheet
 layout-plot: build/layout/output_array.gds
 	python3 layout/plot.py build/layout/output_array.gds layout/output_array.png
+
+# Ramp the whole circuit with the sequencer's outputs from Icarus, and record it
+.PHONY: ramp
+RAMP_TARGET ?= 33
+RAMP_RECORD ?= runs/ramp
+ramp: deps netlists layout extracted
+	mkdir -p build/ramp
+	iverilog -g2012 -o build/ramp/stimulus.vvp tb/ramp_stimulus.sv rtl/ramp_sequencer.sv
+	vvp -n build/ramp/stimulus.vvp +target=$(RAMP_TARGET) +events=build/ramp/events.txt
+	python3 scripts/ramp_controls.py build/ramp/events.txt build/ramp/controls.spice
+	/usr/bin/time -f "%e %U %S" -o build/ramp/time.txt \
+	  signoff sim signoff/kensa.toml ramp --corner typical --samples 0 --out build/signoff/ramp
+	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp/spec/ramp/typical --timing build/ramp/time.txt \
+	  --report $(RAMP_RECORD)
