@@ -62,6 +62,7 @@ layout-plot: build/layout/output_array.gds
 # Ramp the whole circuit with the sequencer's outputs from Icarus, and record it
 .PHONY: ramp
 RAMP_TARGET ?= 33
+RAMP_CORNER ?= typical
 RAMP_RECORD ?= runs/ramp
 ramp: deps netlists layout extracted
 	mkdir -p build/ramp
@@ -69,6 +70,6 @@ ramp: deps netlists layout extracted
 	vvp -n build/ramp/stimulus.vvp +target=$(RAMP_TARGET) +events=build/ramp/events.txt
 	python3 scripts/ramp_controls.py build/ramp/events.txt build/ramp/controls.spice
 	/usr/bin/time -f "%e %U %S" -o build/ramp/time.txt \
-	  signoff sim signoff/kensa.toml ramp --corner typical --samples 0 --out build/signoff/ramp
-	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp/spec/ramp/typical --timing build/ramp/time.txt \
-	  --report $(RAMP_RECORD)
+	  signoff sim signoff/kensa.toml ramp --corner $(RAMP_CORNER) --samples 0 --out build/signoff/ramp
+	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp/spec/ramp/$(RAMP_CORNER) --timing build/ramp/time.txt \
+	  --corner $(RAMP_CORNER) --report $(RAMP_RECORD)

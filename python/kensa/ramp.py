@@ -274,7 +274,8 @@ def report(result, folder, run):
         "This record steps the whole circuit through a keyed burst with the ramp sequencer acting. "
         "The sequencer's RTL runs in Icarus, and its outputs drive the control pins of the whole-circuit deck "
         "as PWL sources through 1 kohm with 100 ps edges, while the carrier runs from the start. "
-        "You can repeat it with `make ramp`, which writes this folder again from the new record.",
+        "You can repeat it with `make ramp`, which writes this folder again from the new record. "
+        "RAMP_TARGET, RAMP_CORNER and RAMP_RECORD set the target code, the corner and the folder.",
         "",
         "## Run",
         "",
@@ -323,6 +324,8 @@ def report(result, folder, run):
         text = (f"{step['depth_db']:.3f} dB over {step['length_ns']:.2f} ns, from {step['before_dbm']:.2f} dBm "
                 f"to {step['after_dbm']:.2f} dBm" if step else "not in this record")
         lines.append(f"| Step {start} to {stop} | {text} |")
+    rise = max(found, key=lambda step: step["overshoot_db"])
+    lines.append(f"| Largest overshoot | {rise['overshoot_db']:.2f} dB, code {rise['from']} to {rise['to']} |")
     code = int(codes[np.argmin(np.abs(result["centres"] - 1e-9 * result["vds_peak_ns"]))])
     lines += [
         f"| Drain peak over the whole record | {result['vds_peak_v']:.3f} V on {result['vds_peak_drain']} "
@@ -356,13 +359,14 @@ def main():
     parser.add_argument("--config", default="signoff/kensa.toml")
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--timing", default="build/ramp/time.txt")
+    parser.add_argument("--commit", default=None, help="the commit the record was simulated at, if not the checked-out one")
     args = parser.parse_args()
     try:
         result = record(Path(args.dir) / args.record)
         values = figures(result)
         if args.report:
             wall, cpu = cpu_seconds(args.timing)
-            run = {"corner_name": args.corner, "corner": corner(args.config, args.corner), "commit": commit(),
+            run = {"corner_name": args.corner, "corner": corner(args.config, args.corner), "commit": args.commit or commit(),
                    "views": views(args.config), "cpu_s": cpu, "wall_s": wall}
             report(result, args.report, run)
             print(f"ramp: wrote {args.report}/README.md and {args.report}/ramp.png")
