@@ -30,8 +30,8 @@ rload_n load_n 0 50
 
 .control
 save v(load_p) v(load_n) v(out_p) v(out_n) v(vdd) v(active) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(xdut.vbias) v(xdut.xstage.gate_p5)
 run
-rusage cputime
 
 * Decode the code and active at the pins, at half the supply
 let half = 0.5*v(vdd)
@@ -40,8 +40,10 @@ let on = v(active) gt half
 let vload = v(load_p) - v(load_n)
 let vdp = v(out_p)
 let vdn = v(out_n)
+let vbias = v(xdut.vbias)
+let gate5 = v(xdut.xstage.gate_p5)
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.dat vload vdp vdn code on
+wrdata ramp.dat vload vdp vdn code on vbias gate5
 .endc
 .end
