@@ -69,7 +69,7 @@ ramp: deps netlists layout extracted
 	iverilog -g2012 -o build/ramp/stimulus.vvp tb/ramp_stimulus.sv rtl/ramp_sequencer.sv
 	vvp -n build/ramp/stimulus.vvp +target=$(RAMP_TARGET) +events=build/ramp/events.txt
 	python3 scripts/ramp_controls.py build/ramp/events.txt build/ramp/controls.spice
-	/usr/bin/time -f "%e %U %S" -o build/ramp/time.txt \
-	  signoff sim signoff/kensa.toml ramp --corner $(RAMP_CORNER) --samples 0 --out build/signoff/ramp
-	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp/spec/ramp/$(RAMP_CORNER) --timing build/ramp/time.txt \
-	  --corner $(RAMP_CORNER) --report $(RAMP_RECORD)
+	/usr/bin/time -f "%e %U %S" -o build/ramp/time_$(RAMP_CORNER).txt \
+	  signoff sim signoff/kensa.toml ramp --corner $(RAMP_CORNER) --samples 0 --out build/signoff/ramp_$(RAMP_CORNER)
+	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp_$(RAMP_CORNER)/spec/ramp/$(RAMP_CORNER) \
+	  --timing build/ramp/time_$(RAMP_CORNER).txt --corner $(RAMP_CORNER) --report $(RAMP_RECORD)

@@ -114,6 +114,16 @@ def worst(found, rising):
     return max(picked, key=lambda step: (round(step["depth_db"], 6), step["length_ns"]))
 
 
+def against(found):
+    """Steps whose settled level moves against the code, with the change in dB."""
+    moved = []
+    for step in found:
+        change = step["after_dbm"] - step["before_dbm"]
+        if change * (step["to"] - step["from"]) < 0:
+            moved.append((step, change))
+    return moved
+
+
 def drain_peak(columns):
     """Highest drain voltage over the whole record, its time (ns) and drain."""
     time = columns["time"]
@@ -176,6 +186,7 @@ def figures(result):
             values[f"worst_{name}_from"] = step["from"]
     values["longest_dip_ns"] = max(step["length_ns"] for step in found)
     values["largest_overshoot_db"] = max(step["overshoot_db"] for step in found)
+    values["steps_against_code"] = len(against(found))
     for start, stop in ((31, 32), (32, 31)):
         step = find(found, start, stop)
         if step is not None:
@@ -324,6 +335,8 @@ def report(result, folder, run):
         text = (f"{step['depth_db']:.3f} dB over {step['length_ns']:.2f} ns, from {step['before_dbm']:.2f} dBm "
                 f"to {step['after_dbm']:.2f} dBm" if step else "not in this record")
         lines.append(f"| Step {start} to {stop} | {text} |")
+    moved = ", ".join(f"{step['from']} to {step['to']} ({change:+.3f} dB)" for step, change in against(found))
+    lines.append(f"| Steps whose settled level moves against the code | {moved or 'none'} |")
     rise = max(found, key=lambda step: step["overshoot_db"])
     lines.append(f"| Largest overshoot | {rise['overshoot_db']:.2f} dB, code {rise['from']} to {rise['to']} |")
     code = int(codes[np.argmin(np.abs(result["centres"] - 1e-9 * result["vds_peak_ns"]))])

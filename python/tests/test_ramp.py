@@ -83,3 +83,14 @@ def test_broken_code_or_active_fails():
         ramp.measure(dict(columns, code=columns["code"] * 0.5))
     with pytest.raises(MeasureError, match="active"):
         ramp.measure(dict(columns, on=np.ones_like(columns["on"])))
+
+
+def test_levels_against_the_code_in_either_direction():
+    rising = {"from": 30, "to": 31, "before_dbm": 9.96, "after_dbm": 9.92}
+    falling = {"from": 31, "to": 30, "before_dbm": 9.92, "after_dbm": 9.96}
+    proper = {"from": 31, "to": 32, "before_dbm": 9.92, "after_dbm": 10.81}
+    for found in ([rising, proper, falling], [falling, proper, rising]):
+        moved = ramp.against(found)
+        assert sorted((step["from"], round(change, 3)) for step, change in moved) == [(30, -0.04), (31, 0.04)]
+    assert ramp.against([proper]) == []
+    assert not ramp.against(ramp.record(CASES / "ramp_dips.dat")["steps"])
