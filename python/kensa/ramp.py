@@ -319,6 +319,8 @@ def report(result, folder, run):
         "between the step and the next one, in dB. It is 0 when the envelope never falls below that level. "
         f"The length is the time that the envelope spends more than {BELOW_DB} dB below it. "
         "The overshoot is how far the envelope rises above the higher of the two settled levels in the same time. "
+        "A step's level moves against the code when the settled level after a step up is below the one before it, "
+        "or above it after a step down. "
         "Steps to and from code 0 have no dip, because code 0 delivers no power to fall below.",
         "",
         "## Results",
