@@ -251,7 +251,10 @@ def plot(result, path, title):
     axis.set_ylabel("delivered power (dBm)", color="tab:blue")
     axis.grid(alpha=0.3)
     code_axis = axis.twinx()
-    code_axis.step(1e6 * centres, codes, where="post", color="tab:gray", linewidth=0.7)
+    held = np.zeros_like(codes)
+    for first, _, code in runs(centres, codes):
+        held[first:] = code
+    code_axis.step(1e6 * centres, held, where="post", color="tab:gray", linewidth=0.7)
     code_axis.set_ylabel("code", color="tab:gray")
     code_axis.set_ylim(0, 64)
     axis.set_title(title, fontsize=8)

@@ -8,12 +8,12 @@ This record steps the whole circuit through a keyed burst with the ramp sequence
 |---|---|
 | Bench | ramp (benches/ramp.sp), `signoff sim signoff/kensa.toml ramp --corner typical --samples 0` |
 | Corner | typical: tt transistors, vdd 1.2 V, vpa 1.5 V, 27 C |
-| Commit | a1f0ab9 |
+| Commit | b7205d4 |
 | Stimulus | reset, tx_en rising at 10 ns with range_in high, target 33, prescale 0, held for 3 ticks after code 33 is reached, then released |
 | Active | rises at 79.0 ns and falls at 2886.7 ns |
 | Code 33 | held from 1425.3 ns to 1617.5 ns |
 | Record | 2925.1 ns |
-| CPU time | 834 s on one core (832 s wall) for the whole signoff sim command |
+| CPU time | 826 s on one core (824 s wall) for the whole signoff sim command |
 
 | Block | View |
 |---|---|
@@ -26,7 +26,7 @@ This record steps the whole circuit through a keyed burst with the ramp sequence
 
 ## Definitions
 
-The envelope is the power delivered into the 100 ohm load at the carrier's fundamental, taken over a window of one carrier period that slides by an eighth of a period. The settled level of a code is the mean envelope over the last 4 carrier periods before the next code step, leaving out the last half period, whose windows reach into the next code. The depth of a step's dip is how far the envelope falls below the lower of the two settled levels, between the step and the next one, in dB. It is 0 when the envelope never falls below that level. The length is the time that the envelope spends more than 0.5 dB below it. The overshoot is how far the envelope rises above the higher of the two settled levels in the same time. Steps to and from code 0 have no dip, because code 0 delivers no power to fall below.
+The envelope is the power delivered into the 100 ohm load at the carrier's fundamental, taken over a window of one carrier period that slides by an eighth of a period. The settled level of a code is the mean envelope over the last 4 carrier periods before the next code step, leaving out the last half period, whose windows reach into the next code. The depth of a step's dip is how far the envelope falls below the lower of the two settled levels, between the step and the next one, in dB. It is 0 when the envelope never falls below that level. The length is the time that the envelope spends more than 0.5 dB below it. The overshoot is how far the envelope rises above the higher of the two settled levels in the same time. A step's level moves against the code when the settled level after a step up is below the one before it, or above it after a step down. Steps to and from code 0 have no dip, because code 0 delivers no power to fall below.
 
 ## Results
 
@@ -36,6 +36,7 @@ The envelope is the power delivered into the 100 ohm load at the carrier's funda
 | Deepest dip stepping down | 0.122 dB over 0.00 ns, code 9 to 8 |
 | Step 31 to 32 | 0.037 dB over 0.00 ns, from 9.92 dBm to 10.81 dBm |
 | Step 32 to 31 | 0.003 dB over 0.00 ns, from 10.54 dBm to 10.22 dBm |
+| Steps whose settled level moves against the code | 30 to 31 (-0.040 dB) |
 | Largest overshoot | 4.74 dB, code 15 to 16 |
 | Drain peak over the whole record | 2.691 V on vdn at 1389.1 ns, code 32 |
 
@@ -43,7 +44,7 @@ The drain peak is taken over the whole record, from the start with active low, a
 
 ![Delivered power envelope and code against time](ramp.png)
 
-The figure shows the envelope and the code of this record (ramp bench, typical corner, commit a1f0ab9, output_array from its extracted layout, other blocks schematics).
+The figure shows the envelope and the code of this record (ramp bench, typical corner, commit b7205d4, output_array from its extracted layout, other blocks schematics).
 
 ## Every step
 
