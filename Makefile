@@ -58,3 +58,18 @@ build/extracted/output_array.merged.spice: build/layout/output_array.gds build/x
 # Plot the drawn array for the datasheet
 layout-plot: build/layout/output_array.gds
 	python3 layout/plot.py build/layout/output_array.gds layout/output_array.png
+
+# Ramp the whole circuit with the sequencer's outputs from Icarus, and record it
+.PHONY: ramp
+RAMP_TARGET ?= 33
+RAMP_CORNER ?= typical
+RAMP_RECORD ?= runs/ramp
+ramp: deps netlists layout extracted
+	mkdir -p build/ramp
+	iverilog -g2012 -o build/ramp/stimulus.vvp tb/ramp_stimulus.sv rtl/ramp_sequencer.sv
+	vvp -n build/ramp/stimulus.vvp +target=$(RAMP_TARGET) +events=build/ramp/events.txt
+	python3 scripts/ramp_controls.py build/ramp/events.txt build/ramp/controls.spice
+	/usr/bin/time -f "%e %U %S" -o build/ramp/time_$(RAMP_CORNER).txt \
+	  signoff sim signoff/kensa.toml ramp --corner $(RAMP_CORNER) --samples 0 --out build/signoff/ramp_$(RAMP_CORNER)
+	PYTHONPATH=python python3 -m kensa.ramp --dir build/signoff/ramp_$(RAMP_CORNER)/spec/ramp/$(RAMP_CORNER) \
+	  --timing build/ramp/time_$(RAMP_CORNER).txt --corner $(RAMP_CORNER) --report $(RAMP_RECORD)
