@@ -119,3 +119,9 @@ Range switch planned from the old range
 
 Planted model fault that left a run unsettled
    The first planted fault for the model gave segment 5's drivers weight 16. The model then fell at the 31-to-32 step (mono_falls 2) at typical, slow_hot and fast_cold, but at slow_cold the doubled bias resistance on the slowest feed left a run's output-stage current moving 1.09% between its last two five-period windows, so the model bench stopped there and the fault did not count as caught (clean-clone run of commit 5d2e888). The planted slip is now segment 3's drivers at weight 4, whose feed has no spread, and the model falls at every step onto bit 3 (mono_falls 8 at typical and slow_cold in design runs).
+
+Power overshoot when a segment's drive starts
+   A disabled segment driver holds its output at vss while bias_en biases the gates to vbias a step ahead. When the drive starts, the gates swing upward from vbias, so their mean starts about 0.3 V high (1.10 V against 0.79 V at typical and 0.98 V against 0.66 V at fast_cold for segment 5) and decays through the bias feed. In the ramp runs, delivered power overshoots by 3.3 to 5.3 dB at each step that starts a large segment, and stays more than 0.5 dB high for up to 21.5 ns (31 to 32, typical). The drain peak rises from 2.29 V settled to 2.69 V at typical, and to 3.080 V at code 63 at fast_cold (3.072 V settled). No power dip exceeds 0.32 dB, and none stays 0.5 dB below its level. This is not fixed. Holding a disabled driver's output at its mean level, or softening the first cycles of drive, would remove it. Whether the overshoot splatters was not checked (``runs/ramp``, ``runs/ramp/fast_cold_63``, ramp bench, extracted array, other blocks schematics).
+
+Code 31 below code 30 during the ramp up
+   At typical the level after the 30-to-31 step ends its tick 0.040 dB below code 30 (9.92 against 9.965 dBm), while segment 5's gates charge toward vbias with their drive held low and vbias has recovered from its 20 mV dip. The cause was not isolated. Held codes are not affected, and fast_cold shows no such step. This is not fixed (``runs/ramp``, ramp bench, typical, extracted array, other blocks schematics).
