@@ -40,7 +40,7 @@ clean:
 	rm -rf build
 
 # Draw the output array, and merge its extracted fingers for the whole-circuit benches
-.PHONY: layout extracted layout-plot
+.PHONY: layout extracted layout-plot sequencer-plot
 layout: build/layout/output_array.gds
 extracted: build/extracted/output_array.merged.spice
 signoff full: layout extracted
@@ -58,6 +58,11 @@ build/extracted/output_array.merged.spice: build/layout/output_array.gds build/x
 # Plot the drawn array for the datasheet
 layout-plot: build/layout/output_array.gds
 	python3 layout/plot.py build/layout/output_array.gds layout/output_array.png
+
+# Route the sequencer and plot it for the datasheet
+sequencer-plot:
+	flow/run
+	python3 layout/plot.py build/flow/orfs/results/ihp-sg13g2/ramp_sequencer/base/6_final.gds doc/plots/sequencer_layout.png 800
 
 # Ramp the whole circuit with the sequencer's outputs from Icarus, and record it
 .PHONY: ramp

@@ -1,12 +1,28 @@
 KENSA datasheet
 ===============
 
-KENSA drives a 100 ohm differential antenna load at 824 to 849 MHz from a 0.5 Vpp differential carrier. Its output stage is a drawn common-source sg13_hv array of 63 units of 20 um per side, split into six binary-weighted segments. A 6-bit code selects the segments and a range bit selects the bias that the mirror bias gives every enabled unit, so you step the delivered power by code within a range and by about 9 dB between ranges. The output drains feed an off-core balun, resonated on chip by the drain tank, and a low-pass L-match that presents about 73 ohm differential at the drains.
+KENSA drives a 100 ohm differential antenna load at 824 to 849 MHz from a 0.5 Vpp differential carrier. Its output stage is a drawn common-source sg13_hv array of 63 units of 20 um per side, split into six binary-weighted segments. A 6-bit code selects the segments and a range bit selects the bias that the mirror bias gives every enabled unit, so you step the delivered power by code within a range and by about 10 dB between ranges. The output drains feed an off-core balun, resonated on chip by the drain tank, and a low-pass L-match that presents about 73 ohm differential at the drains. A ramp sequencer in sg13g2_stdcell steps the code up and down around each burst, so that keying does not splatter, and a real-number SystemVerilog model gives the delivered power and the output-stage current of every code for your link budget.
 
-Every figure on this page names its run. The rows that place the output array come from its extracted layout with the other blocks as schematics, and the rest come from the schematics, all simulated in ngspice with the kit's models.
+Every figure on this page names its run and says what it was simulated on: the real-number model, the schematics, or the extracted output array with the other blocks as schematics.
+
+Block diagram
+-------------
+
+::
+
+               coil_p/n (off-core, Q 10)                            vbias            out_p/n
+                    |                                                 |                 |
+    rf_in_p/n --> preamp --> buffer_chain --> segment_driver x6 --> output_array ----> balun + L-match --> 100 ohm
+    (100 ohm)                                  per side, bit k      63 units per side  |  (off-core, centre
+                                                    ^               and gate holds  drain_tank  tap at vpa)
+    clk, rst_n, tx_en, target, range_in,            |
+    prescale --> ramp_sequencer --> code, bias_en, range_hi, active
+    ibias ---------------------------------------------------------> mirror_bias --> vbias
 
 Pins
 ----
+
+The core's pins are listed below. The sequencer's own pins follow in its section.
 
 .. list-table::
    :header-rows: 1
@@ -56,24 +72,302 @@ Pins
      - 1.5 V (1.4 to 1.6 V)
      - Output stage, through the balun's centre tap only
 
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - vdd
+     - 1.2 V, 1.08 to 1.32 V
+   * - vpa
+     - 1.5 V, 1.4 to 1.6 V, through the balun's centre tap
+   * - Temperature
+     - -40 to 85 C
+   * - Carrier
+     - 0.5 Vpp differential sinusoid, 824 to 849 MHz (836.5 MHz in every bench), from 100 ohm
+   * - ibias
+     - 100 uA into the pin
+   * - Clock
+     - 26 MHz, for the sequencer
+   * - Load
+     - 100 ohm differential through the off-core balun (loaded Q near 3) and L-match (3.0 nH series, 2.5 pF shunt), coils of Q 10
+   * - Corners signed off
+     - typical (tt, 1.2 V, vpa 1.5 V, 27 C), slow_hot (ss, 1.08 V, vpa 1.4 V, 85 C), slow_cold (ss, 1.08 V, vpa 1.4 V, -40 C), fast_cold (ff, 1.32 V, vpa 1.6 V, -40 C), each with the kit's corners of resistors, capacitors and bipolars that the locked limits name
+
 Operation
 ---------
 
-The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 2 ns, and the two largest segments have three and five times that, so that their enable charge does not dip vbias. When bias_en is low, a switch in the output array holds the segment's gates at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (about 420 uA in the high range and 100 uA in the low range at slow_hot), and a unity-gain buffer with a 25 pF reservoir copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable.
+The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 2 ns, and the two largest segments have three and five times that, so that their enable charge does not dip vbias. When bias_en is low, a switch in the output array holds the segment's gates at vss. The mirror bias holds the mean current of a driven replica unit at a share of ibias (420 to 540 uA in the high range and 96 to 112 uA in the low range over the locked corners, in the model bench's mirror-bias runs of the sign-off run), and a unity-gain buffer with a 25 pF reservoir copies the replica's drain to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable.
 
-Drive the control pins as the ramp sequencer will. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one tick ahead of its code bit when you step the code. In the sign-off run of commit a1d96c5 the front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, extracted array).
+Drive the control pins as the ramp sequencer does. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one step ahead of its code bit. In the sign-off run of commit a1d96c5 the front end starts within 32.3 ns and vbias settles within 24.2 ns of active at every corner, and the output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, extracted array). If you drive the pins yourself for a steady code, tie each bias_en to its code bit.
 
-Layout
-------
+Ramp sequencer
+--------------
 
-.. image:: ../layout/output_array.png
+The ramp sequencer (``rtl/ramp_sequencer.sv``) drives the core's control pins from the transceiver's logic. It runs on the 26 MHz clock, and every input must be synchronous to it.
 
-The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI). Antenna rules and metal current density were not checked.
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 26 MHz clock
+   * - rst_n
+     - input
+     - Active-low reset. It clears every output at once and is released on the clock through a two-flop synchroniser
+   * - tx_en
+     - input
+     - Keys the burst. A rising edge takes range_in, and a falling edge starts the ramp-down
+   * - target[5:0]
+     - input
+     - Code to ramp to while tx_en is high. A change is followed one step at a time
+   * - range_in
+     - input
+     - Range of the next burst, taken on the rising edge of tx_en
+   * - prescale[2:0]
+     - input
+     - One code step every 2^prescale clock ticks (38.5 ns to 4.92 us)
+   * - code[5:0], bias_en[5:0], range_hi, active
+     - output
+     - To the core's pins of the same names
+
+When tx_en rises from idle, the sequencer takes range_in onto range_hi and raises active. After the settle count of two ticks it raises bias_en for code 1, and one step later code 1 follows. The code then climbs by one every 2^prescale ticks until it reaches target. bias_en is the OR of the present code and the next one, and the next code is fixed one whole step ahead, so a segment's gates are always released to vbias one step before its drive starts. On the way down a segment's bias opens on the same tick as its drive stops, and its gates are then held at vss. When tx_en falls, the code steps down to 0 and active falls on the following tick.
+
+If tx_en rises again during the ramp-down with the same range_in, the code turns and climbs from where it is. With the other range_in the sequencer finishes the ramp-down, switches range_hi with active held high, waits the settle count again and ramps up in the new range. A change of range_in while tx_en stays high is ignored. The outputs respond on the third clock edge after rst_n is released.
+
+Verification
+~~~~~~~~~~~~
+
+``tb/ramp_sequencer_tb.sv`` runs the sequencer around the real-number model in Icarus and compares every output on every clock tick with a reference written from the behaviour above. It runs directed cases at every prescale and then 6000 random actions at prescales 0 to 3, from fixed seeds, and counts every failed check. ``tb/ramp_sequencer_reset_tb.sv`` holds rst_n low from time 0, releases it, resets again mid-ramp, and counts every output bit that is unknown. ``tb/run`` runs both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case or check
+     - Coverage
+   * - Keying and release
+     - Directed at every prescale, and 570 keys and 1038 releases in the random run
+   * - Keying again during the ramp-down, same range and other range
+     - Directed at every prescale, and 354 and 342 random events
+   * - Range switch after a finished ramp-down
+     - 200 switches
+   * - Target raised and lowered mid-ramp
+     - Directed, and 419 raised and 41 lowered
+   * - Every prescale 0 to 7
+     - Target reached at each
+   * - Range change while keyed, ignored
+     - Directed
+   * - Reset mid-ramp, between clock edges
+     - Directed at every prescale, 40 in all
+   * - Code steps by one, only on the 2^prescale grid from the end of the settle count
+     - Every tick
+   * - Code and bias_en stay 0 for the settle count after active rises or the range switches
+     - Every key and switch
+   * - Every bit of a new code was in bias_en for at least one whole step, and bias_en is present OR next
+     - Every tick, and the model's flag of a driven segment without bias
+   * - active falls only after code 0, and range_hi changes only at code 0
+     - Every tick
+   * - The model's power never falls on an up-step or rises on a down-step within a range
+     - Every step
+
+Implementation
+~~~~~~~~~~~~~~
+
+``flow/run`` takes the RTL through the kit's stock OpenROAD flow for ihp-sg13g2, repairs it at the slow and fast corners, and times the routed block one corner at a time with a 5% derate on every cell and net delay. Its inputs are budgeted 15 ns of the 38.5 ns period outside the block and its outputs 10 ns, against the clock's mean arrival. The flow's ``make lvs`` fails as installed, so the script does not run LVS, nor KLayout's DRC on the GDS. Antenna nets are printed and not judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, without fill
+     - 350 (37 flip-flops, 44 buffers from timing repair, 12 in the clock tree)
+   * - Cell area
+     - 4,806 um2, 38.7% of a 12,418 um2 core, on a 22,121 um2 die
+   * - Routing violations
+     - 0
+   * - Setup slack, worst of slow and fast
+     - 20.15 ns
+   * - Hold slack, worst of slow and fast
+     - 0.115 ns
+
+Every figure in the table is from the flow run of the sign-off run of commit d7a5aed. The hold margin at the fast corner is small because repair stops at the flow's 0.1 ns margin.
+
+Real-number model
+-----------------
+
+``model/kensa_model.sv`` gives the delivered power (pout_dbm) and the output-stage DC current (idc_ma) for any code, bias_en, range_hi and active. A segment adds to the output only when both its code bit and its bias_en bit are set, and its ``unbiased`` output flags a segment driven while its gates are held at vss. For range r and the set of driven and biased segments k, the model computes
+
+::
+
+    L = sum over k of 2^k * A_r * g_k^(p_r)            linear delivered amplitude, sqrt(mW)
+    A = L / (1 + (L / S)^(2 n))^(1 / (2 n))            knee compression
+    pout_dbm = 20 log10(A)
+    idc_ma = (sum over k of 2^k * Q_r * g_k^(q_r)) * (A / L)^m
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Parameter
+     - Meaning
+   * - g_k
+     - SEGMENT_GAIN_k
+     - Low-range fundamental of one unit of segment k over one of segment 0 (g_0 = 1)
+   * - A_r
+     - UNIT_AMPLITUDE_LO, _HI
+     - Delivered amplitude of one unit of segment 0, the range bias
+   * - p_r
+     - AMPLITUDE_POWER_LO (1), _HI
+     - How strongly the range follows the segment gains
+   * - S, n
+     - SATURATED_AMPLITUDE, KNEE_SHARPNESS
+     - Knee of the drain swing, shared by both ranges
+   * - Q_r, q_r
+     - UNIT_CURRENT_LO, _HI, CURRENT_POWER_LO, _HI
+     - Output-stage DC current of one unit of segment 0, and its power of the segment gain
+   * - m
+     - CURRENT_COMPRESSION
+     - Fall of the DC current with the knee's compression
+
+In the block runs the segment gains rise from 1 for segment 0 to 1.5 to 1.9 for segment 5, a spread whose cause was not traced. The high range follows them with a power of 0.25 to 0.29, less strongly than the low range, as expected where the low range's bias sits nearer the units' threshold.
+
+The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network fed with the buffer chain's edges, gate bias at that vbias) at codes 1, 3, 12, 24, 48 and 56 in both ranges give the rest. The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the six segment gains and A_lo. The high range's runs at codes 1 to 24 give A_hi and p_hi, and its runs at 48 and 56 give the knee. The current parameters are a least-squares fit to the twelve runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of the sign-off run of commit 5d2e888.
+
+The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit d7a5aed, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - segment_gain_1
+     - 1.152
+     - 1.118
+     - 1.165
+     - 1.208
+   * - segment_gain_2
+     - 1.405
+     - 1.239
+     - 1.305
+     - 1.462
+   * - segment_gain_3
+     - 1.213
+     - 1.199
+     - 1.296
+     - 1.405
+   * - segment_gain_4
+     - 1.438
+     - 1.417
+     - 1.512
+     - 1.7
+   * - segment_gain_5
+     - 1.545
+     - 1.514
+     - 1.649
+     - 1.918
+   * - unit_amplitude_lo
+     - 0.01836
+     - 0.01862
+     - 0.01689
+     - 0.01801
+   * - unit_amplitude_hi
+     - 0.0968
+     - 0.08243
+     - 0.08648
+     - 0.1085
+   * - amplitude_power_hi
+     - 0.2895
+     - 0.25
+     - 0.2633
+     - 0.2534
+   * - saturated_amplitude
+     - 6.815
+     - 7.201
+     - 7.272
+     - 6.975
+   * - knee_sharpness
+     - 1.637
+     - 1.223
+     - 1.372
+     - 1.938
+   * - unit_current_lo
+     - 0.1536
+     - 0.1474
+     - 0.1307
+     - 0.1607
+   * - unit_current_hi
+     - 0.8646
+     - 0.7255
+     - 0.7291
+     - 1.036
+   * - current_power_lo
+     - 1.151
+     - 1.179
+     - 1.157
+     - 1.111
+   * - current_power_hi
+     - 0.4023
+     - 0.35
+     - 0.3789
+     - 0.3204
+   * - current_compression
+     - 0.8991
+     - 0.9262
+     - 0.9432
+     - 0.9463
+   * - power_fit_rms_db
+     - 0.02764
+     - 0.06363
+     - 0.0417
+     - 0.03187
+   * - current_fit_rms_pct
+     - 0.391
+     - 0.5659
+     - 0.4746
+     - 0.5293
+   * - vbias_range0_v
+     - 0.4208
+     - 0.5667
+     - 0.5583
+     - 0.3202
+   * - vbias_range1_v
+     - 0.7868
+     - 0.9027
+     - 0.8407
+     - 0.659
+   * - mono_falls
+     - 0
+     - 0
+     - 0
+     - 0
+   * - overlap_db
+     - 24.72
+     - 25.96
+     - 25.4
+     - 25.14
+   * - agree_db
+     - 0.4312
+     - 0.437
+     - 0.2641
+     - 0.2514
+
+At every corner the model's largest difference from the whole circuit is 0.25 to 0.44 dB, against the specification's 1.0 dB. It is monotonic in both ranges at every corner, and its ranges overlap by 24.7 to 26.0 dB. Records too long for CI, such as every code in both ranges on transistors, use the model.
 
 Results
 -------
 
-The figures come from the sign-off run of commit a1d96c5 at the four locked corners (see the README for their conditions). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, or schematics only.
+The figures come from the sign-off run of commit d7a5aed at the four locked corners (``.ci/run`` in a clean clone with an empty HOME). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, the schematics only, the model with its block and whole-circuit runs on the extracted array, the sequencer's RTL, or its routed layout. Rows after array_area are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -91,9 +385,9 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - dBm
      - extracted array
      - 14.84
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - pout
      - >= 12
      - dBm
@@ -107,9 +401,9 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - dBm
      - extracted array
      - 14.84
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - drain_efficiency
      - >= 25
      - %
@@ -123,9 +417,9 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - mW
      - extracted array
      - 96.13
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - third_harmonic (range_hi=0)
      - <= -25
      - dBc
@@ -171,12 +465,12 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - dB
      - extracted array
      - 49.51
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - backoff_dc_ratio
      - <= 0.5
-     -  
+     - 
      - extracted array
      - 0.9589
      - 0.9328
@@ -184,7 +478,7 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - 0.9732
    * - stability_k
      - >= 1
-     -  
+     - 
      - extracted array
      - 1.955
      - 1.536
@@ -192,7 +486,7 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - 1.7
    * - stability_delta
      - <= 1
-     -  
+     - 
      - extracted array
      - 0.8053
      - 0.8266
@@ -203,17 +497,89 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - dB
      - extracted array
      - 1.331
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - monotonic_step (range_hi=1)
      - >= 0
      - dB
      - extracted array
-     - 0.2896
-     -  
-     -  
-     -  
+     - 0.2889
+     - 
+     - 
+     - 
+   * - model_monotonic
+     - <= 0
+     - 
+     - model, and extracted-array runs
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model_overlap
+     - >= 0
+     - dB
+     - model, and extracted-array runs
+     - 24.72
+     - 25.96
+     - 25.4
+     - 25.14
+   * - model_agreement
+     - <= 1.0
+     - dB
+     - model, and extracted-array runs
+     - 0.4312
+     - 0.437
+     - 0.2641
+     - 0.2514
+   * - sequencer_bench
+     - <= 0
+     - 
+     - RTL
+     - 0
+     - 
+     - 
+     - 
+   * - sequencer_reset
+     - <= 0
+     - 
+     - RTL
+     - 0
+     - 
+     - 
+     - 
+   * - sequencer_routed
+     - <= 0
+     - 
+     - routed layout
+     - 0
+     - 
+     - 
+     - 
+   * - sequencer_setup
+     - >= 0
+     - ns
+     - routed layout
+     - 20.15
+     - 
+     - 
+     - 
+   * - sequencer_hold
+     - >= 0
+     - ns
+     - routed layout
+     - 0.1152
+     - 
+     - 
+     - 
+   * - array_area
+     - reported (stretch)
+     - um2
+     - layout
+     - 3.741e+04
+     - 
+     - 
+     - 
    * - preamp_swing
      - >= 0.8
      - V
@@ -267,12 +633,12 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - mV
      - schematic
      - 19.09
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - stability_cm_k
      - >= 1
-     -  
+     - 
      - extracted array
      - 28.95
      - 26.75
@@ -280,7 +646,7 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - 38.27
    * - stability_cm_delta
      - <= 1
-     -  
+     - 
      - extracted array
      - 0.6964
      - 0.6446
@@ -288,7 +654,7 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - 0.7269
    * - stability_cm_preamp
      - <= 1
-     -  
+     - 
      - extracted array
      - 0.9427
      - 0.9352
@@ -307,26 +673,66 @@ The figures come from the sign-off run of commit a1d96c5 at the four locked corn
      - %
      - schematic
      - 49.21
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
    * - second_harmonic
      - <= -25
      - dBc
      - extracted array
      - -47.26
-     -  
-     -  
-     -  
+     - 
+     - 
+     - 
 
+Every built row is met at every locked corner except backoff_dc_ratio (see Open items). The model agrees with the whole circuit within 0.44 dB, and the sequencer's bench, reset test and flow rows are met. The stretch goal of 14 dBm at typical is met (14.84 dBm) and the 50 dB span at typical is missed by 0.5 dB (49.51 dB). The drain peak covers the whole record, from active rising through the code step. The vbias buffer's offset (19.09 mV against 20 mV, worst of ten samples) and the vbias settling at slow_cold (24.22 ns against 25 ns) are met with little margin. The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open instead, which keeps it stable with any passive carrier source. The drawn array takes 37,407 um2 and passes DRC, LVS and its array_step row in ``signoff/output_array.toml``. Every planted fault was caught in the same run: the segment-phase slip (main_typical), the segment-weight slip that the model catches (model_monotonic), the bias_en slip in the sequencer (sequencer_bench) and the layout's switch slip (LVS of the array).
 
-Every built row is met except backoff_dc_ratio. At 0 dBm the low range draws 0.93 to 0.97 of the high range's output-stage DC power, against a limit of 0.5, because both ranges drive every unit with the same square wave. Three recorded attempts and the measured window (``runs/backoff/``) leave it unmet, and it stands open in ``signoff/pending``. The stretch goal of 14 dBm at typical is met and the 50 dB span at typical is missed by 0.5 dB. The drain peak covers the whole record, from active rising through the code step. The array takes 37,407 um2.
+Curves
+------
 
-Plots
------
+.. image:: model_power.png
+
+Delivered power and output-stage DC current against code in both ranges at typical. The lines are the model and the points are its block runs (circles) and whole-circuit runs (squares).
+
+.. image:: model_efficiency.png
+
+Drain efficiency (delivered power over output-stage DC power) against delivered power in both ranges at typical, from the model and the same runs. At equal delivered power the two ranges draw nearly the same output-stage power, which is why the row backoff_dc_ratio is not met.
 
 .. image:: output_typical.png
 
+Drain and load voltages and the load's harmonics at code 63 in the high range at typical.
+
 .. image:: stability_typical.png
 
-Both plots are drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit a1d96c5, with the extracted array and the other blocks as schematics. The layout plot above is drawn by ``layout/plot.py`` (``make layout-plot``) from the GDS that ``layout/output_array.tcl`` writes.
+Rollett K and \|delta\| of the preamplifier and the output stage from 0.1 to 3 GHz at code 63 in the high range at typical.
+
+Every curve is drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit d7a5aed, with the extracted array and the other blocks as schematics.
+
+Layout
+------
+
+.. image:: ../layout/output_array.png
+
+The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI). Antenna rules and metal current density were not checked. The plot is drawn by ``layout/plot.py`` (``make layout-plot``) from the GDS that the Magic script writes.
+
+.. image:: plots/sequencer_layout.png
+
+The routed sequencer, drawn by ``layout/plot.py`` from the GDS that ``flow/run`` wrote in the sign-off run of commit d7a5aed (``make sequencer-plot`` routes it again and redraws it).
+
+Recorded runs
+-------------
+
+Runs too long for CI are make targets, and their records are kept under ``runs/``.
+
+``make ramp`` runs the sequencer's RTL in Icarus with one keyed burst (range_in high, target 33, prescale 0), writes its outputs as PWL control pins, steps the whole circuit through the burst with ``benches/ramp.sp`` and measures the delivered-power envelope (``python/kensa/ramp.py``). ``runs/ramp/README.md`` keeps the run at typical on commit b7205d4 (826 s of CPU), and ``runs/ramp/fast_cold_63/`` a ramp to code 63 at fast_cold (1576 s), both with the extracted array and the other blocks as schematics. No step dips the power by more than 0.13 dB at typical or 0.32 dB at fast_cold, and no dip stays 0.5 dB below its level. The step from 31 to 32 dips by 0.037 dB and the step back by 0.003 dB at typical. The drain peak over the whole record, from active low, is 2.691 V at typical and 3.080 V at fast_cold, against 3.072 V with code 63 settled.
+
+Each step that starts a large segment overshoots by 3.3 to 5.3 dB for up to 21.5 ns, because a disabled driver parks its output at vss, so the gates' mean starts about 0.3 V above vbias when the drive starts and decays through the bias feed. Whether this splatters was not checked, and no row covers it. At typical the level of code 31 on the way up also ends 0.04 dB below code 30, one tick not being long enough for segment 5's biased, undriven gates to settle. Neither is fixed.
+
+``runs/crossings.md`` keeps each block's shortest bench at the crossings beyond the locked corners (ff with bcs passives at low supply and 85 C, ss with bcs passives, ff with wcs passives at -40 C). Delivered power is at least 13.16 dBm and the drain peak at most 3.04 V there, and both are rows of ``signoff/crossings.toml`` that CI runs.
+
+``runs/backoff/`` keeps the measured window of the 0 dBm row and its three attempts.
+
+Open items
+----------
+
+The row backoff_dc_ratio is not met. At 0 dBm the low range draws 0.93 to 0.97 of the high range's output-stage DC power, against a limit of 0.5, because both ranges drive every unit with the same square wave. The measured window and three recorded attempts (``runs/backoff/``) leave it unmet, and it stands in ``signoff/pending`` with its best figure. The closed-loop shape that the plan names as one attempt was not built. Antenna rules and metal current density of the output array were not checked, and the overshoot at segment starts in the ramp runs is open.

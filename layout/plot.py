@@ -1,14 +1,15 @@
-"""Plot the drawn output array"""
+"""Plot a drawn or routed layout"""
 import os
 import sys
 
 import klayout.lay as lay
 
-# Take the GDS and the picture from the command line
+# Take the GDS, the picture and its size from the command line
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/output_array.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "layout/output_array.png"
+pixels = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 if not os.path.isfile(gds):
-    sys.exit(f"plot: no layout at {gds}; run make layout first")
+    sys.exit(f"plot: no layout at {gds}; run make layout or flow/run first")
 
 # Draw every layer in the kit's colours, hierarchy flattened
 print(f"plot: reading {gds}")
@@ -22,5 +23,6 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 
 # Save a small picture for the datasheet
-view.save_image(png, 900, 900)
+os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+view.save_image(png, pixels, pixels)
 print(f"plot: wrote {png}")

@@ -25,6 +25,14 @@ def write(name, header, columns, note):
     print(f"wrote {name}: {note}")
 
 
+def garble(name, source, row, letter):
+    """A copy of a written case with one number of a row broken by a letter."""
+    text = (HERE / source).read_text().split("\n")
+    text[row] = text[row].replace("e", letter, 1)
+    (HERE / name).write_text("\n".join(text))
+    print(f"wrote {name}: row {row} has a broken number")
+
+
 def full_cases():
     time = times()
     phase = 2 * np.pi * CARRIER_HZ * time
@@ -51,10 +59,7 @@ def full_cases():
                  + 2.0 * 10 ** (-30 / 20) * np.sin(3 * phase + 0.4))
     write("full_hd2.dat", header, [time, distorted, ipa, idd, vdp, vdn], "hd2 -36 dBc and hd3 -30 dBc at the load")
 
-    text = (HERE / "full_settled.dat").read_text().split("\n")
-    text[40] = text[40].replace("e", "x", 1)
-    (HERE / "full_garbled.dat").write_text("\n".join(text))
-    print("wrote full_garbled.dat: row 40 has a broken number")
+    garble("full_garbled.dat", "full_settled.dat", 40, "x")
 
 
 def pad(attenuation_db):

@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from make_cases import CARRIER_HZ, HERE, write
+from make_cases import CARRIER_HZ, garble, write
 
 HEADER = ["time", "vload", "vdp", "vdn", "code", "on"]
 TICK_S = 20e-9
@@ -73,10 +73,7 @@ def main():
     write("ramp_swapped.dat", HEADER, list(ramp_record(swapped)),
           "the dips of ramp_dips.dat exchanged within each direction")
 
-    text = (HERE / "ramp_dips.dat").read_text().split("\n")
-    text[300] = text[300].replace("e", "x", 1)
-    (HERE / "ramp_garbled.dat").write_text("\n".join(text))
-    print("wrote ramp_garbled.dat: row 300 has a broken number")
+    garble("ramp_garbled.dat", "ramp_dips.dat", 300, "x")
 
 
 if __name__ == "__main__":

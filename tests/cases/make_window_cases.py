@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from make_cases import CARRIER_HZ, HERE, times, write
+from make_cases import CARRIER_HZ, garble, times, write
 
 HEADER = ["time", "vload", "ipa", "idp", "idn", "vdp", "vdn"]
 
@@ -26,10 +26,7 @@ def main():
 
     write("window_reversed.dat", HEADER, [time, vload, ipa, idp, -idn, vdp, vdn], "sense source of side n reversed")
 
-    text = (HERE / "window_settled.dat").read_text().split("\n")
-    text[50] = text[50].replace("e", "q", 1)
-    (HERE / "window_garbled.dat").write_text("\n".join(text))
-    print("wrote window_garbled.dat: row 50 has a broken number")
+    garble("window_garbled.dat", "window_settled.dat", 50, "q")
 
 
 if __name__ == "__main__":
