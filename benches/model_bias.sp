@@ -9,6 +9,7 @@ KENSA model calibration: mirror bias on the buffered carrier, output stage at co
 vvdd vdd 0 {vdd}
 vvpa vpa 0 {vpa}
 iibias vdd ibias 100u
+* diode sink for the preamplifier's share, as in the mirror-bias bench, so M12 sees a diode's voltage
 xmpre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=5u l=0.5u
 
 * carrier edges in antiphase through stages sized as the buffer chain's last

@@ -35,7 +35,9 @@ vcode3 code3 0 {vdd*bit3}
 vcode4 code4 0 {vdd*bit4}
 vcode5 code5 0 {vdd*bit5}
 
-* gate bias through 1 kohm, with 10 pF standing in for the mirror bias's reservoir
+* gate bias through 1 kohm and 10 pF
+* The filter only keeps the enable charge off the ideal source; the settled gate bias is the
+* source's level, which is the mirror bias's own vbias from its calibration run.
 vbias bias_source 0 {vbias_set}
 rbias bias_source vbias 1k
 xcb1 vbias 0 cap_cmim w=58u l=58u

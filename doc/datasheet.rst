@@ -58,7 +58,7 @@ The core's pins are listed below. The sequencer's own pins follow in its section
    * - active
      - input
      - vdd
-     - Powers the preamplifier, the buffer chain and the mirror bias. With active low the core draws under 0.1 uA
+     - Powers the preamplifier, the buffer chain and the mirror bias. With active low the core draws at most 0.11 uA (row idle_current, sign-off run of commit d7a5aed, schematics)
    * - ibias
      - input
      - analog
@@ -145,7 +145,7 @@ If tx_en rises again during the ramp-down with the same range_in, the code turns
 Verification
 ~~~~~~~~~~~~
 
-``tb/ramp_sequencer_tb.sv`` runs the sequencer around the real-number model in Icarus and compares every output on every clock tick with a reference written from the behaviour above. It runs directed cases at every prescale and then 6000 random actions at prescales 0 to 3, from fixed seeds, and counts every failed check. ``tb/ramp_sequencer_reset_tb.sv`` holds rst_n low from time 0, releases it, resets again mid-ramp, and counts every output bit that is unknown. ``tb/run`` runs both.
+``tb/ramp_sequencer_tb.sv`` runs the sequencer around the real-number model in Icarus and compares every output on every clock tick with a reference written from the behaviour above. It runs directed cases at every prescale and then 6000 random actions at prescales 0 to 3, from fixed seeds, and counts every failed check. The counts in the table below are what the bench printed in the sign-off run of commit d7a5aed. ``tb/ramp_sequencer_reset_tb.sv`` holds rst_n low from time 0, releases it, resets again mid-ramp, and counts every output bit that is unknown. ``tb/run`` runs both.
 
 .. list-table::
    :header-rows: 1
@@ -237,9 +237,9 @@ Real-number model
      - CURRENT_COMPRESSION
      - Fall of the DC current with the knee's compression
 
-In the block runs the segment gains rise from 1 for segment 0 to 1.5 to 1.9 for segment 5, a spread whose cause was not traced. The high range follows them with a power of 0.25 to 0.29, less strongly than the low range, as expected where the low range's bias sits nearer the units' threshold.
+In the block runs of the sign-off run of commit d7a5aed the segment gains rise from 1 for segment 0 to 1.5 to 1.9 for segment 5, a spread whose cause was not traced. The high range follows them with a power of 0.25 to 0.29, less strongly than the low range, as expected where the low range's bias sits nearer the units' threshold.
 
-The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network fed with the buffer chain's edges, gate bias at that vbias) at codes 1, 3, 12, 24, 48 and 56 in both ranges give the rest. The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the six segment gains and A_lo. The high range's runs at codes 1 to 24 give A_hi and p_hi, and its runs at 48 and 56 give the knee. The current parameters are a least-squares fit to the twelve runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of the sign-off run of commit 5d2e888.
+The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network, driven from 60 ps edges through inverters sized as the buffer chain's last stage, gate bias at that vbias through 1 kohm) at codes 1, 3, 12, 24, 48 and 56 in both ranges give the rest. The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the six segment gains and A_lo. The high range's runs at codes 1 to 24 give A_hi and p_hi, and its runs at 48 and 56 give the knee. The current parameters are a least-squares fit to the twelve runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of the sign-off run of commit 5d2e888.
 
 The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit d7a5aed, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
 

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import deck, full
+from . import full
 from .table import MeasureError
 
 TARGET_DBM = 0.0
@@ -66,13 +66,6 @@ def at_target(found, power, supply, target=TARGET_DBM):
     return supply[low] + share * (supply[high] - supply[low])
 
 
-def simulate(template, code, range_hi, folder, vpa, vdd):
-    """One whole-circuit run at a code and range: (pout_dbm, output-stage DC power in mW)."""
-    deck.run(template, folder, {"code": code, "range_hi": range_hi})
-    values = full.record(Path(folder) / "full.dat", vpa, vdd)
-    return values["pout_dbm"], values["pdc_output_mw"]
-
-
 def main():
     args = full.arguments(__doc__, ["benches/full.sp"])
     try:
@@ -86,7 +79,7 @@ def main():
 
             def measure(code):
                 print(f"backoff: range_hi {range_hi}, code {code}", flush=True)
-                power[code], supply[code] = simulate(template, code, range_hi, Path(args.dir) / f"range{range_hi}_code{code}", vpa, vdd)
+                power[code], supply[code] = full.whole_circuit(template, code, range_hi, Path(args.dir) / f"range{range_hi}_code{code}", vpa, vdd)
                 print(f"backoff: pout {power[code]:.3f} dBm, output-stage DC {supply[code]:.3f} mW", flush=True)
                 return power[code]
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import waveform
+from . import deck, waveform
 from .table import MeasureError, read
 
 CARRIER_HZ = 836.5e6
@@ -41,6 +41,13 @@ def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_
 
 def record(path, vpa, vdd):
     return figures(read(path, COLUMNS), vpa, vdd)
+
+
+def whole_circuit(template, code, range_hi, folder, vpa, vdd):
+    """One whole-circuit run of the full bench at a code and range: (pout_dbm, output-stage DC power in mW)."""
+    deck.run(template, folder, {"code": code, "range_hi": range_hi})
+    values = record(Path(folder) / "full.dat", vpa, vdd)
+    return values["pout_dbm"], values["pdc_output_mw"]
 
 
 def supplies(args):

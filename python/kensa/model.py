@@ -259,9 +259,8 @@ def main():
         return values["pout_dbm"], values["pdc_output_mw"] / vpa
 
     def whole_run(code, range_hi):
-        folder = deck.run(benches / "full.sp", work / f"whole_range{range_hi}_code{code}", {"code": code, "range_hi": range_hi})
-        values = full.record(folder / "full.dat", vpa, vdd)
-        return values["pout_dbm"], values["pdc_output_mw"] / vpa
+        power, supply = full.whole_circuit(benches / "full.sp", code, range_hi, work / f"whole_range{range_hi}_code{code}", vpa, vdd)
+        return power, supply / vpa
 
     try:
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
