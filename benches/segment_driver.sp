@@ -19,6 +19,14 @@ XMbuffer_n in carrier_in 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
 XMfanout_p fanout in vdd vdd sg13_lv_pmos w=78u l=0.13u ng=30
 XMfanout_n fanout in 0 0 sg13_lv_nmos w=39u l=0.13u ng=30
 
+* opposite carrier for the park reference, through the same stage
+Vcarrier_b carrier_b 0 PULSE({vdd} 0 0.2n 60p 60p {0.5/fc-60p} {1/fc})
+Rcarrier_b carrier_b carrier_b_in 50
+XMbuffer_bp opposite carrier_b_in vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+XMbuffer_bn opposite carrier_b_in 0 0 sg13_lv_nmos w=10u l=0.13u ng=4
+XMfanout_bp fanout_b opposite vdd vdd sg13_lv_pmos w=78u l=0.13u ng=30
+XMfanout_bn fanout_b opposite 0 0 sg13_lv_nmos w=39u l=0.13u ng=30
+
 * bias source and a stand-in for the mirror bias decoupling
 Vbias vbias_source 0 0.75
 Rbias vbias_source vbias 1k
@@ -29,16 +37,21 @@ Vbias1 bias1_source 0 PWL(0 0 3n 0 3.1n {vdd})
 Rbias1 bias1_source bias_en1 500
 Vdrive1 drive1_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Rdrive1 drive1_source drive_en1 500
-Venable32 enable32_source 0 PWL(0 0 25n 0 25.1n {vdd})
-Renable32 enable32_source enable32 500
+* weight 32 in the sequencer's order, bias_en one 26 MHz tick ahead of drive_en
+.param tick={1/26e6} t_bias32=3n t_drive32={t_bias32+tick}
+Vbias32 bias32_source 0 PWL(0 0 {t_bias32} 0 {t_bias32+100p} {vdd})
+Rbias32 bias32_source bias_en32 500
+Vdrive32 drive32_source 0 PWL(0 0 {t_drive32} 0 {t_drive32+100p} {vdd})
+Rdrive32 drive32_source drive_en32 500
 
 * weight 1 and weight 32 segments with their units and the array's gate-to-ground switches
-X1 in drive_en1 bias_en1 vbias drive1 gate1 hold1 vdd 0 segment_driver weight=1
+* The weight-32 segment has the product's spread of 5 on its bias feed
+X1 in opposite drive_en1 bias_en1 vbias drive1 gate1 hold1 vdd 0 segment_driver weight=1
 XMhold1 gate1 hold1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain1 vpa drain1 2.4k
 
-X32 in enable32 enable32 vbias drive32 gate32 hold32 vdd 0 segment_driver weight=32
+X32 in opposite drive_en32 bias_en32 vbias drive32 gate32 hold32 vdd 0 segment_driver weight=32 spread=5
 XMhold32 gate32 hold32 0 0 sg13_lv_nmos w=32u l=0.13u ng=32
 XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
@@ -75,7 +88,7 @@ XMunit32_31 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain32 vpa drain32 75
 
 * disabled weight 1 segment whose drain swings 1.2 V around vpa
-Xoff in 0 0 vbias drive_off gate_off hold_off vdd 0 segment_driver weight=1
+Xoff in opposite 0 0 vbias drive_off gate_off hold_off vdd 0 segment_driver weight=1
 * gate-to-ground switch of a weight-1 segment, as placed in the output array
 XMhold_off gate_off hold_off 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMunit_off drain_off gate_off 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
@@ -83,7 +96,7 @@ Vswing swing 0 SIN({vpa} 1.2 {fc})
 Rswing swing drain_off 50
 
 .control
-save v(gate1) v(gate32) v(gate_off) v(bias_en1) v(vdd)
+save v(gate1) v(gate32) v(gate_off) v(bias_en1) v(drive_en32) v(vbias) v(vdd)
 tran 5p 82n
 
 * bias time constant of the unit segment, drive held low
@@ -95,6 +108,22 @@ let half_vdd = vdd_level/2
 meas tran t_enable when v(bias_en1)=$&half_vdd rise=1
 meas tran t_charged when v(gate1)=$&level rise=1 from=3n
 let bias_tau_ns = (t_charged - t_enable)*1e9
+
+* gate offset from vbias at the drive's start against the settled offset, weight 32
+* Offsets from vbias leave out this bench's own slow vbias source. The first three periods start
+* 0.5 ns after drive_en, past the control line and the enable inverters.
+let park_error_mv = -1000
+let period = 1/836.5e6
+meas tran t_drive32 when v(drive_en32)=$&half_vdd rise=1
+let start_from = t_drive32 + 0.5n
+let start_to = start_from + 3*period
+let settled_to = 81.95n
+let settled_from = settled_to - 10*period
+meas tran gate_start avg v(gate32) from=$&start_from to=$&start_to
+meas tran vbias_start avg v(vbias) from=$&start_from to=$&start_to
+meas tran gate_settled avg v(gate32) from=$&settled_from to=$&settled_to
+meas tran vbias_settled avg v(vbias) from=$&settled_from to=$&settled_to
+let park_error_mv = 1000*((gate_start - vbias_start) - (gate_settled - vbias_settled))
 
 * gate swing over ten carrier periods after settling
 let gate_vpp_w1 = -1
@@ -123,6 +152,11 @@ if bias_tau_ns > 0
   echo "bias_tau_ns = $&bias_tau_ns"
 else
   echo "segment driver bench: bias_tau_ns not measured"
+end
+if park_error_mv > -1000
+  echo "park_error_mv = $&park_error_mv"
+else
+  echo "segment driver bench: park_error_mv not measured"
 end
 if off_gate_mv > 0
   echo "off_gate_mv = $&off_gate_mv"

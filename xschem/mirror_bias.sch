@@ -331,6 +331,8 @@ share off} 1880 -230 0 0 0.2 0.2 {}
 C {segment_driver.sym} 240 800 0 0 {name=x1 weight=1}
 N 120 770 100 770 {lab=drive_p}
 C {lab_pin.sym} 100 770 0 0 {name=l166 sig_type=std_logic lab=drive_p}
+N 120 760 100 760 {lab=drive_n}
+C {lab_pin.sym} 100 760 0 0 {name=l901 sig_type=std_logic lab=drive_n}
 N 120 790 100 790 {lab=active}
 C {lab_pin.sym} 100 790 0 0 {name=l168 sig_type=std_logic lab=active}
 N 120 810 100 810 {lab=active}
@@ -426,6 +428,8 @@ while inactive} 1240 870 0 0 0.2 0.2 {}
 C {segment_driver.sym} 1520 800 0 0 {name=x2 weight=1}
 N 1400 770 1380 770 {lab=drive_n}
 C {lab_pin.sym} 1380 770 0 0 {name=l208 sig_type=std_logic lab=drive_n}
+N 1400 760 1380 760 {lab=drive_p}
+C {lab_pin.sym} 1380 760 0 0 {name=l902 sig_type=std_logic lab=drive_p}
 N 1400 790 1380 790 {lab=active}
 C {lab_pin.sym} 1380 790 0 0 {name=l210 sig_type=std_logic lab=active}
 N 1400 810 1380 810 {lab=vss}

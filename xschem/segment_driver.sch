@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -700 -400 0 0 {name=p0 lab=in}
+C {ipin.sym} -700 -380 0 0 {name=p9 lab=opposite}
 C {ipin.sym} -700 -360 0 0 {name=p1 lab=drive_en}
 C {ipin.sym} -700 -320 0 0 {name=p2 lab=bias_en}
 C {ipin.sym} -700 -280 0 0 {name=p3 lab=vbias}
@@ -18,12 +19,11 @@ T {Sizes are given per unit weight. MOS widths and finger counts scale with weig
 and cap_cmim and rppd take m=weight. Their copies share one mismatch draw, which
 does no harm: the rppd only sets the bias time constant and MIM matching is near 0.1 %.
 MOS junction areas are left at 0 for the kit subcircuits to compute.
-drive is held low while drive_en is low. A starting segment then draws less charge
-from vbias than it would with drive held high.} -720 0 0 0 0.25 0.25 {}
+drive is parked at its running mean while drive_en is low (M13 to M24).} -720 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M1
 l=0.13u
-w='weight*1e-6'
-ng='weight'
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -32,26 +32,28 @@ N 20 -330 20 -350 {lab=vdd}
 C {lab_pin.sym} 20 -350 0 1 {name=l12 sig_type=std_logic lab=vdd}
 N -20 -300 -40 -300 {lab=drive_en}
 C {lab_pin.sym} -40 -300 0 0 {name=l14 sig_type=std_logic lab=drive_en}
-N 20 -270 20 -250 {lab=en_b}
-C {lab_pin.sym} 20 -250 0 1 {name=l16 sig_type=std_logic lab=en_b}
+N 20 -270 20 -250 {lab=select}
+C {lab_pin.sym} 20 -250 0 1 {name=l16 sig_type=std_logic lab=select}
 C {lab_pin.sym} 20 -300 0 1 {name=l17 sig_type=std_logic lab=vdd}
-T {1u per unit: static control line} -60 -230 0 0 0.2 0.2 {}
+T {8u and 4u whatever the weight: every code pin sees the same
+load, and the weight-scaled stages after it have one delay,
+so every segment switches at the same time} -60 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -50 0 0 {name=M2
 l=0.13u
-w='weight*0.5e-6'
-ng='weight'
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 -80 20 -100 {lab=en_b}
-C {lab_pin.sym} 20 -100 0 1 {name=l21 sig_type=std_logic lab=en_b}
+N 20 -80 20 -100 {lab=select}
+C {lab_pin.sym} 20 -100 0 1 {name=l21 sig_type=std_logic lab=select}
 N -20 -50 -40 -50 {lab=drive_en}
 C {lab_pin.sym} -40 -50 0 0 {name=l23 sig_type=std_logic lab=drive_en}
 N 20 -20 20 0 {lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -50 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {0.5u per unit: static control line} -60 20 0 0 0.2 0.2 {}
+T {4u} -60 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 -450 0 0 {name=M3
 l=0.13u
 w='weight*6.4e-6'
@@ -98,28 +100,29 @@ N 370 -50 370 -70 {lab=drive}
 C {lab_pin.sym} 370 -70 0 1 {name=l48 sig_type=std_logic lab=drive}
 N 330 -20 310 -20 {lab=in}
 C {lab_pin.sym} 310 -20 0 0 {name=l50 sig_type=std_logic lab=in}
-N 370 10 370 30 {lab=vss}
-C {lab_pin.sym} 370 30 0 1 {name=l52 sig_type=std_logic lab=vss}
+N 370 10 370 30 {lab=sink}
+C {lab_pin.sym} 370 30 0 1 {name=l52 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 370 -20 0 1 {name=l53 sig_type=std_logic lab=vss}
 T {1.6u per unit: pull-down
 matched to the stacked pull-up} 290 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 650 -20 0 0 {name=M6
 l=0.13u
-w='weight*0.5e-6'
-ng='weight'
+w='weight*3.2e-6'
+ng='2*weight'
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 670 -50 670 -70 {lab=drive}
-C {lab_pin.sym} 670 -70 0 1 {name=l57 sig_type=std_logic lab=drive}
-N 630 -20 610 -20 {lab=en_b}
-C {lab_pin.sym} 610 -20 0 0 {name=l59 sig_type=std_logic lab=en_b}
+N 670 -50 670 -70 {lab=sink}
+C {lab_pin.sym} 670 -70 0 1 {name=l57 sig_type=std_logic lab=sink}
+N 630 -20 610 -20 {lab=en}
+C {lab_pin.sym} 610 -20 0 0 {name=l59 sig_type=std_logic lab=en}
 N 670 10 670 30 {lab=vss}
 C {lab_pin.sym} 670 30 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 -20 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {0.5u per unit: only holds drive
-low while disabled} 590 50 0 0 0.2 0.2 {}
+T {3.2u per unit: twice M5, like the
+stacked pull-up, so a disabled driver
+floats and the park takes the drive} 590 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 950 -250 0 0 {name=C1
 model=cap_cmim
 w=9.5e-6
@@ -136,7 +139,7 @@ for 0.9 Vpp from a 1.2 V drive.
 Bottom plate on the driven side.} 890 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=M7
 l=0.13u
-w='weight*1e-6'
+w='weight*0.15e-6'
 ng='weight'
 m=1
 model=sg13_lv_pmos
@@ -149,7 +152,9 @@ C {lab_pin.sym} -40 250 0 0 {name=l74 sig_type=std_logic lab=bias_en}
 N 20 280 20 300 {lab=hold}
 C {lab_pin.sym} 20 300 0 1 {name=l76 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 20 250 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {1u per unit: static control line} -60 320 0 0 0.2 0.2 {}
+T {0.15u per unit, the narrowest finger: hold rises over
+about 2 ns, so a stopping segment keeps its gate bias
+while the starting one takes over} -60 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M8
 l=0.13u
 w='weight*0.5e-6'
@@ -236,3 +241,271 @@ N 1250 330 1250 350 {lab=vss}
 C {lab_pin.sym} 1250 350 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {Wire load, coupling cap
 to the gate bus} 1190 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=M11
+l=0.13u
+w='weight*1e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 -480 1620 -500 {lab=vdd}
+C {lab_pin.sym} 1620 -500 0 1 {name=l301 sig_type=std_logic lab=vdd}
+N 1580 -450 1560 -450 {lab=select}
+C {lab_pin.sym} 1560 -450 0 0 {name=l302 sig_type=std_logic lab=select}
+N 1620 -420 1620 -400 {lab=en}
+C {lab_pin.sym} 1620 -400 0 1 {name=l303 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1620 -450 0 1 {name=l304 sig_type=std_logic lab=vdd}
+T {1u per unit: en rises fast, so a\nstarting segment is not late} 1540 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M12
+l=0.13u
+w='weight*0.5e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1620 -230 1620 -250 {lab=en}
+C {lab_pin.sym} 1620 -250 0 1 {name=l305 sig_type=std_logic lab=en}
+N 1580 -200 1560 -200 {lab=select}
+C {lab_pin.sym} 1560 -200 0 0 {name=l306 sig_type=std_logic lab=select}
+N 1620 -170 1620 -150 {lab=vss}
+C {lab_pin.sym} 1620 -150 0 1 {name=l307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 -200 0 1 {name=l308 sig_type=std_logic lab=vss}
+T {0.5u per unit, weak: en falls slowly,\nso a stopping segment hands over\nabout 100 ps after the starting one} 1540 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 50 0 0 {name=M19
+l=0.13u
+w='weight*1e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 20 1620 0 {lab=vdd}
+C {lab_pin.sym} 1620 0 0 1 {name=l309 sig_type=std_logic lab=vdd}
+N 1580 50 1560 50 {lab=en}
+C {lab_pin.sym} 1560 50 0 0 {name=l310 sig_type=std_logic lab=en}
+N 1620 80 1620 100 {lab=en_b}
+C {lab_pin.sym} 1620 100 0 1 {name=l311 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1620 50 0 1 {name=l312 sig_type=std_logic lab=vdd}
+T {1u per unit: en_b for the stacked\npull-up and the park switch} 1540 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M20
+l=0.13u
+w='weight*0.5e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1620 270 1620 250 {lab=en_b}
+C {lab_pin.sym} 1620 250 0 1 {name=l313 sig_type=std_logic lab=en_b}
+N 1580 300 1560 300 {lab=en}
+C {lab_pin.sym} 1560 300 0 0 {name=l314 sig_type=std_logic lab=en}
+N 1620 330 1620 350 {lab=vss}
+C {lab_pin.sym} 1620 350 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 300 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {0.5u per unit} 1540 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -450 0 0 {name=M13
+l=0.13u
+w='weight*0.8e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1970 -480 1970 -500 {lab=vdd}
+C {lab_pin.sym} 1970 -500 0 1 {name=l317 sig_type=std_logic lab=vdd}
+N 1930 -450 1910 -450 {lab=vss}
+C {lab_pin.sym} 1910 -450 0 0 {name=l318 sig_type=std_logic lab=vss}
+N 1970 -420 1970 -400 {lab=park_stack}
+C {lab_pin.sym} 1970 -400 0 1 {name=l319 sig_type=std_logic lab=park_stack}
+C {lab_pin.sym} 1970 -450 0 1 {name=l320 sig_type=std_logic lab=vdd}
+T {Park reference: an eighth-size copy of the\ngated inverter from each carrier, always on,\nso the park holds the drive's running mean\nand the two carriers' ripple cancels} 1890 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -250 0 0 {name=M14
+l=0.13u
+w='weight*0.4e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1970 -280 1970 -300 {lab=park_stack}
+C {lab_pin.sym} 1970 -300 0 1 {name=l321 sig_type=std_logic lab=park_stack}
+N 1930 -250 1910 -250 {lab=in}
+C {lab_pin.sym} 1910 -250 0 0 {name=l322 sig_type=std_logic lab=in}
+N 1970 -220 1970 -200 {lab=park_out}
+C {lab_pin.sym} 1970 -200 0 1 {name=l323 sig_type=std_logic lab=park_out}
+C {lab_pin.sym} 1970 -250 0 1 {name=l324 sig_type=std_logic lab=vdd}
+T {0.4u per unit} 1890 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 0 0 0 {name=M15
+l=0.13u
+w='weight*0.2e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1970 -30 1970 -50 {lab=park_out}
+C {lab_pin.sym} 1970 -50 0 1 {name=l325 sig_type=std_logic lab=park_out}
+N 1930 0 1910 0 {lab=in}
+C {lab_pin.sym} 1910 0 0 0 {name=l326 sig_type=std_logic lab=in}
+N 1970 30 1970 50 {lab=park_sink}
+C {lab_pin.sym} 1970 50 0 1 {name=l327 sig_type=std_logic lab=park_sink}
+C {lab_pin.sym} 1970 0 0 1 {name=l328 sig_type=std_logic lab=vss}
+T {0.2u per unit} 1890 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 200 0 0 {name=M16
+l=0.13u
+w='weight*0.4e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1970 170 1970 150 {lab=park_sink}
+C {lab_pin.sym} 1970 150 0 1 {name=l329 sig_type=std_logic lab=park_sink}
+N 1930 200 1910 200 {lab=vdd}
+C {lab_pin.sym} 1910 200 0 0 {name=l330 sig_type=std_logic lab=vdd}
+N 1970 230 1970 250 {lab=vss}
+C {lab_pin.sym} 1970 250 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1970 200 0 1 {name=l332 sig_type=std_logic lab=vss}
+T {0.4u per unit, always on} 1890 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -450 0 0 {name=M21
+l=0.13u
+w='weight*0.8e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2320 -480 2320 -500 {lab=vdd}
+C {lab_pin.sym} 2320 -500 0 1 {name=l333 sig_type=std_logic lab=vdd}
+N 2280 -450 2260 -450 {lab=vss}
+C {lab_pin.sym} 2260 -450 0 0 {name=l334 sig_type=std_logic lab=vss}
+N 2320 -420 2320 -400 {lab=opposite_stack}
+C {lab_pin.sym} 2320 -400 0 1 {name=l335 sig_type=std_logic lab=opposite_stack}
+C {lab_pin.sym} 2320 -450 0 1 {name=l336 sig_type=std_logic lab=vdd}
+T {The same from the\nopposite carrier} 2240 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -250 0 0 {name=M22
+l=0.13u
+w='weight*0.4e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2320 -280 2320 -300 {lab=opposite_stack}
+C {lab_pin.sym} 2320 -300 0 1 {name=l337 sig_type=std_logic lab=opposite_stack}
+N 2280 -250 2260 -250 {lab=opposite}
+C {lab_pin.sym} 2260 -250 0 0 {name=l338 sig_type=std_logic lab=opposite}
+N 2320 -220 2320 -200 {lab=opposite_out}
+C {lab_pin.sym} 2320 -200 0 1 {name=l339 sig_type=std_logic lab=opposite_out}
+C {lab_pin.sym} 2320 -250 0 1 {name=l340 sig_type=std_logic lab=vdd}
+T {0.4u per unit} 2240 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 0 0 0 {name=M23
+l=0.13u
+w='weight*0.2e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2320 -30 2320 -50 {lab=opposite_out}
+C {lab_pin.sym} 2320 -50 0 1 {name=l341 sig_type=std_logic lab=opposite_out}
+N 2280 0 2260 0 {lab=opposite}
+C {lab_pin.sym} 2260 0 0 0 {name=l342 sig_type=std_logic lab=opposite}
+N 2320 30 2320 50 {lab=opposite_sink}
+C {lab_pin.sym} 2320 50 0 1 {name=l343 sig_type=std_logic lab=opposite_sink}
+C {lab_pin.sym} 2320 0 0 1 {name=l344 sig_type=std_logic lab=vss}
+T {0.2u per unit} 2240 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M24
+l=0.13u
+w='weight*0.4e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2320 170 2320 150 {lab=opposite_sink}
+C {lab_pin.sym} 2320 150 0 1 {name=l345 sig_type=std_logic lab=opposite_sink}
+N 2280 200 2260 200 {lab=vdd}
+C {lab_pin.sym} 2260 200 0 0 {name=l346 sig_type=std_logic lab=vdd}
+N 2320 230 2320 250 {lab=vss}
+C {lab_pin.sym} 2320 250 0 1 {name=l347 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 200 0 1 {name=l348 sig_type=std_logic lab=vss}
+T {0.4u per unit} 2240 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2650 -450 0 0 {name=R2
+w=0.5e-6
+l=28.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=weight}
+N 2650 -480 2650 -500 {lab=park_out}
+C {lab_pin.sym} 2650 -500 0 1 {name=l349 sig_type=std_logic lab=park_out}
+N 2650 -420 2650 -400 {lab=park}
+C {lab_pin.sym} 2650 -400 0 1 {name=l350 sig_type=std_logic lab=park}
+T {0.5u x 28.8u per unit (15 kohm)} 2590 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2650 -150 0 0 {name=R3
+w=0.5e-6
+l=28.8e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=weight}
+N 2650 -180 2650 -200 {lab=opposite_out}
+C {lab_pin.sym} 2650 -200 0 1 {name=l351 sig_type=std_logic lab=opposite_out}
+N 2650 -120 2650 -100 {lab=park}
+C {lab_pin.sym} 2650 -100 0 1 {name=l352 sig_type=std_logic lab=park}
+T {15 kohm: with R2, C4 and the coupling\ncap a 2 ns filter, so the park follows\na bias_en charge well within one tick} 2590 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2650 150 0 0 {name=C4
+model=cap_cmim
+w=9.5e-6
+l=9.5e-6
+m=weight
+spiceprefix=X}
+N 2650 120 2650 100 {lab=park}
+C {lab_pin.sym} 2650 100 0 1 {name=l353 sig_type=std_logic lab=park}
+N 2650 180 2650 200 {lab=vss}
+C {lab_pin.sym} 2650 200 0 1 {name=l354 sig_type=std_logic lab=vss}
+T {One coupling-cap unit per unit:
+holds the park's mean} 2590 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -250 0 0 {name=M17
+l=0.13u
+w='weight*1.5e-6'
+ng='weight'
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 -280 3020 -300 {lab=drive}
+C {lab_pin.sym} 3020 -300 0 1 {name=l355 sig_type=std_logic lab=drive}
+N 2980 -250 2960 -250 {lab=en_b}
+C {lab_pin.sym} 2960 -250 0 0 {name=l356 sig_type=std_logic lab=en_b}
+N 3020 -220 3020 -200 {lab=park}
+C {lab_pin.sym} 3020 -200 0 1 {name=l357 sig_type=std_logic lab=park}
+C {lab_pin.sym} 3020 -250 0 1 {name=l358 sig_type=std_logic lab=vss}
+T {Park switch with M18, closed while drive_en is low.\n1.5u and 3u per unit: a stopping drive is left at a\nrail, and the park must take it to the mean within\nabout 30 ps, or the kick acts as an overlap} 2940 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 50 0 0 {name=M18
+l=0.13u
+w='weight*3e-6'
+ng='weight'
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3020 20 3020 0 {lab=drive}
+C {lab_pin.sym} 3020 0 0 1 {name=l359 sig_type=std_logic lab=drive}
+N 2980 50 2960 50 {lab=en}
+C {lab_pin.sym} 2960 50 0 0 {name=l360 sig_type=std_logic lab=en}
+N 3020 80 3020 100 {lab=park}
+C {lab_pin.sym} 3020 100 0 1 {name=l361 sig_type=std_logic lab=park}
+C {lab_pin.sym} 3020 50 0 1 {name=l362 sig_type=std_logic lab=vdd}
+T {3u per unit} 2940 120 0 0 0.2 0.2 {}
+T {A disabled driver floats, and its drive is parked at the running mean of a driver (about 0.58 V at 1.2 V),
+so the coupling cap already holds vbias less that mean when the drive starts, and the gate starts at its
+settled bias. The park holds while the segment is off too, so bias_en only charges the gate from ground
+to vbias, as a driver held at vss did. A parked segment's gate carries what is left of the park's ripple
+while bias_en leads, and that current adds to the running segments' output, so the ripple is cancelled
+by taking the park from both carriers.} 1600 450 0 0 0.25 0.25 {}

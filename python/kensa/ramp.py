@@ -21,10 +21,11 @@ STRADDLING = HOPS_PER_PERIOD // 2 + 1
 SHORTEST_CODE_S = 2e-9
 BELOW_DB = 0.5
 FLOOR_W = 1e-30
+SPLATTER_OFFSETS_HZ = (5e6, 12.5e6)
 
 
-def envelope(time, vload, frequency=CARRIER_HZ, load=LOAD_OHMS):
-    """Window centres and delivered power (dBm) at the fundamental, over one carrier period sliding by an eighth."""
+def phasors(time, vload, frequency=CARRIER_HZ):
+    """Window centres and the complex peak amplitude at the fundamental, over one carrier period sliding by an eighth."""
     time = np.asarray(time, dtype=float)
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise steadily")
@@ -33,12 +34,33 @@ def envelope(time, vload, frequency=CARRIER_HZ, load=LOAD_OHMS):
     if count < samples:
         raise MeasureError("the record is shorter than one carrier period")
     grid = time[0] + np.arange(count + 1) / (frequency * samples)
-    rotated = np.interp(grid, time, np.asarray(vload, dtype=float)) * np.exp(-2j * np.pi * np.arange(grid.size) / samples)
+    rotated = np.interp(grid, time, np.asarray(vload, dtype=float)) * np.exp(-2j * np.pi * frequency * grid)
     sums = np.concatenate([[0], np.cumsum(rotated)])
     starts = np.arange(0, grid.size - samples + 1, samples // HOPS_PER_PERIOD)
-    peak = 2 * np.abs(sums[starts + samples] - sums[starts]) / samples
-    power = np.maximum(peak ** 2 / (2 * load), FLOOR_W)
-    return grid[starts] + 0.5 / frequency, 10 * np.log10(power / 1e-3)
+    return grid[starts] + 0.5 / frequency, 2 * (sums[starts + samples] - sums[starts]) / samples
+
+
+def envelope(time, vload, frequency=CARRIER_HZ, load=LOAD_OHMS):
+    """Window centres and delivered power (dBm) at the fundamental, over one carrier period sliding by an eighth."""
+    centres, amplitude = phasors(time, vload, frequency)
+    power = np.maximum(np.abs(amplitude) ** 2 / (2 * load), FLOOR_W)
+    return centres, 10 * np.log10(power / 1e-3)
+
+
+def outside(centres, amplitude, offsets_hz):
+    """Energy of the complex envelope beyond each offset from the carrier, in dB against its whole energy."""
+    spacing = centres[1] - centres[0]
+    if np.any(np.abs(np.diff(centres) - spacing) > 1e-3 * spacing):
+        raise MeasureError("the envelope is not evenly spaced")
+    for offset in offsets_hz:
+        if offset <= 1 / (amplitude.size * spacing):
+            raise MeasureError(f"the record is too short to resolve {offset / 1e6:g} MHz")
+    energy = np.abs(np.fft.fft(amplitude)) ** 2
+    frequency = np.abs(np.fft.fftfreq(amplitude.size, spacing))
+    total = np.sum(energy)
+    if total <= 0:
+        raise MeasureError("the envelope holds no energy")
+    return {offset: 10 * np.log10(max(np.sum(energy[frequency > offset]) / total, 1e-30)) for offset in offsets_hz}
 
 
 def codes_at(time, code, when):
@@ -141,7 +163,8 @@ def measure(columns):
         raise MeasureError("the active column is not 0 or 1")
     if on[0] != 0 or not np.any(on == 1):
         raise MeasureError("the record must start with active low and then raise it")
-    centres, power_dbm = envelope(time, columns["vload"])
+    centres, amplitude = phasors(time, columns["vload"])
+    power_dbm = 10 * np.log10(np.maximum(np.abs(amplitude) ** 2 / (2 * LOAD_OHMS), FLOOR_W) / 1e-3)
     codes = codes_at(time, columns["code"], centres)
     peak, peak_ns, drain = drain_peak(columns)
     rises = time[np.flatnonzero(np.diff(on) > 0) + 1]
@@ -157,11 +180,17 @@ def measure(columns):
         "active_rise_ns": 1e9 * rises[0],
         "active_fall_ns": 1e9 * falls[-1] if falls.size else None,
         "record_ns": 1e9 * (time[-1] - time[0]),
+        "amplitude": amplitude,
     }
 
 
 def record(path):
     return measure(read(path, COLUMNS))
+
+
+def splatter(result):
+    """The burst's energy beyond 5 and 12.5 MHz of the carrier, in dB against its whole energy."""
+    return outside(result["centres"], result["amplitude"], SPLATTER_OFFSETS_HZ)
 
 
 def find(found, start, stop):
@@ -324,7 +353,11 @@ def report(result, folder, run):
         "The overshoot is how far the envelope rises above the higher of the two settled levels in the same time. "
         "A step's level moves against the code when the settled level after a step up is below the one before it, "
         "or above it after a step down. "
-        "Steps to and from code 0 have no dip, because code 0 delivers no power to fall below.",
+        "Steps to and from code 0 have no dip, because code 0 delivers no power to fall below. "
+        "The energy outside an offset from the carrier is taken from the spectrum of the complex envelope "
+        "(the fundamental's phasor on the same sliding windows) over the whole record, from active rising to the end "
+        "of the burst, against the envelope's whole energy. The one-period window is itself a filter "
+        "with nulls at multiples of the carrier, under 0.01 dB down at 12.5 MHz, so it hides nothing near the carrier.",
         "",
         "## Results",
         "",
@@ -344,6 +377,8 @@ def report(result, folder, run):
     lines.append(f"| Steps whose settled level moves against the code | {moved or 'none'} |")
     rise = max(found, key=lambda step: step["overshoot_db"])
     lines.append(f"| Largest overshoot | {rise['overshoot_db']:.2f} dB, code {rise['from']} to {rise['to']} |")
+    for offset, share in splatter(result).items():
+        lines.append(f"| Burst energy more than {offset / 1e6:g} MHz from the carrier | {share:.1f} dB against the whole |")
     code = int(codes[np.argmin(np.abs(result["centres"] - 1e-9 * result["vds_peak_ns"]))])
     lines += [
         f"| Drain peak over the whole record | {result['vds_peak_v']:.3f} V on {result['vds_peak_drain']} "
@@ -382,6 +417,8 @@ def main():
     try:
         result = record(Path(args.dir) / args.record)
         values = figures(result)
+        for offset, share in splatter(result).items():
+            values[f"outside_{offset / 1e6:g}mhz_db".replace(".", "p")] = share
         if args.report:
             wall, cpu = cpu_seconds(args.timing)
             run = {"corner_name": args.corner, "corner": corner(args.config, args.corner), "commit": args.commit or commit(),

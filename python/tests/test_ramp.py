@@ -94,3 +94,29 @@ def test_levels_against_the_code_in_either_direction():
         assert sorted((step["from"], round(change, 3)) for step, change in moved) == [(30, -0.04), (31, 0.04)]
     assert ramp.against([proper]) == []
     assert not ramp.against(ramp.record(CASES / "ramp_dips.dat")["steps"])
+
+
+def gaussian_burst(sigma):
+    time = np.arange(0, 8e-6, 20e-12)
+    amplitude = np.exp(-((time - 4e-6) ** 2) / (2 * sigma ** 2))
+    return time, amplitude * np.sin(2 * np.pi * ramp.CARRIER_HZ * time + 0.3)
+
+
+@pytest.mark.parametrize("sigma, expected", [(50e-9, -15.80), (25e-9, -5.74)])
+def test_energy_outside_a_gaussian_burst(sigma, expected):
+    # The envelope's energy spectrum is Gaussian, so the share beyond f0 is erfc(2 pi sigma f0), here within the
+    # 125 kHz bins of an 8 us record
+    centres, amplitude = ramp.phasors(*gaussian_burst(sigma))
+    shares = ramp.outside(centres, amplitude, (5e6, 12.5e6))
+    assert shares[5e6] == pytest.approx(expected, abs=0.4)
+    assert shares[12.5e6] < shares[5e6] - 10
+
+
+def test_energy_outside_needs_an_even_long_envelope():
+    centres, amplitude = ramp.phasors(*gaussian_burst(50e-9))
+    with pytest.raises(MeasureError, match="too short"):
+        ramp.outside(centres[:1000], amplitude[:1000], (5e6,))
+    with pytest.raises(MeasureError, match="evenly"):
+        ramp.outside(np.delete(centres, 10), np.delete(amplitude, 10), (5e6,))
+    with pytest.raises(MeasureError, match="no energy"):
+        ramp.outside(centres, 0 * amplitude, (5e6,))

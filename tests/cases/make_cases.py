@@ -18,9 +18,9 @@ def times(seed=7):
     return grid[grid <= STOP_S]
 
 
-def write(name, header, columns, note):
+def write(name, header, columns, note, digits=9):
     rows = np.column_stack(columns)
-    text = " ".join(header) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+    text = " ".join(header) + "\n" + "\n".join(" ".join(f"{value:.{digits}e}" for value in row) for row in rows) + "\n"
     (HERE / name).write_text(text)
     print(f"wrote {name}: {note}")
 
