@@ -5,17 +5,18 @@
 
 * Segment drivers, weight 2^k on bit k
 * Both sides' drivers make hold k, so the two inverters share one net
-* spread slows the two largest segments' bias feed, 3 on weight 16 and 5 on weight 32, so the vbias buffer can follow their enable charge
-xdrv_p0 carrier_p carrier_n code0 bias_en0 vbias drive_p0 gate_p0 hold0 vdd vss segment_driver weight=1
-xdrv_p1 carrier_p carrier_n code1 bias_en1 vbias drive_p1 gate_p1 hold1 vdd vss segment_driver weight=2
-xdrv_p2 carrier_p carrier_n code2 bias_en2 vbias drive_p2 gate_p2 hold2 vdd vss segment_driver weight=4
-xdrv_p3 carrier_p carrier_n code3 bias_en3 vbias drive_p3 gate_p3 hold3 vdd vss segment_driver weight=8
+* spread slows the bias feeds, 3 on weights 1 to 16 and 5 on weight 32, so the vbias buffer can follow
+* their enable charge, also when bias_en raises segments 0 to 4 together on a step from 32 to 31
+xdrv_p0 carrier_p carrier_n code0 bias_en0 vbias drive_p0 gate_p0 hold0 vdd vss segment_driver weight=1 spread=3
+xdrv_p1 carrier_p carrier_n code1 bias_en1 vbias drive_p1 gate_p1 hold1 vdd vss segment_driver weight=2 spread=3
+xdrv_p2 carrier_p carrier_n code2 bias_en2 vbias drive_p2 gate_p2 hold2 vdd vss segment_driver weight=4 spread=3
+xdrv_p3 carrier_p carrier_n code3 bias_en3 vbias drive_p3 gate_p3 hold3 vdd vss segment_driver weight=8 spread=3
 xdrv_p4 carrier_p carrier_n code4 bias_en4 vbias drive_p4 gate_p4 hold4 vdd vss segment_driver weight=16 spread=3
 xdrv_p5 carrier_p carrier_n code5 bias_en5 vbias drive_p5 gate_p5 hold5 vdd vss segment_driver weight=32 spread=5
-xdrv_n0 carrier_n carrier_p code0 bias_en0 vbias drive_n0 gate_n0 hold0 vdd vss segment_driver weight=1
-xdrv_n1 carrier_n carrier_p code1 bias_en1 vbias drive_n1 gate_n1 hold1 vdd vss segment_driver weight=2
-xdrv_n2 carrier_n carrier_p code2 bias_en2 vbias drive_n2 gate_n2 hold2 vdd vss segment_driver weight=4
-xdrv_n3 carrier_n carrier_p code3 bias_en3 vbias drive_n3 gate_n3 hold3 vdd vss segment_driver weight=8
+xdrv_n0 carrier_n carrier_p code0 bias_en0 vbias drive_n0 gate_n0 hold0 vdd vss segment_driver weight=1 spread=3
+xdrv_n1 carrier_n carrier_p code1 bias_en1 vbias drive_n1 gate_n1 hold1 vdd vss segment_driver weight=2 spread=3
+xdrv_n2 carrier_n carrier_p code2 bias_en2 vbias drive_n2 gate_n2 hold2 vdd vss segment_driver weight=4 spread=3
+xdrv_n3 carrier_n carrier_p code3 bias_en3 vbias drive_n3 gate_n3 hold3 vdd vss segment_driver weight=8 spread=3
 xdrv_n4 carrier_n carrier_p code4 bias_en4 vbias drive_n4 gate_n4 hold4 vdd vss segment_driver weight=16 spread=3
 xdrv_n5 carrier_n carrier_p code5 bias_en5 vbias drive_n5 gate_n5 hold5 vdd vss segment_driver weight=32 spread=5
 
