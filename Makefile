@@ -1,6 +1,6 @@
 # KENSA build and checks
 
-CELLS := preamp buffer_chain segment_driver output_array drain_tank mirror_bias
+CELLS := preamp buffer_chain segment_enable segment_driver park_reference output_array drain_tank mirror_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= typical
 

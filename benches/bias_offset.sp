@@ -29,7 +29,7 @@ Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
 * One enabled unit fed from vbias, its drain at vpa
 * It sees the replica's drive and gate network, so its mean current differs from the
 * replica's only by the buffer offset and by the drain voltage that the replica does not share.
-Xprobe drive_p drive_n vdd vdd vbias probe_drive probe_gate probe_hold vdd 0 segment_driver weight=1
+Xprobe drive_p 0 vdd 0 vdd 0 vbias probe_drive probe_gate vdd 0 segment_driver weight=1
 XMprobe vpa probe_gate 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
 .control

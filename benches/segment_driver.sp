@@ -1,6 +1,8 @@
 Segment driver bench
 
+.include $ROOT/build/xschem/segment_enable.spice
 .include $ROOT/build/xschem/segment_driver.spice
+.include $ROOT/build/xschem/park_reference.spice
 .options method=gear reltol=1e-4
 
 .param fc=836.5e6
@@ -44,14 +46,19 @@ Rbias32 bias32_source bias_en32 500
 Vdrive32 drive32_source 0 PWL(0 0 {t_drive32} 0 {t_drive32+100p} {vdd})
 Rdrive32 drive32_source drive_en32 500
 
-* weight 1 and weight 32 segments with their units and the array's gate-to-ground switches
-* The weight-32 segment has the product's spread of 5 on its bias feed
-X1 in opposite drive_en1 bias_en1 vbias drive1 gate1 hold1 vdd 0 segment_driver weight=1
+* park of the disabled drives, sized for a whole side as in the product
+Xpark in opposite park vdd 0 park_reference weight=63
+
+* weight 1 and weight 32 segments with their enables, units and the array's gate-to-ground switches
+* Each enable is sized for both sides and drives one driver here. The segments have the product's spread.
+Xen1 drive_en1 bias_en1 en1 en_b1 hold1 vdd 0 segment_enable weight=1
+X1 in park en1 en_b1 bias_en1 hold1 vbias drive1 gate1 vdd 0 segment_driver weight=1 spread=3
 XMhold1 gate1 hold1 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain1 vpa drain1 2.4k
 
-X32 in opposite drive_en32 bias_en32 vbias drive32 gate32 hold32 vdd 0 segment_driver weight=32 spread=5
+Xen32 drive_en32 bias_en32 en32 en_b32 hold32 vdd 0 segment_enable weight=32
+X32 in park en32 en_b32 bias_en32 hold32 vbias drive32 gate32 vdd 0 segment_driver weight=32 spread=5
 XMhold32 gate32 hold32 0 0 sg13_lv_nmos w=32u l=0.13u ng=32
 XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
@@ -88,7 +95,8 @@ XMunit32_31 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain32 vpa drain32 75
 
 * disabled weight 1 segment whose drain swings 1.2 V around vpa
-Xoff in opposite 0 0 vbias drive_off gate_off hold_off vdd 0 segment_driver weight=1
+Xenoff 0 0 en_off en_b_off hold_off vdd 0 segment_enable weight=1
+Xoff in park en_off en_b_off 0 hold_off vbias drive_off gate_off vdd 0 segment_driver weight=1 spread=3
 * gate-to-ground switch of a weight-1 segment, as placed in the output array
 XMhold_off gate_off hold_off 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 XMunit_off drain_off gate_off 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
@@ -99,7 +107,7 @@ Rswing swing drain_off 50
 save v(gate1) v(gate32) v(gate_off) v(bias_en1) v(drive_en32) v(vbias) v(vdd)
 tran 5p 82n
 
-* bias time constant of the unit segment, drive held low
+* bias time constant of the unit segment, drive parked
 let bias_tau_ns = -1
 meas tran gate_final find v(gate1) at=24n
 let level = 0.632*gate_final

@@ -329,24 +329,26 @@ C {lab_pin.sym} 1960 -300 0 1 {name=l162 sig_type=std_logic lab=vdd}
 T {Holds the high-range
 share off} 1880 -230 0 0 0.2 0.2 {}
 C {segment_driver.sym} 240 800 0 0 {name=x1 weight=1}
-N 120 770 100 770 {lab=drive_p}
-C {lab_pin.sym} 100 770 0 0 {name=l166 sig_type=std_logic lab=drive_p}
-N 120 760 100 760 {lab=drive_n}
-C {lab_pin.sym} 100 760 0 0 {name=l901 sig_type=std_logic lab=drive_n}
-N 120 790 100 790 {lab=active}
-C {lab_pin.sym} 100 790 0 0 {name=l168 sig_type=std_logic lab=active}
-N 120 810 100 810 {lab=active}
-C {lab_pin.sym} 100 810 0 0 {name=l170 sig_type=std_logic lab=active}
-N 120 830 100 830 {lab=rdrain}
-C {lab_pin.sym} 100 830 0 0 {name=l172 sig_type=std_logic lab=rdrain}
-N 360 770 380 770 {lab=replica_drive}
-C {lab_pin.sym} 380 770 0 1 {name=l174 sig_type=std_logic lab=replica_drive}
-N 360 790 380 790 {lab=replica_gate}
-C {lab_pin.sym} 380 790 0 1 {name=l176 sig_type=std_logic lab=replica_gate}
-N 180 730 160 730 {lab=vdd}
-C {lab_pin.sym} 160 730 0 0 {name=l178 sig_type=std_logic lab=vdd}
-N 180 870 160 870 {lab=vss}
-C {lab_pin.sym} 160 870 0 0 {name=l180 sig_type=std_logic lab=vss}
+N 120 740 100 740 {lab=drive_p}
+C {lab_pin.sym} 100 740 0 0 {name=l910 sig_type=std_logic lab=drive_p}
+N 120 760 100 760 {lab=vss}
+C {lab_pin.sym} 100 760 0 0 {name=l911 sig_type=std_logic lab=vss}
+N 120 780 100 780 {lab=active}
+C {lab_pin.sym} 100 780 0 0 {name=l912 sig_type=std_logic lab=active}
+N 120 800 100 800 {lab=active_b}
+C {lab_pin.sym} 100 800 0 0 {name=l913 sig_type=std_logic lab=active_b}
+N 120 820 100 820 {lab=active}
+C {lab_pin.sym} 100 820 0 0 {name=l914 sig_type=std_logic lab=active}
+N 120 840 100 840 {lab=active_b}
+C {lab_pin.sym} 100 840 0 0 {name=l915 sig_type=std_logic lab=active_b}
+N 120 860 100 860 {lab=rdrain}
+C {lab_pin.sym} 100 860 0 0 {name=l916 sig_type=std_logic lab=rdrain}
+N 360 740 380 740 {lab=replica_drive}
+C {lab_pin.sym} 380 740 0 1 {name=l917 sig_type=std_logic lab=replica_drive}
+N 360 760 380 760 {lab=replica_gate}
+C {lab_pin.sym} 380 760 0 1 {name=l918 sig_type=std_logic lab=replica_gate}
+C {lab_pin.sym} 180 700 0 0 {name=l919 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 900 0 0 {name=l920 sig_type=std_logic lab=vss}
 T {Replica driver: a weight-1 segment
 driver, enabled while active} 180 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mreplica
@@ -426,24 +428,26 @@ C {lab_pin.sym} 1320 800 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {Discharges rdrain
 while inactive} 1240 870 0 0 0.2 0.2 {}
 C {segment_driver.sym} 1520 800 0 0 {name=x2 weight=1}
-N 1400 770 1380 770 {lab=drive_n}
-C {lab_pin.sym} 1380 770 0 0 {name=l208 sig_type=std_logic lab=drive_n}
-N 1400 760 1380 760 {lab=drive_p}
-C {lab_pin.sym} 1380 760 0 0 {name=l902 sig_type=std_logic lab=drive_p}
-N 1400 790 1380 790 {lab=active}
-C {lab_pin.sym} 1380 790 0 0 {name=l210 sig_type=std_logic lab=active}
-N 1400 810 1380 810 {lab=vss}
-C {lab_pin.sym} 1380 810 0 0 {name=l212 sig_type=std_logic lab=vss}
-N 1400 830 1380 830 {lab=vss}
-C {lab_pin.sym} 1380 830 0 0 {name=l214 sig_type=std_logic lab=vss}
-N 1640 770 1660 770 {lab=dummy_drive}
-C {lab_pin.sym} 1660 770 0 1 {name=l216 sig_type=std_logic lab=dummy_drive}
-N 1640 790 1660 790 {lab=dummy_gate}
-C {lab_pin.sym} 1660 790 0 1 {name=l218 sig_type=std_logic lab=dummy_gate}
-N 1460 730 1440 730 {lab=vdd}
-C {lab_pin.sym} 1440 730 0 0 {name=l220 sig_type=std_logic lab=vdd}
-N 1460 870 1440 870 {lab=vss}
-C {lab_pin.sym} 1440 870 0 0 {name=l222 sig_type=std_logic lab=vss}
+N 1400 740 1380 740 {lab=drive_n}
+C {lab_pin.sym} 1380 740 0 0 {name=l940 sig_type=std_logic lab=drive_n}
+N 1400 760 1380 760 {lab=vss}
+C {lab_pin.sym} 1380 760 0 0 {name=l941 sig_type=std_logic lab=vss}
+N 1400 780 1380 780 {lab=active}
+C {lab_pin.sym} 1380 780 0 0 {name=l942 sig_type=std_logic lab=active}
+N 1400 800 1380 800 {lab=active_b}
+C {lab_pin.sym} 1380 800 0 0 {name=l943 sig_type=std_logic lab=active_b}
+N 1400 820 1380 820 {lab=vss}
+C {lab_pin.sym} 1380 820 0 0 {name=l944 sig_type=std_logic lab=vss}
+N 1400 840 1380 840 {lab=vdd}
+C {lab_pin.sym} 1380 840 0 0 {name=l945 sig_type=std_logic lab=vdd}
+N 1400 860 1380 860 {lab=vss}
+C {lab_pin.sym} 1380 860 0 0 {name=l946 sig_type=std_logic lab=vss}
+N 1640 740 1660 740 {lab=dummy_drive}
+C {lab_pin.sym} 1660 740 0 1 {name=l947 sig_type=std_logic lab=dummy_drive}
+N 1640 760 1660 760 {lab=dummy_gate}
+C {lab_pin.sym} 1660 760 0 1 {name=l948 sig_type=std_logic lab=dummy_gate}
+C {lab_pin.sym} 1460 700 0 0 {name=l949 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1460 900 0 0 {name=l950 sig_type=std_logic lab=vss}
 T {Dummy driver: gives drive_n the
 replica's input load, gate held low} 1460 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M20
@@ -729,8 +733,6 @@ N 2580 -270 2580 -250 {lab=vss}
 C {lab_pin.sym} 2580 -250 0 1 {name=l369 sig_type=std_logic lab=vss}
 T {Wire load, route
 to the preamplifier} 2520 -230 0 0 0.2 0.2 {}
-N 360 810 380 810 {lab=replica_hold}
-C {lab_pin.sym} 380 810 0 1 {name=l300 sig_type=std_logic lab=replica_hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2050 0 0 {name=M33
 l=0.13u
 w=1u
@@ -741,16 +743,14 @@ spiceprefix=X
 }
 N 740 2020 740 2000 {lab=replica_gate}
 C {lab_pin.sym} 740 2000 0 1 {name=l301 sig_type=std_logic lab=replica_gate}
-N 700 2050 680 2050 {lab=replica_hold}
-C {lab_pin.sym} 680 2050 0 0 {name=l302 sig_type=std_logic lab=replica_hold}
+N 700 2050 680 2050 {lab=active_b}
+C {lab_pin.sym} 680 2050 0 0 {name=l302 sig_type=std_logic lab=active_b}
 N 740 2080 740 2100 {lab=vss}
 C {lab_pin.sym} 740 2100 0 1 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 2050 0 1 {name=l304 sig_type=std_logic lab=vss}
 T {1u: holds the replica gate at vss
 while active is low, as the array's
 gate switches hold an off segment} 660 2120 0 0 0.2 0.2 {}
-N 1640 810 1660 810 {lab=dummy_hold}
-C {lab_pin.sym} 1660 810 0 1 {name=l305 sig_type=std_logic lab=dummy_hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2050 0 0 {name=M34
 l=0.13u
 w=1u
@@ -761,8 +761,8 @@ spiceprefix=X
 }
 N 2020 2020 2020 2000 {lab=dummy_gate}
 C {lab_pin.sym} 2020 2000 0 1 {name=l306 sig_type=std_logic lab=dummy_gate}
-N 1980 2050 1960 2050 {lab=dummy_hold}
-C {lab_pin.sym} 1960 2050 0 0 {name=l307 sig_type=std_logic lab=dummy_hold}
+N 1980 2050 1960 2050 {lab=vdd}
+C {lab_pin.sym} 1960 2050 0 0 {name=l307 sig_type=std_logic lab=vdd}
 N 2020 2080 2020 2100 {lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l308 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 2050 0 1 {name=l309 sig_type=std_logic lab=vss}
