@@ -68,7 +68,7 @@ T {1u per unit and side: en rises fast,
 so a starting segment is not late} 290 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -50 0 0 {name=M4
 l=0.13u
-w='2*weight*0.5e-6'
+w='2*weight*0.35e-6'
 ng='2*weight'
 m=1
 model=sg13_lv_nmos
@@ -81,7 +81,7 @@ C {lab_pin.sym} 310 -50 0 0 {name=l14 sig_type=std_logic lab=select}
 N 370 -20 370 0 {lab=vss}
 C {lab_pin.sym} 370 0 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 370 -50 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {0.5u per unit and side, weak: en falls
+T {0.35u per unit and side, weak: en falls
 slowly, so a stopping segment hands over
 about 100 ps after the starting one} 290 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M5
