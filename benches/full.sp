@@ -10,6 +10,22 @@ KENSA full: whole circuit at a steady code
 
 .control
 save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
+
+* Segment currents and gates
+* The probes name the array's devices as merge.py names them from their nets, so they need the merged extraction
+save @n.xdut.xstage.xarray.xgate_p0_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_p1_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_p2_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_p3_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_p4_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_p5_drain_p_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n0_drain_n_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n1_drain_n_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n2_drain_n_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n3_drain_n_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n4_drain_n_vss.nsg13_hv_nmos[ids]
+save @n.xdut.xstage.xarray.xgate_n5_drain_n_vss.nsg13_hv_nmos[ids]
+save v(xdut.xstage.gate_p0) v(xdut.xstage.gate_p1) v(xdut.xstage.gate_p2) v(xdut.xstage.gate_p3) v(xdut.xstage.gate_p4) v(xdut.xstage.gate_p5) v(xdut.xstage.gate_n0) v(xdut.xstage.gate_n1) v(xdut.xstage.gate_n2) v(xdut.xstage.gate_n3) v(xdut.xstage.gate_n4) v(xdut.xstage.gate_n5)
 run
 let vload = v(load_p) - v(load_n)
 let ipa = -i(vvpa)
@@ -19,5 +35,31 @@ let vdn = v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata full.dat vload ipa idd vdp vdn
+
+let id_p0 = @n.xdut.xstage.xarray.xgate_p0_drain_p_vss.nsg13_hv_nmos[ids]
+let id_p1 = @n.xdut.xstage.xarray.xgate_p1_drain_p_vss.nsg13_hv_nmos[ids]
+let id_p2 = @n.xdut.xstage.xarray.xgate_p2_drain_p_vss.nsg13_hv_nmos[ids]
+let id_p3 = @n.xdut.xstage.xarray.xgate_p3_drain_p_vss.nsg13_hv_nmos[ids]
+let id_p4 = @n.xdut.xstage.xarray.xgate_p4_drain_p_vss.nsg13_hv_nmos[ids]
+let id_p5 = @n.xdut.xstage.xarray.xgate_p5_drain_p_vss.nsg13_hv_nmos[ids]
+let id_n0 = @n.xdut.xstage.xarray.xgate_n0_drain_n_vss.nsg13_hv_nmos[ids]
+let id_n1 = @n.xdut.xstage.xarray.xgate_n1_drain_n_vss.nsg13_hv_nmos[ids]
+let id_n2 = @n.xdut.xstage.xarray.xgate_n2_drain_n_vss.nsg13_hv_nmos[ids]
+let id_n3 = @n.xdut.xstage.xarray.xgate_n3_drain_n_vss.nsg13_hv_nmos[ids]
+let id_n4 = @n.xdut.xstage.xarray.xgate_n4_drain_n_vss.nsg13_hv_nmos[ids]
+let id_n5 = @n.xdut.xstage.xarray.xgate_n5_drain_n_vss.nsg13_hv_nmos[ids]
+let vg_p0 = v(xdut.xstage.gate_p0)
+let vg_p1 = v(xdut.xstage.gate_p1)
+let vg_p2 = v(xdut.xstage.gate_p2)
+let vg_p3 = v(xdut.xstage.gate_p3)
+let vg_p4 = v(xdut.xstage.gate_p4)
+let vg_p5 = v(xdut.xstage.gate_p5)
+let vg_n0 = v(xdut.xstage.gate_n0)
+let vg_n1 = v(xdut.xstage.gate_n1)
+let vg_n2 = v(xdut.xstage.gate_n2)
+let vg_n3 = v(xdut.xstage.gate_n3)
+let vg_n4 = v(xdut.xstage.gate_n4)
+let vg_n5 = v(xdut.xstage.gate_n5)
+wrdata segments.dat id_p0 id_p1 id_p2 id_p3 id_p4 id_p5 id_n0 id_n1 id_n2 id_n3 id_n4 id_n5 vg_p0 vg_p1 vg_p2 vg_p3 vg_p4 vg_p5 vg_n0 vg_n1 vg_n2 vg_n3 vg_n4 vg_n5
 .endc
 .end

@@ -14,6 +14,10 @@ CARRIER_HZ = 836.5e6
 PERIODS = 10
 LOAD_OHMS = 100.0
 COLUMNS = ["time", "vload", "ipa", "idd", "vdp", "vdn"]
+SIDES = ("p", "n")
+UNITS = (1, 2, 4, 8, 16, 32)
+SEGMENT_COLUMNS = (["time"] + [f"id_{side}{k}" for side in SIDES for k in range(len(UNITS))]
+                   + [f"vg_{side}{k}" for side in SIDES for k in range(len(UNITS))])
 
 
 def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_OHMS):
@@ -41,6 +45,38 @@ def figures(columns, vpa, vdd, frequency=CARRIER_HZ, periods=PERIODS, load=LOAD_
 
 def record(path, vpa, vdd):
     return figures(read(path, COLUMNS), vpa, vdd)
+
+
+def segments(columns, frequency=CARRIER_HZ, periods=PERIODS):
+    """Each segment's per-unit fundamental drain current, gate swing and gate mean, and segment_spread: the largest over
+    the smallest unit current of a side, on the worse side."""
+    time = columns["time"]
+    values = {}
+    spreads = {}
+    for side in SIDES:
+        units = []
+        for k, count in enumerate(UNITS):
+            current = waveform.harmonics(time, columns[f"id_{side}{k}"], frequency, periods, 1)
+            if np.real(current[0]) <= 0:
+                raise MeasureError(f"segment {k} of side {side} carries no mean drain current: "
+                                   f"check its probe's sign and that the segment is on")
+            unit = abs(current[1]) / count
+            if unit <= 0:
+                raise MeasureError(f"segment {k} of side {side} has no fundamental drain current")
+            units.append(unit)
+            _, gate = waveform.window(time, columns[f"vg_{side}{k}"], frequency, periods)
+            values[f"segment_unit_ma_{side}{k}"] = 1e3 * unit
+            values[f"segment_gate_vpp_{side}{k}"] = float(np.max(gate) - np.min(gate))
+            values[f"segment_gate_mean_{side}{k}"] = waveform.mean(time, columns[f"vg_{side}{k}"], frequency, periods)
+        spreads[side] = max(units) / min(units)
+    result = {"segment_spread": max(spreads.values())}
+    result.update({f"segment_spread_{side}": spreads[side] for side in SIDES})
+    result.update(values)
+    return result
+
+
+def segment_record(path):
+    return segments(read(path, SEGMENT_COLUMNS))
 
 
 def whole_circuit(template, code, range_hi, folder, vpa, vdd):
@@ -75,10 +111,21 @@ def show(values, prefix=""):
 
 
 def main():
-    args = arguments(__doc__, ["full.dat"])
+    args = arguments(__doc__, ["full.dat", "segments.dat"])
+    if len(args.records) != 2:
+        print("full: give the whole-circuit record and the segment record", file=sys.stderr)
+        return 1
     try:
         vpa, vdd = supplies(args)
         values = record(Path(args.dir) / args.records[0], vpa, vdd)
+    except MeasureError as error:
+        print(f"full: {error}", file=sys.stderr)
+        return 1
+    show(values)
+
+    # Measure the segments from their own record, which only this bench writes
+    try:
+        values = segment_record(Path(args.dir) / args.records[1])
     except MeasureError as error:
         print(f"full: {error}", file=sys.stderr)
         return 1

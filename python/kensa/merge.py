@@ -11,6 +11,7 @@ from .table import MeasureError
 MOS_MODELS = ("sg13_hv_nmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_lv_pmos")
 SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+UNSAFE = re.compile(r"[^A-Za-z0-9_]")
 
 
 def number(text):
@@ -39,6 +40,23 @@ def parse_mos(fields):
     return drain, gate, source, bulk, fields[5], sizes
 
 
+def names(keys):
+    """Instance names from each group's gate and channel nets, the same whatever the order of the fingers."""
+    bases = {}
+    for key in keys:
+        model, gate, bulk, first, second = key[:5]
+        bases.setdefault("X" + UNSAFE.sub("_", f"{gate}_{first}_{second}"), []).append(key)
+    # Suffix every group of a shared name, so that a probe of the bare name finds no part of a split device
+    named = {}
+    for base, group in bases.items():
+        if len(group) == 1:
+            named[group[0]] = base
+            continue
+        for index, key in enumerate(sorted(group)):
+            named[key] = f"{base}_{index}"
+    return named
+
+
 def merge(lines):
     """Netlist lines with every group of parallel MOS fingers merged, in first-seen order."""
     groups = OrderedDict()
@@ -64,11 +82,18 @@ def merge(lines):
             taken = other if swapped else side
             group[f"a{side}"] += number(sizes.get(f"a{taken}", "0"))
             group[f"p{side}"] += number(sizes.get(f"p{taken}", "0"))
-    for index, (key, group) in enumerate(groups.items()):
+
+    # Refuse a merged name that another instance already has
+    named = names(groups)
+    instances = {line.split()[0].lower() for line in out if line is not None and line.strip()}
+    clashes = sorted(name for name in named.values() if name.lower() in instances)
+    if clashes:
+        raise MeasureError(f"merged device names {', '.join(clashes)} are already instances in the netlist")
+    for key, group in groups.items():
         model, gate, bulk, first, second, length, width, rest = key
         total = group["count"] * number(width)
         others = "".join(f" {name}={value}" for name, value in rest)
-        out[group["at"]] = (f"Xmerged{index} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={group['count']} "
+        out[group["at"]] = (f"{named[key]} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={group['count']} "
                             f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}{others}")
     if not groups:
         raise MeasureError("no kit MOS in the netlist")

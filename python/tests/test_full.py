@@ -81,3 +81,74 @@ def test_second_harmonic_tracks_its_amplitude():
     doubled = dict(columns, vload=clean + 2 * (columns["vload"] - clean))
     assert full.figures(doubled, 1.5, 1.2)["hd2_dbc"] == pytest.approx(-36.0 + 6.0206, abs=0.05)
     assert full.figures(doubled, 1.5, 1.2)["hd3_dbc"] == pytest.approx(-30.0, abs=0.05)
+
+
+def segment_columns():
+    return read(CASES / "segments_spread.dat", full.SEGMENT_COLUMNS)
+
+
+def test_segment_known_record():
+    print("checking segment unit currents, gates and spread of a known record")
+    values = full.segment_record(CASES / "segments_spread.dat")
+    assert values["segment_spread"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_spread_p"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_spread_n"] == pytest.approx(1.08, rel=1e-3)
+    assert values["segment_unit_ma_p3"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_unit_ma_n5"] == pytest.approx(1.00, rel=1e-3)
+    assert values["segment_gate_vpp_p5"] == pytest.approx(1.0, abs=2e-3)
+    assert values["segment_gate_vpp_n0"] == pytest.approx(0.8, abs=2e-3)
+    assert values["segment_gate_mean_n4"] == pytest.approx(0.74, abs=1e-3)
+
+
+def test_segment_spread_takes_the_worse_side_in_either_order():
+    print("checking that the worse side wins with the sides swapped")
+    columns = segment_columns()
+    swapped = dict(columns)
+    for name in full.SEGMENT_COLUMNS[1:]:
+        other = name.replace("_p", "_x").replace("_n", "_p").replace("_x", "_n")
+        swapped[name] = columns[other]
+    values = full.segments(swapped)
+    assert values["segment_spread"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_spread_n"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_spread_p"] == pytest.approx(1.08, rel=1e-3)
+
+
+def test_segment_spread_does_not_follow_the_segment_order():
+    print("checking the spread with the unit currents in reversed segment order")
+    columns = segment_columns()
+    reversed_units = dict(columns)
+    for side in full.SIDES:
+        for k, count in enumerate(full.UNITS):
+            mirror = len(full.UNITS) - 1 - k
+            reversed_units[f"id_{side}{k}"] = columns[f"id_{side}{mirror}"] * count / full.UNITS[mirror]
+    values = full.segments(reversed_units)
+    assert values["segment_spread_p"] == pytest.approx(1.15, rel=1e-3)
+    assert values["segment_spread_n"] == pytest.approx(1.08, rel=1e-3)
+    assert values["segment_unit_ma_p2"] == pytest.approx(1.15, rel=1e-3)
+
+
+def test_segment_unit_count_matters():
+    print("checking that a segment at twice its share shows as a spread of 2")
+    columns = segment_columns()
+    doubled = dict(columns, id_n2=columns["id_n2"] * 2.0 / 1.04)
+    assert full.segments(doubled)["segment_spread_n"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_segment_current_of_the_wrong_sign_fails():
+    print("checking that a negative segment current fails")
+    columns = segment_columns()
+    with pytest.raises(MeasureError, match="segment 4 of side n"):
+        full.segments(dict(columns, id_n4=-columns["id_n4"]))
+
+
+def test_segment_missing_and_garbled_records_fail(tmp_path):
+    print("checking missing columns, garbled rows and a missing record")
+    with pytest.raises(MeasureError, match="garbled|not all numbers"):
+        full.segment_record(CASES / "segments_garbled.dat")
+    text = (CASES / "segments_spread.dat").read_text().splitlines()
+    dropped = [" ".join(line.split()[:8] + line.split()[9:]) for line in text]
+    (tmp_path / "segments.dat").write_text("\n".join(dropped) + "\n")
+    with pytest.raises(MeasureError, match="id_n1"):
+        full.segment_record(tmp_path / "segments.dat")
+    with pytest.raises(MeasureError):
+        full.segment_record(tmp_path / "none.dat")

@@ -5,9 +5,16 @@ from kensa import merge
 from kensa.table import MeasureError
 
 
-def devices(name):
-    lines, fingers, count = merge.merge((CASES / name).read_text().splitlines())
-    return [line for line in lines if line.startswith("Xmerged")], lines, fingers, count
+def devices(name, reverse=False):
+    source = (CASES / name).read_text().splitlines()
+    if reverse:
+        source = source[:2] + source[2:-1][::-1] + source[-1:]
+    lines, fingers, count = merge.merge(source)
+    return [line for line in lines if len(line.split()) > 5 and line.split()[5] in merge.MOS_MODELS], lines, fingers, count
+
+
+def named(name, reverse=False):
+    return {line.split()[0]: line for line in devices(name, reverse)[0]}
 
 
 def sizes(line):
@@ -59,3 +66,31 @@ def test_netlist_without_mos_fails():
 
 def test_missing_file_fails(tmp_path):
     assert merge.main_with([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_devices_are_named_by_gate_and_channel_nets():
+    print("checking merged names by terminals")
+    assert [line.split()[0] for line in devices("merge_fingers.spice")[0]] == ["Xgate_a_drain_vss", "Xgate_b_drain_vss"]
+
+
+def test_names_do_not_follow_the_finger_order():
+    print("checking that reversed fingers keep their merged names and sizes")
+    forward, backward = named("merge_fingers.spice"), named("merge_fingers.spice", reverse=True)
+    assert set(forward) == set(backward)
+    for name in forward:
+        assert sizes(forward[name]) == sizes(backward[name])
+
+
+def test_split_device_names_carry_a_suffix_in_either_order():
+    print("checking the suffixes of groups that share nets")
+    for reverse in (False, True):
+        merged = named("merge_split.spice", reverse)
+        assert set(merged) == {"Xgate_drain_vss_0", "Xgate_drain_vss_1", "Xbus_1__drain_vss"}
+        assert float(sizes(merged["Xgate_drain_vss_0"])["w"]) == pytest.approx(2e-6)
+        assert float(sizes(merged["Xgate_drain_vss_1"])["w"]) == pytest.approx(10e-6)
+
+
+def test_name_taken_by_another_instance_fails():
+    print("checking that a merged name may not repeat an instance")
+    with pytest.raises(MeasureError, match="already"):
+        devices("merge_clash.spice")

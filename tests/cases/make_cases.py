@@ -62,6 +62,30 @@ def full_cases():
     garble("full_garbled.dat", "full_settled.dat", 40, "x")
 
 
+def segment_cases():
+    time = times()
+    phase = 2 * np.pi * CARRIER_HZ * time
+    units = (1, 2, 4, 8, 16, 32)
+
+    # Unit currents of 1.0 to 1.15 mA (side p, largest at segment 3) and 1.0 to 1.08 mA (side n), with a mean and a third harmonic
+    unit_ma = {"p": (1.00, 1.02, 1.05, 1.15, 1.12, 1.10), "n": (1.08, 1.06, 1.04, 1.02, 1.01, 1.00)}
+    header, columns = ["time"], [time]
+    for side, sign in (("p", 1), ("n", -1)):
+        for k, count in enumerate(units):
+            peak = 1e-3 * unit_ma[side][k] * count
+            header.append(f"id_{side}{k}")
+            columns.append(0.8 * peak + sign * peak * np.sin(phase) + 0.3 * peak * np.sin(3 * phase + 0.5))
+    for side, sign in (("p", 1), ("n", -1)):
+        for k in range(len(units)):
+            header.append(f"vg_{side}{k}")
+            columns.append(0.70 + 0.01 * k + sign * (0.40 + 0.02 * k) * np.sin(phase))
+    write("segments_spread.dat", header, columns,
+          "spread 1.15 on side p (segment 3 over 0), 1.08 on side n (segment 0 over 5); "
+          "gate k swings 0.8 + 0.04 k Vpp about 0.70 + 0.01 k V")
+
+    garble("segments_garbled.dat", "segments_spread.dat", 40, "x")
+
+
 def pad(attenuation_db):
     """S-matrix of a matched resistive pad."""
     through = 10 ** (-attenuation_db / 20)
@@ -126,5 +150,6 @@ def common_mode_cases():
 
 if __name__ == "__main__":
     full_cases()
+    segment_cases()
     stability_cases()
     common_mode_cases()
