@@ -13,6 +13,11 @@ SIZE = re.compile(r"^([0-9.eE+-]+)([a-zA-Z]*)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 UNSAFE = re.compile(r"[^A-Za-z0-9_]")
 
+# Keep merged devices at 32 fingers or fewer. The kit's hv card scales the body resistance with the finger
+# count over the width, so a 128-finger device has the body of a 4-finger unit, its body pumps at the
+# carrier, and it carries up to 21% more current per unit than the drawn units; at 32 fingers the excess is 0.4%.
+MOST_FINGERS = 32
+
 
 def number(text):
     match = SIZE.match(text)
@@ -57,9 +62,13 @@ def names(keys):
     return named
 
 
-def merge(lines):
-    """Netlist lines with every group of parallel MOS fingers merged, in first-seen order."""
+def merge(lines, most=MOST_FINGERS):
+    """Netlist lines with every group of parallel MOS fingers merged into devices of at most most fingers,
+    in first-seen order."""
+    if most < 1:
+        raise MeasureError(f"a merged device needs at least one finger, not {most}")
     groups = OrderedDict()
+    seen = {}
     out = []
     for line in lines:
         fields = line.split()
@@ -71,7 +80,9 @@ def merge(lines):
         # Take the lower-named of drain and source as the group's drain, since Magic names them per finger
         first, second = sorted((drain, source))
         rest = tuple(sorted((name, value) for name, value in sizes.items() if name not in ("w", "l", "ad", "as", "pd", "ps")))
-        key = (model, gate, bulk, first, second, sizes["l"], sizes["w"], rest)
+        shared = (model, gate, bulk, first, second, sizes["l"], sizes["w"], rest)
+        seen[shared] = seen.get(shared, 0) + 1
+        key = shared + ((seen[shared] - 1) // most,)
         if key not in groups:
             groups[key] = {"count": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "at": len(out)}
             out.append(None)
@@ -90,7 +101,7 @@ def merge(lines):
     if clashes:
         raise MeasureError(f"merged device names {', '.join(clashes)} are already instances in the netlist")
     for key, group in groups.items():
-        model, gate, bulk, first, second, length, width, rest = key
+        model, gate, bulk, first, second, length, width, rest, _ = key
         total = group["count"] * number(width)
         others = "".join(f" {name}={value}" for name, value in rest)
         out[group["at"]] = (f"{named[key]} {first} {gate} {second} {bulk} {model} w={total:.6g} l={length} ng={group['count']} "

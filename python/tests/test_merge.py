@@ -94,3 +94,19 @@ def test_name_taken_by_another_instance_fails():
     print("checking that a merged name may not repeat an instance")
     with pytest.raises(MeasureError, match="already"):
         devices("merge_clash.spice")
+
+
+def test_large_groups_split_into_devices_of_at_most_the_limit():
+    source = (CASES / "merge_fingers.spice").read_text().splitlines()
+    lines, fingers, count = merge.merge(source, most=2)
+    merged = [line for line in lines if len(line.split()) > 5 and line.split()[5] in merge.MOS_MODELS]
+    assert (fingers, count) == (4, 3)
+    parts = sorted((line.split()[0], sizes(line)["ng"], float(sizes(line)["w"])) for line in merged if line.split()[2] == "gate_a")
+    assert parts == [("Xgate_a_drain_vss_0", "2", pytest.approx(10e-6)), ("Xgate_a_drain_vss_1", "1", pytest.approx(5e-6))]
+    total = sum(float(sizes(line)["ad"]) + float(sizes(line)["as"]) for line in merged if line.split()[2] == "gate_a")
+    assert total == pytest.approx(12e-12)
+
+
+def test_limit_below_one_finger_fails():
+    with pytest.raises(MeasureError, match="at least one finger"):
+        merge.merge((CASES / "merge_fingers.spice").read_text().splitlines(), most=0)
