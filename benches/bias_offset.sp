@@ -1,4 +1,4 @@
-KENSA bias offset: vbias buffer against the replica, and a unit fed from vbias
+KENSA bias offset: vbias buffer against the replicas' bias node, and a unit fed from vbias
 .options method=gear
 .param fc=836.5e6 range_level=1
 
@@ -27,8 +27,8 @@ Rrange range_source range_hi 500
 Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
 
 * One enabled unit fed from vbias, its drain at vpa
-* It sees the replica's drive and gate network, so its mean current differs from the
-* replica's only by the buffer offset and by the drain voltage that the replica does not share.
+* It sees the side-p replica's drive and gate network, so its mean current differs from that
+* replica's only by the buffer offset and by its drain at vpa against the replicas' rdrain.
 Xprobe drive_p vdd vdd vbias probe_drive probe_gate probe_hold vdd 0 segment_driver weight=1
 XMprobe vpa probe_gate 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 
@@ -41,16 +41,18 @@ foreach level 1 0
   echo "bias offset bench: range_hi = $level"
   alterparam range_level = $level
   reset
-  save v(vbias) v(xmirror.rdrain) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmprobe.nsg13_hv_nmos[ids]
+  save v(vbias) v(xmirror.rbias) v(xmirror.rdrain) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmprobe.nsg13_hv_nmos[ids]
   tran $&step 45n
-  linearize v(vbias) v(xmirror.rdrain) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmprobe.nsg13_hv_nmos[ids]
+  linearize v(vbias) v(xmirror.rbias) v(xmirror.rdrain) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmprobe.nsg13_hv_nmos[ids]
   let last = length(time) - 1
   let first = last - window + 1
-  let offset = mean(v(vbias)[first,last] - v(xmirror.rdrain)[first,last])
+  let offset = mean(v(vbias)[first,last] - v(xmirror.rbias)[first,last])
+  let drain = mean(v(xmirror.rdrain)[first,last])
   let replica = mean(@n.xmirror.xmreplica.nsg13_hv_nmos[ids][first,last])
   let probe = mean(@n.xmprobe.nsg13_hv_nmos[ids][first,last])
   set offset_$level = "$&offset"
   set replica_$level = "$&replica"
+  set drain_$level = "$&drain"
   set probe_$level = "$&probe"
   destroy all
 end
@@ -60,6 +62,7 @@ let offset_hi_mv = 1e3*$offset_1
 let offset_lo_mv = 1e3*$offset_0
 let worse = (abs(offset_hi_mv) ge abs(offset_lo_mv))*abs(offset_hi_mv) + (abs(offset_lo_mv) gt abs(offset_hi_mv))*abs(offset_lo_mv)
 let missing = ($replica_1 le 0) + ($replica_0 le 0) + ($probe_1 le 0) + ($probe_0 le 0)
+let missing = missing + ($drain_1 le 0) + ($drain_0 le 0)
 if missing > 0
   echo "bias offset bench: a mean current is not positive, no figures printed"
 else
@@ -72,6 +75,8 @@ else
   echo "unit_hi_db = $&unit_hi_db"
   echo "unit_lo_db = $&unit_lo_db"
   echo "range_shift_db = $&range_shift_db"
+  echo "rdrain_hi_v = $drain_1"
+  echo "rdrain_lo_v = $drain_0"
 end
 .endc
 .end

@@ -61,10 +61,11 @@ Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
 
 * Buffer input held at its driven level for the loop-gain run
 * Without the carrier the replica needs about 0.3 V more gate bias, which leaves the pass
-* device no headroom at slow_hot, so the loop is measured with rdrain held where it runs.
+* device no headroom at slow_hot, so the loop is measured with the buffer's input, rbias,
+* held where it runs.
 .param force_on=0 force_level=0
 Vforce force_source 0 DC {force_level} AC 1
-Rforce force_source xmirror.rdrain {force_on > 0.5 ? 1m : 1T}
+Rforce force_source xmirror.rbias {force_on > 0.5 ? 1m : 1T}
 
 * Whole output stage on the buffered carrier, into the off-core network
 xstage drive_p drive_n drive_en0 drive_en1 drive_en2 drive_en3 drive_en4 drive_en5
@@ -135,7 +136,7 @@ foreach level 1 0
   destroy all
 end
 
-* buffer loop with active high and rdrain at the level that the transient settled to
+* buffer loop with active high and rbias at the level that the transient settled to
 foreach level 1 0
   echo "mirror bias bench: range_hi = $level, buffer loop gain"
   alterparam range_level = $level
@@ -153,7 +154,7 @@ foreach level 1 0
   ac dec 40 1e6 1e10
   let margin = -999
   let crossover = -999
-  let loop = (v(vbias)/v(xmirror.rdrain))/(1 - v(vbias)/v(xmirror.rdrain))
+  let loop = (v(vbias)/v(xmirror.rbias))/(1 - v(vbias)/v(xmirror.rbias))
   let loop_db = db(loop)
   let loop_phase = 180/pi*cph(loop)
   meas ac crossover_hz when loop_db=0 fall=1

@@ -14,14 +14,22 @@ C {opin.sym} -900 -260 0 0 {name=p6 lab=ibias_pre}
 C {iopin.sym} -900 -220 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -900 -180 0 0 {name=p8 lab=vss}
 T {mirror_bias} -920 -620 0 0 0.4 0.4 {}
-T {The replica unit is biased from its own drain (rdrain) through its own driver, and its
-mean current equals the share fed into rdrain. The loop integrates on C1, C6 and C8, and R2
-places a zero on the 2 ns bias pole of the replica gate, so the loop settles like one
-pole. Keep R2 x (C6 + C8) equal to that time constant if the driver's rppd or coupling
-capacitor changes. vbias is a buffered copy of rdrain, which keeps segment enables
-out of the replica loop. The buffer offset adds to the segment bias, because the
-replica gate is not fed from vbias.
-vbias runs from about 0.32 V (low range, fast_cold) to 0.90 V (high range, slow_hot) on a
+T {Two replica units, one on each side's carrier, are biased from rbias through their own
+drivers. Their drains share rdrain, where their antiphase carrier currents cancel, and the
+cascode M59 holds rdrain about 0.18 V below vdd. The replicas' drains therefore sit high
+and steady, as a unit's drain at vpa does, instead of at their own gate bias with the
+carrier's ripple on it, which dipped them into triode. The cascode passes the difference
+of the share and the replicas into rbias, so their mean current equals the share fed into
+rdrain. The loop integrates on C1 and C6, and R2 places a zero on the 2 ns bias pole of
+the replica gates, so the loop settles like one pole. Keep R2 x C6 equal to that time
+constant if the driver's rppd or coupling capacitor changes.
+Where rbias comes within 0.1 V of rdrain (high range at the slow corners) the cascode
+runs as a small resistance, and rdrain sits just above rbias, as before.
+vbias is a buffered copy of rbias, the node that biases the replica gates, which keeps
+segment enables out of the replica loop. The buffer offset adds to the segment bias,
+because the replica gates are not fed from vbias. rbias carries only a few mV of carrier
+ripple, so the buffer has nothing to rectify.
+vbias runs from about 0.27 V (low range, fast_cold) to 0.90 V (high range, slow_hot) on a
 1.08 V supply, so the buffer has an nmos pair (M22, M23) and a pmos pair (M41, M42) in
 parallel. M43 to M46 fold the pmos pair's currents into the same load mirror. Near 0.6 V
 at slow_cold both pairs are weak, and the buffer is slowest there.
@@ -29,13 +37,12 @@ A segment's bias feed takes its first charge from vbias within a nanosecond, fas
 the buffer can answer, so C2 holds that step. The pass device then sources the gates'
 charge, and the sink (M31) takes back what the coupling capacitors return when the drive
 starts. The sink follows the load current, so it swings to about twice its idle current at most.
-Without the carrier the replica needs about 0.3 V more gate bias, so vbias falls that
+Without the carrier the replicas need about 0.3 V more gate bias, so vbias falls that
 far when the drive starts after the operating point. The sink sets that slew.
-When active rises, kick falls and lift rises. C7 pulls pbias most of the way to its level,
-and C6 lifts rdrain, because M9 and the low-range share alone take several ns to charge
-pbias and the loop capacitors.
-The shares are set for about 100 and 420 uA at slow_hot and run about 5 % and 20 % higher at
-typical, since the share sources are close to triode at vdd = 1.08 V.
+When active rises, kick falls. C7 pulls pbias and C9 pulls vcas most of the way to their
+levels, because their mirrors alone take several ns. rdrain starts from vdd.
+The shares are set for about 100 and 420 uA a replica at slow_hot and run about 5 % and 20 %
+higher at typical, since the share sources are close to triode at vdd = 1.08 V.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=M1
@@ -174,8 +181,8 @@ C {lab_pin.sym} 360 250 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {Holds the nmos legs off} 280 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 250 0 0 {name=M9
 l=1u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -187,11 +194,12 @@ C {lab_pin.sym} 620 250 0 0 {name=l87 sig_type=std_logic lab=nmir}
 N 680 280 680 300 {lab=vss}
 C {lab_pin.sym} 680 300 0 1 {name=l89 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 250 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {Copy of M5: 100 uA into M10} 600 320 0 0 0.2 0.2 {}
+T {Two copies of M5: 200 uA into M10,
+for a fast pbias under the doubled shares} 600 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=M10
 l=0.5u
-w=50u
-ng=4
+w=100u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -203,7 +211,7 @@ C {lab_pin.sym} 620 -300 0 0 {name=l96 sig_type=std_logic lab=pbias}
 N 680 -270 680 -250 {lab=pbias}
 C {lab_pin.sym} 680 -250 0 1 {name=l98 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 680 -300 0 1 {name=l99 sig_type=std_logic lab=vdd}
-T {50u/0.5u at 100 uA, near weak
+T {100u/0.5u at 200 uA, near weak
 inversion for a low saturation
 voltage in the shares} 600 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 -550 0 0 {name=M11
@@ -237,12 +245,12 @@ C {lab_pin.sym} 940 -300 0 0 {name=l114 sig_type=std_logic lab=pbias}
 N 1000 -270 1000 -250 {lab=ibias_pre}
 C {lab_pin.sym} 1000 -250 0 1 {name=l116 sig_type=std_logic lab=ibias_pre}
 C {lab_pin.sym} 1000 -300 0 1 {name=l117 sig_type=std_logic lab=vdd}
-T {Copy of M10: 100 uA
+T {Half of M10: 100 uA
 into the preamplifier} 920 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13
 l=0.5u
-w=50u
-ng=4
+w=100u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -254,13 +262,13 @@ C {lab_pin.sym} 1260 -300 0 0 {name=l123 sig_type=std_logic lab=pbias}
 N 1320 -270 1320 -250 {lab=rdrain}
 C {lab_pin.sym} 1320 -250 0 1 {name=l125 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1320 -300 0 1 {name=l126 sig_type=std_logic lab=vdd}
-T {50u in 12.5 um fingers like M10: low-range
-share, about 100 uA, set low for the range
-offset that the span needs} 1240 -230 0 0 0.2 0.2 {}
+T {100u in 12.5 um fingers like M10: low-range
+share of both replicas, about 2 x 100 uA, set low
+for the range offset that the span needs} 1240 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -300 0 0 {name=M14
 l=0.5u
-w=200u
-ng=16
+w=400u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -272,14 +280,14 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l132 sig_type=std_logic lab=share_hi}
 N 1640 -270 1640 -250 {lab=rdrain}
 C {lab_pin.sym} 1640 -250 0 1 {name=l134 sig_type=std_logic lab=rdrain}
 C {lab_pin.sym} 1640 -300 0 1 {name=l135 sig_type=std_logic lab=vdd}
-T {200u in 12.5 um fingers like M10: adds the high-range
-share, about 420 uA in all at slow_hot, for 12 dBm there
+T {400u in 12.5 um fingers like M10: adds the high-range
+share, about 2 x 420 uA in all at slow_hot, for 12 dBm there
 into the 73 ohm load line. Fingers of another width than
 M10's mirror with an error of up to 45 % in these models} 1560 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -550 0 0 {name=M15
 l=0.13u
-w=48u
-ng=12
+w=96u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -291,14 +299,14 @@ C {lab_pin.sym} 1580 -550 0 0 {name=l141 sig_type=std_logic lab=range_b}
 N 1640 -520 1640 -500 {lab=pbias}
 C {lab_pin.sym} 1640 -500 0 1 {name=l143 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1640 -550 0 1 {name=l144 sig_type=std_logic lab=vdd}
-T {Range switch with M16. 48u, because
+T {Range switch with M16. 96u, because
 pbias is near the thresholds at
 slow_cold and M14's gate must charge
 through it within a few ns of active} 1560 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -550 0 0 {name=M16
 l=0.13u
-w=24u
-ng=6
+w=48u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -310,7 +318,7 @@ C {lab_pin.sym} 1900 -550 0 0 {name=l150 sig_type=std_logic lab=range_hi}
 N 1960 -520 1960 -500 {lab=share_hi}
 C {lab_pin.sym} 1960 -500 0 1 {name=l152 sig_type=std_logic lab=share_hi}
 C {lab_pin.sym} 1960 -550 0 1 {name=l153 sig_type=std_logic lab=vss}
-T {Range switch with M15, 24u} 1880 -480 0 0 0.2 0.2 {}
+T {Range switch with M15, 48u} 1880 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -300 0 0 {name=M17
 l=0.13u
 w=1u
@@ -335,8 +343,8 @@ N 120 790 100 790 {lab=active}
 C {lab_pin.sym} 100 790 0 0 {name=l168 sig_type=std_logic lab=active}
 N 120 810 100 810 {lab=active}
 C {lab_pin.sym} 100 810 0 0 {name=l170 sig_type=std_logic lab=active}
-N 120 830 100 830 {lab=rdrain}
-C {lab_pin.sym} 100 830 0 0 {name=l172 sig_type=std_logic lab=rdrain}
+N 120 830 100 830 {lab=rbias}
+C {lab_pin.sym} 100 830 0 0 {name=l172 sig_type=std_logic lab=rbias}
 N 360 770 380 770 {lab=replica_drive}
 C {lab_pin.sym} 380 770 0 1 {name=l174 sig_type=std_logic lab=replica_drive}
 N 360 790 380 790 {lab=replica_gate}
@@ -345,8 +353,8 @@ N 180 730 160 730 {lab=vdd}
 C {lab_pin.sym} 160 730 0 0 {name=l178 sig_type=std_logic lab=vdd}
 N 180 870 160 870 {lab=vss}
 C {lab_pin.sym} 160 870 0 0 {name=l180 sig_type=std_logic lab=vss}
-T {Replica driver: a weight-1 segment
-driver, enabled while active} 180 910 0 0 0.2 0.2 {}
+T {Replica driver, side p: a weight-1 segment
+driver, enabled and biased from rbias while active} 180 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=Mreplica
 l=0.45u
 w=20u
@@ -362,50 +370,48 @@ C {lab_pin.sym} 680 800 0 0 {name=l186 sig_type=std_logic lab=replica_gate}
 N 740 830 740 850 {lab=vss}
 C {lab_pin.sym} 740 850 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
-T {One output unit, 20u/0.45u} 660 870 0 0 0.2 0.2 {}
+T {One output unit, 20u/0.45u, side p} 660 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=21e-6
+l=21e-6
 m=1
 spiceprefix=X}
-N 980 770 980 750 {lab=rdrain}
-C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rdrain}
+N 980 770 980 750 {lab=rbias}
+C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rbias}
 N 980 830 980 850 {lab=vss}
 C {lab_pin.sym} 980 850 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {0.5 pF: carrier filter on rdrain.
-More puts a pole near the loop
-crossover and slows the start} 920 870 0 0 0.2 0.2 {}
+T {0.66 pF: the fast part of the
+integrating capacitance. Less overshoots
+the low range at slow_cold, more
+slows it at slow_hot} 920 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=R2
 w=1e-6
-l=15e-6
+l=9e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-N 2300 770 2300 750 {lab=rdrain}
-C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rdrain}
+N 2300 770 2300 750 {lab=rbias}
+C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rbias}
 N 2300 830 2300 850 {lab=rdamp}
 C {lab_pin.sym} 2300 850 0 1 {name=l371 sig_type=std_logic lab=rdamp}
-T {4 kohm with C6 + C8: the zero at 2 ns
-cancels the replica gate's bias
+T {2.4 kohm with C6: the zero at 2.4 ns
+cancels the replica gates' bias
 pole, so the loop settles as one pole} 2240 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2620 800 0 0 {name=C6
 model=cap_cmim
-w=12.9e-6
-l=12.9e-6
+w=25.8e-6
+l=25.8e-6
 m=1
 spiceprefix=X}
 N 2620 770 2620 750 {lab=rdamp}
 C {lab_pin.sym} 2620 750 0 1 {name=l372 sig_type=std_logic lab=rdamp}
-N 2620 830 2620 850 {lab=lift}
-C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=lift}
-T {0.25 pF, half of the integrating capacitor
-with C8. Its bottom plate on lift raises
-rdrain about 0.2 V when active rises, which
-shortens the start with the low-range share.
-The whole 0.5 pF on lift overshoots at slow_cold} 2560 870 0 0 0.2 0.2 {}
+N 2620 830 2620 850 {lab=vss}
+C {lab_pin.sym} 2620 850 0 1 {name=l373 sig_type=std_logic lab=vss}
+T {1.0 pF: the slow part of the
+integrating capacitance, behind R2} 2560 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=M19
 l=0.13u
 w=1u
@@ -414,34 +420,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1320 770 1320 750 {lab=rdrain}
-C {lab_pin.sym} 1320 750 0 1 {name=l199 sig_type=std_logic lab=rdrain}
+N 1320 770 1320 750 {lab=rbias}
+C {lab_pin.sym} 1320 750 0 1 {name=l199 sig_type=std_logic lab=rbias}
 N 1280 800 1260 800 {lab=active_b}
 C {lab_pin.sym} 1260 800 0 0 {name=l201 sig_type=std_logic lab=active_b}
 N 1320 830 1320 850 {lab=vss}
 C {lab_pin.sym} 1320 850 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 800 0 1 {name=l204 sig_type=std_logic lab=vss}
-T {Discharges rdrain
+T {Discharges rbias
 while inactive} 1240 870 0 0 0.2 0.2 {}
 C {segment_driver.sym} 1520 800 0 0 {name=x2 weight=1}
 N 1400 770 1380 770 {lab=drive_n}
 C {lab_pin.sym} 1380 770 0 0 {name=l208 sig_type=std_logic lab=drive_n}
 N 1400 790 1380 790 {lab=active}
 C {lab_pin.sym} 1380 790 0 0 {name=l210 sig_type=std_logic lab=active}
-N 1400 810 1380 810 {lab=vss}
-C {lab_pin.sym} 1380 810 0 0 {name=l212 sig_type=std_logic lab=vss}
-N 1400 830 1380 830 {lab=vss}
-C {lab_pin.sym} 1380 830 0 0 {name=l214 sig_type=std_logic lab=vss}
-N 1640 770 1660 770 {lab=dummy_drive}
-C {lab_pin.sym} 1660 770 0 1 {name=l216 sig_type=std_logic lab=dummy_drive}
-N 1640 790 1660 790 {lab=dummy_gate}
-C {lab_pin.sym} 1660 790 0 1 {name=l218 sig_type=std_logic lab=dummy_gate}
+N 1400 810 1380 810 {lab=active}
+C {lab_pin.sym} 1380 810 0 0 {name=l212 sig_type=std_logic lab=active}
+N 1400 830 1380 830 {lab=rbias}
+C {lab_pin.sym} 1380 830 0 0 {name=l214 sig_type=std_logic lab=rbias}
+N 1640 770 1660 770 {lab=replica_n_drive}
+C {lab_pin.sym} 1660 770 0 1 {name=l216 sig_type=std_logic lab=replica_n_drive}
+N 1640 790 1660 790 {lab=replica_n_gate}
+C {lab_pin.sym} 1660 790 0 1 {name=l218 sig_type=std_logic lab=replica_n_gate}
 N 1460 730 1440 730 {lab=vdd}
 C {lab_pin.sym} 1440 730 0 0 {name=l220 sig_type=std_logic lab=vdd}
 N 1460 870 1440 870 {lab=vss}
 C {lab_pin.sym} 1440 870 0 0 {name=l222 sig_type=std_logic lab=vss}
-T {Dummy driver: gives drive_n the
-replica's input load, gate held low} 1460 910 0 0 0.2 0.2 {}
+T {Replica driver, side n: the same on drive_n.
+Both carriers see one driver's load} 1460 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 800 0 0 {name=M20
 l=0.45u
 w=20u
@@ -450,14 +456,15 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N 2020 770 2020 750 {lab=vss}
-C {lab_pin.sym} 2020 750 0 1 {name=l226 sig_type=std_logic lab=vss}
-N 1980 800 1960 800 {lab=dummy_gate}
-C {lab_pin.sym} 1960 800 0 0 {name=l228 sig_type=std_logic lab=dummy_gate}
+N 2020 770 2020 750 {lab=rdrain}
+C {lab_pin.sym} 2020 750 0 1 {name=l226 sig_type=std_logic lab=rdrain}
+N 1980 800 1960 800 {lab=replica_n_gate}
+C {lab_pin.sym} 1960 800 0 0 {name=l228 sig_type=std_logic lab=replica_n_gate}
 N 2020 830 2020 850 {lab=vss}
 C {lab_pin.sym} 2020 850 0 1 {name=l230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 800 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {Dummy unit load} 1940 870 0 0 0.2 0.2 {}
+T {One output unit, side n. The pair's
+antiphase carrier currents cancel on rdrain} 1940 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 1350 0 0 {name=M21
 l=0.5u
 w=12u
@@ -486,8 +493,8 @@ spiceprefix=X
 }
 N 40 1320 40 1300 {lab=pass_gate}
 C {lab_pin.sym} 40 1300 0 1 {name=l244 sig_type=std_logic lab=pass_gate}
-N 0 1350 -20 1350 {lab=rdrain}
-C {lab_pin.sym} -20 1350 0 0 {name=l246 sig_type=std_logic lab=rdrain}
+N 0 1350 -20 1350 {lab=rbias}
+C {lab_pin.sym} -20 1350 0 0 {name=l246 sig_type=std_logic lab=rbias}
 N 40 1380 40 1400 {lab=tail}
 C {lab_pin.sym} 40 1400 0 1 {name=l248 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 40 1350 0 1 {name=l249 sig_type=std_logic lab=vss}
@@ -646,7 +653,7 @@ N 1640 1380 1640 1400 {lab=vss}
 C {lab_pin.sym} 1640 1400 0 1 {name=l329 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 1350 0 1 {name=l330 sig_type=std_logic lab=vss}
 T {x3 sink: follows the load diode, so it
-sinks more as vbias rises above rdrain.
+sinks more as vbias rises above rbias.
 It pulls vbias down when the carrier
 starts and when a drive starts} 1560 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 1100 0 0 {name=C2
@@ -745,8 +752,8 @@ C {lab_pin.sym} 740 2050 0 1 {name=l304 sig_type=std_logic lab=vss}
 T {1u: holds the replica gate at vss
 while active is low, as the array's
 gate switches hold an off segment} 660 2120 0 0 0.2 0.2 {}
-N 1640 810 1660 810 {lab=dummy_hold}
-C {lab_pin.sym} 1660 810 0 1 {name=l305 sig_type=std_logic lab=dummy_hold}
+N 1640 810 1660 810 {lab=replica_n_hold}
+C {lab_pin.sym} 1660 810 0 1 {name=l305 sig_type=std_logic lab=replica_n_hold}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2050 0 0 {name=M34
 l=0.13u
 w=1u
@@ -755,14 +762,15 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2020 2020 2020 2000 {lab=dummy_gate}
-C {lab_pin.sym} 2020 2000 0 1 {name=l306 sig_type=std_logic lab=dummy_gate}
-N 1980 2050 1960 2050 {lab=dummy_hold}
-C {lab_pin.sym} 1960 2050 0 0 {name=l307 sig_type=std_logic lab=dummy_hold}
+N 2020 2020 2020 2000 {lab=replica_n_gate}
+C {lab_pin.sym} 2020 2000 0 1 {name=l306 sig_type=std_logic lab=replica_n_gate}
+N 1980 2050 1960 2050 {lab=replica_n_hold}
+C {lab_pin.sym} 1960 2050 0 0 {name=l307 sig_type=std_logic lab=replica_n_hold}
 N 2020 2080 2020 2100 {lab=vss}
 C {lab_pin.sym} 2020 2100 0 1 {name=l308 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 2050 0 1 {name=l309 sig_type=std_logic lab=vss}
-T {1u: holds the dummy gate at vss} 1940 2120 0 0 0.2 0.2 {}
+T {1u: holds the side-n replica gate at vss
+while active is low, as M33 does} 1940 2120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 2450 0 0 {name=M40
 l=0.5u
 w=100u
@@ -779,7 +787,7 @@ N -280 2480 -280 2500 {lab=ptail}
 C {lab_pin.sym} -280 2500 0 1 {name=l403 sig_type=std_logic lab=ptail}
 C {lab_pin.sym} -280 2450 0 1 {name=l404 sig_type=std_logic lab=vdd}
 T {100u/0.5u: 200 uA tail of the
-pmos pair, twice M10. It sets
+pmos pair, as M10. It sets
 the sink's swing in the low range} -360 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 2450 0 0 {name=M41
 l=0.25u
@@ -791,12 +799,12 @@ spiceprefix=X
 }
 N 40 2420 40 2400 {lab=ptail}
 C {lab_pin.sym} 40 2400 0 1 {name=l405 sig_type=std_logic lab=ptail}
-N 0 2450 -20 2450 {lab=rdrain}
-C {lab_pin.sym} -20 2450 0 0 {name=l406 sig_type=std_logic lab=rdrain}
+N 0 2450 -20 2450 {lab=rbias}
+C {lab_pin.sym} -20 2450 0 0 {name=l406 sig_type=std_logic lab=rbias}
 N 40 2480 40 2500 {lab=fold_a}
 C {lab_pin.sym} 40 2500 0 1 {name=l407 sig_type=std_logic lab=fold_a}
 C {lab_pin.sym} 40 2450 0 1 {name=l408 sig_type=std_logic lab=vdd}
-T {pmos pair, rdrain side. It works
+T {pmos pair, rbias side. It works
 with vbias near 0.3 V (low range at
 fast_cold), where the nmos pair
 has no headroom} -40 2520 0 0 0.2 0.2 {}
@@ -831,7 +839,7 @@ C {lab_pin.sym} -20 2800 0 0 {name=l414 sig_type=std_logic lab=fold_a}
 N 40 2830 40 2850 {lab=vss}
 C {lab_pin.sym} 40 2850 0 1 {name=l415 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 2800 0 1 {name=l416 sig_type=std_logic lab=vss}
-T {Folds the rdrain-side current} -40 2870 0 0 0.2 0.2 {}
+T {Folds the rbias-side current} -40 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 2800 0 0 {name=M44
 l=0.5u
 w=4u
@@ -863,7 +871,7 @@ C {lab_pin.sym} 620 2800 0 0 {name=l422 sig_type=std_logic lab=fold_a}
 N 680 2830 680 2850 {lab=vss}
 C {lab_pin.sym} 680 2850 0 1 {name=l423 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 2800 0 1 {name=l424 sig_type=std_logic lab=vss}
-T {Adds the rdrain-side current
+T {Adds the rbias-side current
 to the load diode} 600 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 2800 0 0 {name=M46
 l=0.5u
@@ -915,63 +923,179 @@ N 1320 2830 1320 2850 {lab=vss}
 C {lab_pin.sym} 1320 2850 0 1 {name=l435 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 2800 0 1 {name=l436 sig_type=std_logic lab=vss}
 T {Kick driver} 1240 2870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1620 2450 0 0 {name=M56
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1640 2420 1640 2400 {lab=vdd}
-C {lab_pin.sym} 1640 2400 0 1 {name=l437 sig_type=std_logic lab=vdd}
-N 1600 2450 1580 2450 {lab=kick}
-C {lab_pin.sym} 1580 2450 0 0 {name=l438 sig_type=std_logic lab=kick}
-N 1640 2480 1640 2500 {lab=lift}
-C {lab_pin.sym} 1640 2500 0 1 {name=l439 sig_type=std_logic lab=lift}
-C {lab_pin.sym} 1640 2450 0 1 {name=l440 sig_type=std_logic lab=vdd}
-T {Lift driver, rises
-when active rises} 1560 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1620 2800 0 0 {name=M57
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1640 2770 1640 2750 {lab=lift}
-C {lab_pin.sym} 1640 2750 0 1 {name=l441 sig_type=std_logic lab=lift}
-N 1600 2800 1580 2800 {lab=kick}
-C {lab_pin.sym} 1580 2800 0 0 {name=l442 sig_type=std_logic lab=kick}
-N 1640 2830 1640 2850 {lab=vss}
-C {lab_pin.sym} 1640 2850 0 1 {name=l443 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1640 2800 0 1 {name=l444 sig_type=std_logic lab=vss}
-T {Lift driver} 1560 2870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 2450 0 0 {name=C7
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=26e-6
+l=26e-6
 m=1
 spiceprefix=X}
 N 1940 2420 1940 2400 {lab=pbias}
 C {lab_pin.sym} 1940 2400 0 1 {name=l445 sig_type=std_logic lab=pbias}
 N 1940 2480 1940 2500 {lab=kick}
 C {lab_pin.sym} 1940 2500 0 1 {name=l446 sig_type=std_logic lab=kick}
-T {0.6 pF: kicks pbias most of the way
+T {1.0 pF: kicks pbias most of the way
 from vdd to its level when active
 rises. M9 alone takes about 8 ns.
 More overshoots at slow_cold} 1880 2520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 2450 0 0 {name=C8
-model=cap_cmim
-w=12.9e-6
-l=12.9e-6
-m=1
-spiceprefix=X}
-N 2260 2420 2260 2400 {lab=rdamp}
-C {lab_pin.sym} 2260 2400 0 1 {name=l447 sig_type=std_logic lab=rdamp}
-N 2260 2480 2260 2500 {lab=vss}
-C {lab_pin.sym} 2260 2500 0 1 {name=l448 sig_type=std_logic lab=vss}
-T {0.25 pF: the other half
-of the integrating
 capacitor, see C6} 2200 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 3300 0 0 {name=M58
+l=0.5u
+w=25u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -280 3270 -280 3250 {lab=vdd}
+C {lab_pin.sym} -280 3250 0 1 {name=l501 sig_type=std_logic lab=vdd}
+N -320 3300 -340 3300 {lab=pbias}
+C {lab_pin.sym} -340 3300 0 0 {name=l502 sig_type=std_logic lab=pbias}
+N -280 3330 -280 3350 {lab=rdrain}
+C {lab_pin.sym} -280 3350 0 1 {name=l503 sig_type=std_logic lab=rdrain}
+C {lab_pin.sym} -280 3300 0 1 {name=l504 sig_type=std_logic lab=vdd}
+T {25u in 12.5 um fingers like M10:
+50 uA more into rdrain, the
+cascode's standing current,
+which M60 takes back from rbias} -360 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 3300 0 0 {name=M59
+l=0.13u
+w=80u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 3270 40 3250 {lab=rdrain}
+C {lab_pin.sym} 40 3250 0 1 {name=l505 sig_type=std_logic lab=rdrain}
+N 0 3300 -20 3300 {lab=vcas}
+C {lab_pin.sym} -20 3300 0 0 {name=l506 sig_type=std_logic lab=vcas}
+N 40 3330 40 3350 {lab=rbias}
+C {lab_pin.sym} 40 3350 0 1 {name=l507 sig_type=std_logic lab=rbias}
+C {lab_pin.sym} 40 3300 0 1 {name=l508 sig_type=std_logic lab=vdd}
+T {Cascode, 80u: holds rdrain near vdd - 0.18 V,
+so the replicas' drains sit high and steady
+as a unit's drain does, and passes the
+difference of share and replicas into rbias.
+Wide, so it stays a small resistance where
+rbias comes within 0.1 V of rdrain (high
+range at the slow corners)} -40 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 3300 0 0 {name=M60
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 3270 360 3250 {lab=rbias}
+C {lab_pin.sym} 360 3250 0 1 {name=l509 sig_type=std_logic lab=rbias}
+N 320 3300 300 3300 {lab=nmir}
+C {lab_pin.sym} 300 3300 0 0 {name=l510 sig_type=std_logic lab=nmir}
+N 360 3330 360 3350 {lab=vss}
+C {lab_pin.sym} 360 3350 0 1 {name=l511 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 3300 0 1 {name=l512 sig_type=std_logic lab=vss}
+T {2u/1u copy of M5:
+50 uA, M58's current
+back out of rbias} 280 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 660 3300 0 0 {name=R3
+w=1e-6
+l=11.25e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 660 3270 660 3250 {lab=vdd}
+C {lab_pin.sym} 660 3250 0 1 {name=l513 sig_type=std_logic lab=vdd}
+N 660 3330 660 3350 {lab=vhead}
+C {lab_pin.sym} 660 3350 0 1 {name=l514 sig_type=std_logic lab=vhead}
+T {1u x 11.25u (3 kohm):
+0.15 V at 50 uA, which
+leaves the shares their
+headroom below vdd} 600 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 3300 0 0 {name=M61
+l=0.13u
+w=40u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1000 3270 1000 3250 {lab=vhead}
+C {lab_pin.sym} 1000 3250 0 1 {name=l515 sig_type=std_logic lab=vhead}
+N 960 3300 940 3300 {lab=vcas}
+C {lab_pin.sym} 940 3300 0 0 {name=l516 sig_type=std_logic lab=vcas}
+N 1000 3330 1000 3350 {lab=vcas}
+C {lab_pin.sym} 1000 3350 0 1 {name=l517 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1000 3300 0 1 {name=l518 sig_type=std_logic lab=vdd}
+T {40u at 50 uA, twice the
+cascode's density, so vcas
+follows the cascode's Vsg
+over the corners} 920 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3300 0 0 {name=M62
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1320 3270 1320 3250 {lab=vcas}
+C {lab_pin.sym} 1320 3250 0 1 {name=l519 sig_type=std_logic lab=vcas}
+N 1280 3300 1260 3300 {lab=nmir}
+C {lab_pin.sym} 1260 3300 0 0 {name=l520 sig_type=std_logic lab=nmir}
+N 1320 3330 1320 3350 {lab=vss}
+C {lab_pin.sym} 1320 3350 0 1 {name=l521 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 3300 0 1 {name=l522 sig_type=std_logic lab=vss}
+T {2u/1u copy of M5:
+50 uA through R3 and M61} 1240 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 3300 0 0 {name=M63
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1640 3270 1640 3250 {lab=vdd}
+C {lab_pin.sym} 1640 3250 0 1 {name=l523 sig_type=std_logic lab=vdd}
+N 1600 3300 1580 3300 {lab=active}
+C {lab_pin.sym} 1580 3300 0 0 {name=l524 sig_type=std_logic lab=active}
+N 1640 3330 1640 3350 {lab=rdrain}
+C {lab_pin.sym} 1640 3350 0 1 {name=l525 sig_type=std_logic lab=rdrain}
+C {lab_pin.sym} 1640 3300 0 1 {name=l526 sig_type=std_logic lab=vdd}
+T {Holds rdrain at vdd
+while inactive} 1560 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 3300 0 0 {name=M64
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1960 3270 1960 3250 {lab=vdd}
+C {lab_pin.sym} 1960 3250 0 1 {name=l527 sig_type=std_logic lab=vdd}
+N 1920 3300 1900 3300 {lab=active}
+C {lab_pin.sym} 1900 3300 0 0 {name=l528 sig_type=std_logic lab=active}
+N 1960 3330 1960 3350 {lab=vcas}
+C {lab_pin.sym} 1960 3350 0 1 {name=l529 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1960 3300 0 1 {name=l530 sig_type=std_logic lab=vdd}
+T {Holds vcas at vdd while
+inactive, which keeps
+the cascode off} 1880 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2260 3300 0 0 {name=C9
+model=cap_cmim
+w=12e-6
+l=12e-6
+m=1
+spiceprefix=X
+}
+N 2260 3270 2260 3250 {lab=vcas}
+C {lab_pin.sym} 2260 3250 0 1 {name=l531 sig_type=std_logic lab=vcas}
+N 2260 3330 2260 3350 {lab=kick}
+C {lab_pin.sym} 2260 3350 0 1 {name=l532 sig_type=std_logic lab=kick}
+T {0.2 pF: kicks vcas down when
+active rises, because M62
+alone takes about 5 ns} 2200 3370 0 0 0.2 0.2 {}
