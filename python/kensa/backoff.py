@@ -10,6 +10,9 @@ from .table import MeasureError
 TARGET_DBM = 0.0
 TRIALS = 4
 FIRST_CODE = 32
+# First guesses near 0 dBm in each range, from the full bench's power at code 63 (about 14.5 and 4 dBm at
+# typical) at 20 dB a decade of code, so the search brackets the target in two or three runs
+FIRST_CODES = {1: 12, 0: 40}
 CODES = range(1, 64)
 
 
@@ -83,7 +86,7 @@ def main():
                 print(f"backoff: pout {power[code]:.3f} dBm, output-stage DC {supply[code]:.3f} mW", flush=True)
                 return power[code]
 
-            found, _ = search(measure)
+            found, _ = search(measure, first=FIRST_CODES[range_hi])
             supply_at[range_hi] = at_target(found, power, supply)
             print(f"pdc_0dbm_mw_range{range_hi} = {supply_at[range_hi]:.6g}")
         if supply_at[1] <= 0:
