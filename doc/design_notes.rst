@@ -121,7 +121,28 @@ Planted model fault that left a run unsettled
    The first planted fault for the model gave segment 5's drivers weight 16. The model then fell at the 31-to-32 step (mono_falls 2) at typical, slow_hot and fast_cold, but at slow_cold the doubled bias resistance on the slowest feed left a run's output-stage current moving 1.09% between its last two five-period windows, so the model bench stopped there and the fault did not count as caught (clean-clone run of commit 5d2e888). The planted slip is now segment 3's drivers at weight 4, whose feed has no spread, and the model falls at every step onto bit 3 (mono_falls 8 at typical and slow_cold in design runs).
 
 Power overshoot when a segment's drive starts
-   A disabled segment driver holds its output at vss while bias_en biases the gates to vbias a step ahead. When the drive starts, the gates swing upward from vbias, so their mean starts about 0.3 V high (1.10 V against 0.79 V at typical and 0.98 V against 0.66 V at fast_cold for segment 5) and decays through the bias feed. In the ramp runs, delivered power overshoots by 3.3 to 5.3 dB at each step that starts a large segment, and stays more than 0.5 dB high for up to 21.5 ns (31 to 32, typical). The drain peak rises from 2.29 V settled to 2.69 V at typical, and to 3.080 V at code 63 at fast_cold (3.072 V settled). No power dip exceeds 0.32 dB, and none stays 0.5 dB below its level. This is not fixed. Holding a disabled driver's output at its mean level, or softening the first cycles of drive, would remove it. Whether the overshoot splatters was not checked (``runs/ramp``, ``runs/ramp/fast_cold_63``, ramp bench, extracted array, other blocks schematics).
+   A disabled segment driver held its output at vss while bias_en biased the gates to vbias a step ahead. When the drive started, the gates swung upward from vbias, so their mean started about 0.3 V high and decayed through the bias feed. The start bench in the sequencer's order gave overshoots of 4.7 dB (typical, high range) and 10.4 dB (typical, low range), a gate node at 1.61 V, above the sg13_lv flag of 1.6 V, and the ramp runs had shown 3.3 to 5.3 dB at each step that started a large segment. A disabled driver now floats and a transmission gate holds its drive at park, the running mean of a driver, so the coupling capacitor already holds vbias less that mean when the drive starts. The overshoot is 0.12 to 0.42 dB and the highest gate node 1.35 V over the locked corners in the high range (start bench, extracted array, other blocks schematics, design runs before the final sign-off run).
+
+Hand-over gap at a code step
+   The first parked driver took its park from its own carrier through one RC and switched through a weight-scaled inverter on its code pin. The start bench then showed a dip of 2.1 to 2.3 dB lasting about 2 ns at every step that stopped some segments and started others (typical, both ranges). The code pins' load grew with the weight, so through the 1 kohm logic driver a large segment started up to 0.3 ns after the small ones stopped, and the output network, whose envelope answers in about 1 ns, passed that gap to the load. Every code pin now sees one fixed 16u and 8u inverter, a shared enable per segment drives both sides' drivers, the stopping segment lags the starting one by about 100 ps through a weak pull-down on en, and the hold switches close over about 2 ns. A stopping drive is left at a rail, and the park switch is 1.5u and 3u per unit so that this kick ends within about 30 ps. On the output stage alone with an ideal vbias the three steps of the start bench then gave dips and overshoots of 0.01 to 0.33 dB at typical and slow_hot.
+
+Parked segments' ripple reached the load
+   With its park taken from one carrier through a 2 ns filter, a parked gate carried about 80 mVpp of carrier ripple while bias_en led, and that current, behind the running segments' in phase, took power from the load during the lead tick. The park reference now averages inverters on both carriers, whose fundamentals cancel. What remains during the lead tick in the high range is the output conductance and the quiescent current of the biased but undriven units, about 0.2 dB at slow_cold for the steps 15 to 16 and 16 to 32, in which as many units are parked as run. It is part of the start_dip figure.
+
+Per-driver park and enable doubled the run time
+   Each driver with its own enable chain and two park inverters held 24 MOS devices against 10 before, and one whole-circuit transient took 96 s against 55 s (full bench, typical, high range). The enable chain and hold inverter are now one block per segment for both sides (segment_enable), and the park one block per side (park_reference), which leaves 8 MOS devices a driver. The same run takes 51 s.
+
+vbias pulled down by segments 0 to 4 starting together
+   On the step from 32 to 31, bias_en raises segments 0 to 4 together, and with segments 0 to 3 on spread 1 the enable charge pulled vbias 51 mV below its settled value at typical and 67 mV at slow_hot. Segments 0 to 3 now have spread 3 like segment 4, which gave 53.6 mV at slow_hot with the earlier mirror bias, and the cascoded replica pair of the mirror bias (below) brings the worst to 46.7 mV (start bench, high range).
+
+Replica's drain carried the carrier
+   The replica unit's drain, which biased its own gate and fed the vbias buffer, carried 0.37 to 0.41 Vpp of carrier ripple. The buffer rectified it, so vbias sat 37.0 mV from the replica at fast_cold, and the ripple dipped the replica toward triode, so a unit with its drain at vpa carried 1.84 dB (high range) and 2.88 dB (low range) more than the replica at fast_cold. One replica behind a cascode still left 0.2 to 0.78 Vpp. The replica is now a pair, one on each carrier, into one drain node where their carrier currents cancel, behind a PMOS cascode that holds that node about 0.18 V below vdd. The node that biases the pair's gates (rbias) carries 3 to 13 mVpp and feeds the buffer. The offset is at most 7.8 mV and a unit carries 0.53 to 1.32 dB more than the replica at the locked corners (bias_offset bench, schematic). The remaining excess is mostly the unit's output conductance between the replica's drain (0.90 to 1.15 V) and vpa, which only a vpa pin in the core would remove. With units no longer over-biased at fast_cold, delivered power there fell from 15.79 to 14.58 dBm and the drain peak from 3.07 to 2.86 V (full bench, extracted array).
+
+Cascode of the replica pair
+   A 25 uA standing current let the cascode cut off in the low range, so rbias could only fall at the sink's 21 uA and had not settled by 45 ns; it is 50 uA. The cascode's gate bias through 6 kohm settled with a 7 ns time constant and took the start to 30 to 34 ns; it is 3 kohm with a kick capacitor. The doubled shares doubled the load on pbias and slowed the start to 29 to 36 ns, so the reference is 200 uA. The lift on the loop capacitor overshot the low range, whose rbias is now lower, so it was removed and the loop capacitors retuned. vbias settles in 15.3 to 23.1 ns (mirror_bias bench).
+
+Merged array devices ran hot
+   The extraction's fingers were merged into one device per segment, up to 128 fingers. The kit's hv card scales the body resistance with the finger count over the width, so such a device had the body of one 4-finger unit, its body pumped at the carrier, and at equal terminal voltages it carried 6 to 10% (64 fingers) and 15 to 21% (128 fingers) more current per finger than a unit. Low-range power at code 63 read 1.0 dB high at typical and 1.6 dB high at fast_cold, and segments 4 and 5 looked stronger per unit than the small ones, which explains much of the model's fitted gains of 1.5 and 1.9. Merged devices now hold at most 32 fingers (0.4% high), and the full bench sums the parts of segments 4 and 5.
 
 Code 31 below code 30 during the ramp up
    At typical the level after the 30-to-31 step ends its tick 0.040 dB below code 30 (9.92 against 9.965 dBm), while segment 5's gates charge toward vbias with their drive held low and vbias has recovered from its 20 mV dip. The cause was not isolated. Held codes are not affected, and fast_cold shows no such step. This is not fixed (``runs/ramp``, ramp bench, typical, extracted array, other blocks schematics).

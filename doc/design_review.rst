@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). Every row names the test or run that covers it.
+The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). The landed design was reviewed a third time (W1 to W12), and the plan for the next step once more (Y1 to Y5). W1 to W7 and Y1 to Y3 are answered below, W8 to W12 and Y5 are not answered yet, and Y4, the CPU ledger, is kept in the README. Every row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,53 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - No planted fault tested the layout.
      - A patch to the layout script wires every gate-to-ground switch to side p's gate buses, which LVS catches.
      - ``tests/faults/switches_on_side_p.patch``, a [[fault]] of ``signoff/output_array.toml``
+   * - W1
+     - serious
+     - A disabled driver held at vss left the coupling capacitor at vbias, so each starting segment's gate mean began about 0.39 V above vbias: 3.7 dB of overshoot for about 20 ns at every step that started a large segment.
+     - A disabled driver floats and its drive is held at park, the running mean of a driver from a per-side reference on both carriers. Enables are shared per segment with one pin load for every weight, and a stopping segment lags the starting one by about 100 ps.
+     - rows start_overshoot and start_dip (start bench, both ranges, every corner), park_start_error with the planted fault ``tests/faults/park_switch_swapped.patch``, ``runs/ramp``
+   * - W2
+     - serious
+     - A starting segment's gate node peaked at 1.61 to 1.79 V, above the 1.6 V at which the kit flags the sg13_lv hold switch on it.
+     - W1's park: the gate starts at its settled bias.
+     - row lv_peak (start bench)
+   * - W3
+     - serious
+     - The drain peak of 3.07 V at fast_cold was above the kit's 3.0 V hv flag, while off segments and dummies hold their gates at 0 V.
+     - With the replica pair (W7) the units are no longer over-biased at fast_cold, which brings the peak under 3.0 V without trading delivered power at slow_hot.
+     - rows drain_peak_kit (full bench) and drain_peak_kit_crossing (``signoff/crossings.toml``)
+   * - W4
+     - serious
+     - The model's fitted per-unit gains rose from 1 (segment 0) to 1.5 and 1.9 (segment 5) in the low range.
+     - Traced with a direct probe of each segment's drain current: much of it was the merged extraction (devices of 64 and 128 fingers carried 6 to 21% more per unit than the drawn units), the rest the small segments' heavier per-unit gate wiring and their shorter bias feed. Merged devices now hold at most 32 fingers, every segment but segment 5 has spread 3, and the gate wiring is evened in the layout (W5).
+     - row segment_gain_spread (full bench), causes in ``doc/design_notes.rst``
+   * - W5
+     - serious
+     - Gate buses of one width whatever the weight, single cuts on the gate path, side n's gate nets carrying 1.8 to 2.4 times side p's Metal1 and the shield stopping at the array's edge.
+     - See the layout's entries in ``doc/design_notes.rst``.
+     - ``signoff/output_array.toml`` (DRC, LVS, array_step), rows stability_k, stability_delta and segment_gain_spread
+   * - W6
+     - minor
+     - The neutralising capacitors cancelled the device's gate-drain capacitance only, not the 9 to 12.5% that the gate tracks beside the drain stacks add.
+     - See the layout's entries in ``doc/design_notes.rst``.
+     - rows stability_k and stability_delta
+   * - W7
+     - serious
+     - The replica's drain carried 0.37 to 0.41 Vpp of carrier ripple, which the buffer rectified (37.0 mV offset at fast_cold) and which dipped the replica toward triode.
+     - A replica pair on the two carriers into one drain node, where their carrier currents cancel, behind a PMOS cascode that holds that node near vdd; the buffer follows the node that biases the pair's gates.
+     - rows vbias_offset (10 samples, typical) and vbias_offset_corners (every corner), bias_offset bench's unit-over-replica figures
+   * - Y1
+     - serious
+     - A driver parked at its mean only while bias_en leads would push charge into vbias wherever vbias is below about 0.5 V, lifting the running segments one tick before the code.
+     - The drive is parked whenever the segment is disabled, so bias_en only charges the gate from ground to vbias. vbias's excursion either way from the lead edge on replaces the old dip.
+     - row vbias_dip, now start.vbias_move_mv in both ranges
+   * - Y2
+     - serious
+     - A spread of the model's fitted gains measures the fit, which solves six gains from six codes.
+     - The spread is measured directly, as the largest over the smallest per-unit fundamental drain current of the six segments in one run at code 63.
+     - row segment_gain_spread
+   * - Y3
+     - serious
+     - Order: each of the replica, the park, the gate path, the weights and the drain peak changes what the next one measures.
+     - The replica, the park and the gate path were designed side by side and judged together on the merged design, the weights and the drain peak after them, and every row is rerun in the final sign-off run.
+     - the sign-off run named in the README
