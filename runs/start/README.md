@@ -40,3 +40,17 @@ Every code pin drives one 16u and 8u inverter, one enable block per segment driv
 | fast_cold, low | 0.191 | 0.470 | 19.3 | 0.815 |
 
 Every figure is met except the dip in the low range at typical and slow_cold. At slow_cold in the low range a starting segment's gate mean begins 22 to 59 mV below its running mean (gate offsets from vbias of -44 mV parked, -22 mV over the first three periods, +37 mV running, segment 5). The running gate mean sits above vbias because the bias feed's transmission gate carries part of the gate's swing and rectifies it, and near threshold in the low range 12 mV is about 0.5 dB.
+
+## Attempts 4 to 6: the bias feed and the park switch at slow_cold
+
+Three variants of attempt 3's driver were run at the corners where its dip was worst, each from a trial copy of the output stage outside the repository:
+
+| Variant | Corner, range | Overshoot (dB) | Dip (dB) | vbias (mV) |
+|---|---|---|---|---|
+| 4: 100 fF MIM a unit from the feed node to vss | slow_cold, low | 0.045 | 1.766 | 60.6 |
+| 5: feed transmission gate three times wider (4.5u and 12u a unit) | slow_cold, low | 0.080 | 1.339 | 28.8 |
+| 5 | typical, low | 0.425 | 0.532 | 27.2 |
+| 5 | slow_hot, high | 0.488 | 0.361 | 54.8 |
+| 6: variant 5 with the park switch twice as wide (3u and 6u a unit) | slow_cold, low | 0.068 | 1.138 | 29.2 |
+
+The feed capacitor removes the running offset (gate means 1 to 5 mV from vbias when driven, against 37 to 44 mV) but adds its own enable charge, so vbias moves 60.6 mV. The wider feed gate halves the dip at slow_cold but moves vbias 54.8 mV at slow_hot. What remains at slow_cold is the parked gate's slow approach to vbias: the park switch, with its gates at the rails and its channel at mid-supply (about 0.54 V at vdd 1.08 V), is near threshold at ss and -40 C, so the drive node follows the gate up when bias_en rises and comes back slowly, and segment 5's gate is still 37 mV below vbias one tick after bias_en (start bench, slow_cold, high range). None of these variants meets every row, so the product keeps attempt 3, and start_dip stands in `signoff/pending` with attempt 3's figures. A park switch with more overdrive at mid-supply, such as a bootstrapped gate or a pair of switches parked from both rails, is the next step.
