@@ -188,125 +188,137 @@ unit width set at slow_hot for 1260 um per side} 1260 970 0 0 0.25 0.25 {}
 T {Neutralisation of side p} 2300 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 0 0 0 {name=CN0P
 model=cap_cmim
-w=1.81u
-l=1.81u
+w=1.63u
+l=1.63u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 -30 0 1 {name=l49 sig_type=std_logic lab=gate_p0}
 C {lab_pin.sym} 2360 30 0 1 {name=l50 sig_type=std_logic lab=drain_n}
-T {5.25 fF, the Cgd of segment 0 (1 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 -30 0 0 0.25 0.25 {}
+T {4.25 fF for segment 0, 1 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 0.33 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 200 0 0 {name=CN1P
 model=cap_cmim
-w=2.58u
-l=2.58u
+w=2.37u
+l=2.37u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 170 0 1 {name=l51 sig_type=std_logic lab=gate_p1}
 C {lab_pin.sym} 2360 230 0 1 {name=l52 sig_type=std_logic lab=drain_n}
-T {10.5 fF, the Cgd of segment 1 (2 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 170 0 0 0.25 0.25 {}
+T {8.8 fF for segment 1, 2 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 1.05 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 400 0 0 {name=CN2P
 model=cap_cmim
-w=3.68u
-l=3.68u
+w=3.41u
+l=3.41u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 370 0 1 {name=l53 sig_type=std_logic lab=gate_p2}
 C {lab_pin.sym} 2360 430 0 1 {name=l54 sig_type=std_logic lab=drain_n}
-T {21 fF, the Cgd of segment 2 (4 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 370 0 0 0.25 0.25 {}
+T {18.0 fF for segment 2, 4 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 2.4 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 600 0 0 {name=CN3P
 model=cap_cmim
-w=5.23u
-l=5.23u
+w=4.87u
+l=4.87u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 570 0 1 {name=l55 sig_type=std_logic lab=gate_p3}
 C {lab_pin.sym} 2360 630 0 1 {name=l56 sig_type=std_logic lab=drain_n}
-T {42 fF, the Cgd of segment 3 (8 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 570 0 0 0.25 0.25 {}
+T {36.4 fF for segment 3, 8 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 5.2 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 570 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 800 0 0 {name=CN4P
 model=cap_cmim
-w=7.42u
-l=7.42u
+w=6.92u
+l=6.92u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 770 0 1 {name=l57 sig_type=std_logic lab=gate_p4}
 C {lab_pin.sym} 2360 830 0 1 {name=l58 sig_type=std_logic lab=drain_n}
-T {84 fF, the Cgd of segment 4 (16 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 770 0 0 0.25 0.25 {}
+T {72.9 fF for segment 4, 16 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 10.6 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 770 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2360 1000 0 0 {name=CN5P
 model=cap_cmim
-w=10.52u
-l=10.52u
+w=9.83u
+l=9.83u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2360 970 0 1 {name=l59 sig_type=std_logic lab=gate_p5}
 C {lab_pin.sym} 2360 1030 0 1 {name=l60 sig_type=std_logic lab=drain_n}
-T {168 fF, the Cgd of segment 5 (32 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 2460 970 0 0 0.25 0.25 {}
+T {146.5 fF for segment 5, 32 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 21.7 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 2460 970 0 0 0.25 0.25 {}
 T {Neutralisation of side n} 3300 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 0 0 0 {name=CN0N
 model=cap_cmim
-w=1.81u
-l=1.81u
+w=1.63u
+l=1.63u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 -30 0 1 {name=l61 sig_type=std_logic lab=gate_n0}
 C {lab_pin.sym} 3360 30 0 1 {name=l62 sig_type=std_logic lab=drain_p}
-T {5.25 fF, the Cgd of segment 0 (1 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 -30 0 0 0.25 0.25 {}
+T {4.25 fF for segment 0, 1 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 0.33 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 200 0 0 {name=CN1N
 model=cap_cmim
-w=2.58u
-l=2.58u
+w=2.37u
+l=2.37u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 170 0 1 {name=l63 sig_type=std_logic lab=gate_n1}
 C {lab_pin.sym} 3360 230 0 1 {name=l64 sig_type=std_logic lab=drain_p}
-T {10.5 fF, the Cgd of segment 1 (2 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 170 0 0 0.25 0.25 {}
+T {8.8 fF for segment 1, 2 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 1.05 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 170 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 400 0 0 {name=CN2N
 model=cap_cmim
-w=3.68u
-l=3.68u
+w=3.41u
+l=3.41u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 370 0 1 {name=l65 sig_type=std_logic lab=gate_n2}
 C {lab_pin.sym} 3360 430 0 1 {name=l66 sig_type=std_logic lab=drain_p}
-T {21 fF, the Cgd of segment 2 (4 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 370 0 0 0.25 0.25 {}
+T {18.0 fF for segment 2, 4 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 2.4 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 370 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 600 0 0 {name=CN3N
 model=cap_cmim
-w=5.23u
-l=5.23u
+w=4.87u
+l=4.87u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 570 0 1 {name=l67 sig_type=std_logic lab=gate_n3}
 C {lab_pin.sym} 3360 630 0 1 {name=l68 sig_type=std_logic lab=drain_p}
-T {42 fF, the Cgd of segment 3 (8 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 570 0 0 0.25 0.25 {}
+T {36.4 fF for segment 3, 8 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 5.2 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 570 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 800 0 0 {name=CN4N
 model=cap_cmim
-w=7.42u
-l=7.42u
+w=6.92u
+l=6.92u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 770 0 1 {name=l69 sig_type=std_logic lab=gate_n4}
 C {lab_pin.sym} 3360 830 0 1 {name=l70 sig_type=std_logic lab=drain_p}
-T {84 fF, the Cgd of segment 4 (16 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 770 0 0 0.25 0.25 {}
+T {72.9 fF for segment 4, 16 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 10.6 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 770 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 3360 1000 0 0 {name=CN5N
 model=cap_cmim
-w=10.52u
-l=10.52u
+w=9.83u
+l=9.83u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 3360 970 0 1 {name=l71 sig_type=std_logic lab=gate_n5}
 C {lab_pin.sym} 3360 1030 0 1 {name=l72 sig_type=std_logic lab=drain_p}
-T {168 fF, the Cgd of segment 5 (32 x 5.25 fF at vgs 0.6 V, vds 1.5 V),
-fed from the antiphase drain with the bottom plate on the drain} 3460 970 0 0 0.25 0.25 {}
+T {146.5 fF for segment 5, 32 x 3.9 fF of device gate-drain capacitance, where the stage's
+reverse gain is least between slow_hot and fast_cold, and 21.7 fF that the drawn gate wiring
+adds toward its own drain. Fed from the antiphase drain with the bottom plate on the drain.} 3460 970 0 0 0.25 0.25 {}
 T {Gate holds of side p} 4300 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4360 0 0 0 {name=MH0P
 l=0.13u
