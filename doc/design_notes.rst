@@ -144,5 +144,138 @@ Cascode of the replica pair
 Merged array devices ran hot
    The extraction's fingers were merged into one device per segment, up to 128 fingers. The kit's hv card scales the body resistance with the finger count over the width, so such a device had the body of one 4-finger unit, its body pumped at the carrier, and at equal terminal voltages it carried 6 to 10% (64 fingers) and 15 to 21% (128 fingers) more current per finger than a unit. Low-range power at code 63 read 1.0 dB high at typical and 1.6 dB high at fast_cold, and segments 4 and 5 looked stronger per unit than the small ones, which explains much of the model's fitted gains of 1.5 and 1.9. Merged devices now hold at most 32 fingers (0.4% high), and the full bench sums the parts of segments 4 and 5.
 
+Gate path of the drawn array
+   Every gate bus was 0.6 um Metal3 and every track 0.3 um Metal2 whatever the weight, every via of the gate path was a single cut (201 on Via1, 70 on Via2, 12 each on Via3 and TopVia1), side n's gate nets carried 1.8 to 2.4 times side p's Metal1, and segment 0 had 22.7 fF (p) and 29.7 fF (n) of gate wiring against 8.0 to 8.4 fF a unit on segment 5. The buses are now 0.0625 um a unit wide (0.4 um at least) and fed at mid-height, every gate-path via has two cuts or more (three on tracks that carry 8 units), the sides are mirror images ordered p0 to p5, vss, array, vss, n5 to n0 with a vss shield in every gap, and segments 0 to 3 sit in the two middle rows beside their buses. The array shrank from 37,407 to 27,893 um2. Segments 2 to 5 now carry 6.1 to 7.1 fF a unit and segments 0 and 1 8.8 to 10.0 fF. Segment 1's two units must keep their centroid at the array centre, so their shared track reaches it, and segment 0 carries its switch, capacitor lead and bus alone. The drains gained about 40 fF (465 and 450 fF). The table below is printed by ``scripts/gate_wiring.py --rst`` from Magic's unmerged extraction of the final layout (capacitance only).
+
+   .. list-table:: Gate wiring capacitance per unit (fF)
+      :header-rows: 1
+   
+      * - segment
+        - units
+        - side
+        - vss
+        - own_drain
+        - other_drain
+        - gates
+        - other
+        - total
+      * - 0
+        - 1
+        - p
+        - 6.07
+        - 0.74
+        - 0.40
+        - 2.04
+        - 0.71
+        - 9.97
+      * - 0
+        - 1
+        - n
+        - 5.90
+        - 0.73
+        - 0.42
+        - 1.94
+        - 0.80
+        - 9.79
+      * - 1
+        - 2
+        - p
+        - 4.93
+        - 0.80
+        - 0.27
+        - 2.47
+        - 0.42
+        - 8.90
+      * - 1
+        - 2
+        - n
+        - 4.90
+        - 0.80
+        - 0.27
+        - 2.41
+        - 0.43
+        - 8.81
+      * - 2
+        - 4
+        - p
+        - 3.78
+        - 0.78
+        - 0.18
+        - 2.05
+        - 0.21
+        - 7.00
+      * - 2
+        - 4
+        - n
+        - 3.80
+        - 0.79
+        - 0.18
+        - 2.08
+        - 0.21
+        - 7.05
+      * - 3
+        - 8
+        - p
+        - 3.63
+        - 1.02
+        - 0.39
+        - 1.09
+        - 0.17
+        - 6.31
+      * - 3
+        - 8
+        - n
+        - 3.61
+        - 1.04
+        - 0.37
+        - 1.02
+        - 0.17
+        - 6.21
+      * - 4
+        - 16
+        - p
+        - 4.48
+        - 0.78
+        - 0.12
+        - 1.48
+        - 0.10
+        - 6.97
+      * - 4
+        - 16
+        - n
+        - 4.47
+        - 0.79
+        - 0.12
+        - 1.47
+        - 0.10
+        - 6.94
+      * - 5
+        - 32
+        - p
+        - 4.10
+        - 0.92
+        - 0.25
+        - 0.78
+        - 0.09
+        - 6.14
+      * - 5
+        - 32
+        - n
+        - 4.08
+        - 0.93
+        - 0.24
+        - 0.78
+        - 0.10
+        - 6.12
+   
+   spread_p = 1.625  (segment 0 over segment 5)
+   spread_n = 1.599  (segment 0 over segment 5)
+
+Neutralisation of the drawn residual
+   Sizing each neutralising capacitor for the schematic's 5.25 fF a unit plus the drawn gate-to-own-drain residual (0.33 to 21.7 fF from segment 0 to 5) over-neutralised the stage, and the output stage's least K fell from 40.5 to 24.8 at slow_hot. The device's effective gate-drain capacitance at the bench's bias is 3.5 to 4.2 fF, and the stage's reverse transmission is least near 3.5 to 3.75 fF a unit at slow_hot and above 4.0 fF at fast_cold. Each capacitor is now 3.9 fF a unit plus its segment's residual (4.25 to 146.5 fF), which gives an output-stage K of 90.0 at slow_hot and 93.7 at fast_cold (stability bench, extracted array).
+
+Shorts and spacing in the redrawn gate path
+   Risers of the two middle rows in the same column overlapped on Metal1 and shorted gate_p0 to gate_p1 to gate_p3, which LVS found; each riser now sits 0.6 um off the unit centre. Track centres on a 0.005 um grid left 0.19 um of Metal2 after rounding (M2.a), so slot heights snap to 0.01 um. A switch's Metal2 line came within 0.07 um of a track's landing pad (M2.b) and now joins its capacitor's Metal4 lead outside the buses. The capacitor generator drew small plates under 1.64 um of TopMetal1 and a hold stack 1.4 um from the next plate (TM1.a, TM1.b), so the lead now covers the plate and each slot is taller.
+
 Code 31 below code 30 during the ramp up
    At typical the level after the 30-to-31 step ends its tick 0.040 dB below code 30 (9.92 against 9.965 dBm), while segment 5's gates charge toward vbias with their drive held low and vbias has recovered from its 20 mV dip. The cause was not isolated. Held codes are not affected, and fast_cold shows no such step. This is not fixed (``runs/ramp``, ramp bench, typical, extracted array, other blocks schematics).
