@@ -237,7 +237,7 @@ Real-number model
      - CURRENT_COMPRESSION
      - Fall of the DC current with the knee's compression
 
-In the block runs of the sign-off run of commit d7a5aed the segment gains rise from 1 for segment 0 to 1.5 to 1.9 for segment 5, a spread whose cause was not traced. The high range follows them with a power of 0.25 to 0.29, less strongly than the low range, as expected where the low range's bias sits nearer the units' threshold.
+The segment gains are fitted from six codes, which magnifies small errors, so the spread of the units is measured instead: the full bench probes each segment's drain current at code 63, and the row segment_gain_spread holds the largest over the smallest per-unit fundamental current at 1.15. Earlier fits gave segment 5 up to 1.9 times segment 0's gain in the low range. Most of that came from merging the extraction into devices of 128 fingers, whose body the kit's models treat as one unit's, and the rest from the small segments' heavier gate wiring and shorter bias feed, all three since removed (see the design notes).
 
 The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network, driven from 60 ps edges through inverters sized as the buffer chain's last stage, gate bias at that vbias through 1 kohm) at codes 1, 3, 12, 24, 48 and 56 in both ranges give the rest. The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the six segment gains and A_lo. The high range's runs at codes 1 to 24 give A_hi and p_hi, and its runs at 48 and 56 give the knee. The current parameters are a least-squares fit to the twelve runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of the sign-off run of commit 5d2e888.
 
@@ -713,7 +713,7 @@ Layout
 
 .. image:: ../layout/output_array.png
 
-The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. Each segment's gate bus runs to its gate-to-ground switch and neutralising capacitor at the array edge, the drains are strapped on TopMetal1, and the sources return on a Metal1 to Metal5 mesh. The array is 159 by 235 um (37,400 um2). It passes the kit's DRC and LVS in ``signoff/output_array.toml``, and its extraction adds about 420 fF to each drain (an AC run of Magic's extracted netlist at typical and 836.5 MHz, outside CI). Antenna rules and metal current density were not checked. The plot is drawn by ``layout/plot.py`` (``make layout-plot``) from the GDS that the Magic script writes.
+The output array is drawn by ``layout/output_array.tcl`` as a common-centroid unit array. Each side's 63 units and one dummy sit in an 8 by 8 block, the two sides are interleaved column by column, and a ring of 52 dummy units surrounds the core. The gate buses run down both edges as mirror images, ordered p0 to p5, vss, array, vss, n5 to n0, each 0.0625 um wide a unit (0.4 um at least), fed at mid-height and shielded by vss in every gap, and every via of the gate path has two cuts or more. Segments 0 to 3 sit in the two middle rows beside their buses, so every unit carries 6.1 to 10.0 fF of gate wiring whatever its segment. Each segment's gate-to-ground switch and neutralising capacitor sit beside its bus, the drains are strapped on TopMetal1, and the sources return through the ring columns on Metal3 to TopMetal1. The array is 173.7 by 160.6 um (27,893 um2), and its extraction adds about 465 fF to drain_p and 450 fF to drain_n. It passes the kit's DRC and LVS in ``signoff/output_array.toml``. Antenna rules and metal current density were checked only by hand for the gate path's vias. The plot is drawn by ``layout/plot.py`` (``make layout-plot``) from the GDS that the Magic script writes.
 
 .. image:: plots/sequencer_layout.png
 

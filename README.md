@@ -95,6 +95,7 @@ Each planted fault is a patch that `signoff` applies to a copy of the tree, and 
 | `tests/faults/segment5_same_phase.patch` | Segment 5 of side n fed from side p's carrier | main_typical |
 | `tests/faults/segment3_driver_weight4.patch` | Segment 3's drivers at weight 4, copied from segment 2 | model_monotonic |
 | `tests/faults/bias_en_present_only.patch` | The sequencer's bias_en from the present code only | sequencer_bench |
+| `tests/faults/park_switch_swapped.patch` | The park switch's gates wired to en and en_b the wrong way round | park_start_error |
 | `tests/faults/switches_on_side_p.patch` | Every gate-to-ground switch run to side p's gate bus | LVS of `signoff/output_array.toml` |
 
 The tools used are ngspice 45 with the kit's OSDI models, xschem for the leaf schematics, Magic for the layout and its extraction, KLayout for DRC and Netgen for LVS (both run by `signoff`), Icarus Verilog for the model, the sequencer's benches and its stimulus, the kit's stock OpenROAD flow (Yosys with slang, OpenROAD) for the sequencer, and Python with numpy and scikit-rf for the measurements.
@@ -103,7 +104,7 @@ The tools used are ngspice 45 with the kit's OSDI models, xschem for the leaf sc
 
 | Path | Contents |
 |---|---|
-| `xschem/` | Leaf cells with their symbols: preamp, buffer_chain, segment_driver, output_array, drain_tank, mirror_bias |
+| `xschem/` | Leaf cells with their symbols: preamp, buffer_chain, segment_enable, segment_driver, park_reference, output_array, drain_tank, mirror_bias |
 | `spice/` | Hand-written levels above the leaves: `output_stage.spice` (segment drivers, array and tank) and `kensa.spice`, the top level |
 | `layout/` | `output_array.tcl`, the Magic script that draws the array, its plot script and PNG |
 | `model/` | `kensa_model.sv`, the real-number model, and its sweep over every setting |
@@ -112,8 +113,8 @@ The tools used are ngspice 45 with the kit's OSDI models, xschem for the leaf sc
 | `flow/` | The sequencer's OpenROAD configuration, constraints and script |
 | `benches/` | ngspice decks, the shared control pins (`controls.spice`) and the off-core networks (`network.spice`) |
 | `python/` | Measurement code, the model's calibration, the extraction merge and their tests |
-| `scripts/` | Netlisting, the ramp's control pins, the results and model tables and the datasheet plots |
+| `scripts/` | Netlisting, the ramp's control pins, the results and model tables, the datasheet plots and the array's gate wiring per unit (`gate_wiring.py`) |
 | `signoff/` | Sign-off configurations, the locked limits, the crossings' own limits and the open items |
 | `tests/` | Test cases (`cases/`) and planted faults (`faults/`) |
 | `doc/` | Datasheet, design review, design notes and plots |
-| `runs/` | Recorded runs: sign-off tables, the ramp runs, the load-line trials, the crossings, and the 0 dBm row's window and attempts (`backoff/`) |
+| `runs/` | Recorded runs: sign-off tables, the ramp runs, the load-line trials, the crossings, the 0 dBm row's window and attempts (`backoff/`) and the segment-start attempts (`start/`) |
