@@ -724,9 +724,9 @@ Recorded runs
 
 Runs too long for CI are make targets, and their records are kept under ``runs/``.
 
-``make ramp`` runs the sequencer's RTL in Icarus with one keyed burst (range_in high, target 33, prescale 0), writes its outputs as PWL control pins, steps the whole circuit through the burst with ``benches/ramp.sp`` and measures the delivered-power envelope (``python/kensa/ramp.py``). ``runs/ramp/README.md`` keeps the run at typical on commit b7205d4 (826 s of CPU), and ``runs/ramp/fast_cold_63/`` a ramp to code 63 at fast_cold (1576 s), both with the extracted array and the other blocks as schematics. No step dips the power by more than 0.13 dB at typical or 0.32 dB at fast_cold, and no dip stays 0.5 dB below its level. The step from 31 to 32 dips by 0.037 dB and the step back by 0.003 dB at typical. The drain peak over the whole record, from active low, is 2.691 V at typical and 3.080 V at fast_cold, against 3.072 V with code 63 settled.
+``make ramp`` runs the sequencer's RTL in Icarus with one keyed burst (range_in high, target 33, prescale 0), writes its outputs as PWL control pins, steps the whole circuit through the burst with ``benches/ramp.sp`` and measures the delivered-power envelope (``python/kensa/ramp.py``), with the burst's energy more than 5 and 12.5 MHz from the carrier taken from the spectrum of its complex envelope. ``runs/ramp/README.md`` keeps the run at typical, and ``runs/ramp/fast_cold_63/`` a ramp to code 63 at fast_cold, both on commit 1958f77 (parked drivers and the replica pair, the array before its gate path was redrawn, extracted, other blocks schematics). At typical the largest overshoot is 0.15 dB, the deepest dip 0.38 dB (31 to 32), no step's level moves against the code, and the burst's energy is 36.2 dB below its whole more than 5 MHz from the carrier and 37.0 dB below beyond 12.5 MHz. The earlier design, whose disabled drivers held their outputs at vss, overshot by 3.3 to 5.3 dB at each step that started a large segment.
 
-Each step that starts a large segment overshoots by 3.3 to 5.3 dB for up to 21.5 ns, because a disabled driver parks its output at vss, so the gates' mean starts about 0.3 V above vbias when the drive starts and decays through the bias feed. Whether this splatters was not checked, and no row covers it. At typical the level of code 31 on the way up also ends 0.04 dB below code 30, one tick not being long enough for segment 5's biased, undriven gates to settle. Neither is fixed.
+The start bench (``benches/start.sp``) runs the same order in CI at every corner in both ranges, through 15 to 16, 16 to 32 and 32 to 31, and holds its overshoot, dip, gate-node peak and vbias movement as rows. ``runs/start/README.md`` keeps its recorded attempts.
 
 ``runs/crossings.md`` keeps each block's shortest bench at the crossings beyond the locked corners (ff with bcs passives at low supply and 85 C, ss with bcs passives, ff with wcs passives at -40 C). Delivered power is at least 13.16 dBm and the drain peak at most 3.04 V there, and both are rows of ``signoff/crossings.toml`` that CI runs.
 
@@ -735,4 +735,8 @@ Each step that starts a large segment overshoots by 3.3 to 5.3 dB for up to 21.5
 Open items
 ----------
 
-The row backoff_dc_ratio is not met. At 0 dBm the low range draws 0.93 to 0.97 of the high range's output-stage DC power, against a limit of 0.5, because both ranges drive every unit with the same square wave. The measured window and three recorded attempts (``runs/backoff/``) leave it unmet, and it stands in ``signoff/pending`` with its best figure. The closed-loop shape that the plan names as one attempt was not built. Antenna rules and metal current density of the output array were not checked, and the overshoot at segment starts in the ramp runs is open.
+The row backoff_dc_ratio is not met. At 0 dBm the low range draws nearly the same output-stage DC power as the high range, against a limit of 0.5 of it, because both ranges drive every unit with the same square wave. The measured window and three recorded attempts (``runs/backoff/``) leave it unmet, and it stands in ``signoff/pending`` with its best figure. The closed-loop shape that the plan names as one attempt was not built.
+
+The row start_dip is not met in the low range: a starting segment's power falls below the lower of its two levels by up to 0.66 dB at typical and 3.19 dB at slow_cold in design runs, because the bias feed's switch rectifies part of the gate swing there and the park switch is near threshold at mid-supply at ss and -40 C, so the gate starts below its running mean. It stands in ``signoff/pending`` with the six recorded attempts of ``runs/start/README.md``. Every step is met in the high range.
+
+Antenna rules and metal current density of the output array were not checked beyond a hand count of the gate path's via cuts.
