@@ -15,7 +15,7 @@
 * operating point (an .sp analysis) sets steady = 1, which holds every pin at its final level.
 .param tick={1/26e6} settle_ticks=2 t_active=1n
 .param t_code={t_active+settle_ticks*tick}
-.param t_settled=50n
+.param t_settled=60n
 .param tstop={t_code+t_settled+10/fc}
 .param edge_logic=100p
 
