@@ -724,7 +724,7 @@ Recorded runs
 
 Runs too long for CI are make targets, and their records are kept under ``runs/``.
 
-``make ramp`` runs the sequencer's RTL in Icarus with one keyed burst (range_in high, target 33, prescale 0), writes its outputs as PWL control pins, steps the whole circuit through the burst with ``benches/ramp.sp`` and measures the delivered-power envelope (``python/kensa/ramp.py``), with the burst's energy more than 5 and 12.5 MHz from the carrier taken from the spectrum of its complex envelope. ``runs/ramp/README.md`` keeps the run at typical, and ``runs/ramp/fast_cold_63/`` a ramp to code 63 at fast_cold, both on commit 1958f77 (parked drivers and the replica pair, the array before its gate path was redrawn, extracted, other blocks schematics). At typical the largest overshoot is 0.15 dB, the deepest dip 0.38 dB (31 to 32), no step's level moves against the code, and the burst's energy is 36.2 dB below its whole more than 5 MHz from the carrier and 37.0 dB below beyond 12.5 MHz. The earlier design, whose disabled drivers held their outputs at vss, overshot by 3.3 to 5.3 dB at each step that started a large segment.
+``make ramp`` runs the sequencer's RTL in Icarus with one keyed burst (range_in high, target 33, prescale 0), writes its outputs as PWL control pins, steps the whole circuit through the burst with ``benches/ramp.sp`` and measures the delivered-power envelope (``python/kensa/ramp.py``), with the burst's energy more than 5 and 12.5 MHz from the carrier taken from the spectrum of its complex envelope. ``runs/ramp/README.md`` keeps the run at typical, and ``runs/ramp/fast_cold_63/`` a ramp to code 63 at fast_cold, both on commit 1958f77 (parked drivers and the replica pair, the array before its gate path was redrawn, extracted, other blocks schematics). At typical the largest overshoot is 0.15 dB, the deepest dip 0.38 dB (31 to 32), no step's level moves against the code, and the burst's energy is 36.2 dB below its whole more than 5 MHz from the carrier and 37.0 dB below beyond 12.5 MHz. At fast_cold to code 63 the largest overshoot is 0.13 dB, the deepest dip 0.48 dB (31 to 32), the drain peak over the whole record 2.858 V, and the energy more than 5 and 12.5 MHz from the carrier is 41.7 and 42.2 dB below the whole. The earlier design, whose disabled drivers held their outputs at vss, overshot by 3.3 to 5.3 dB at each step that started a large segment.
 
 The start bench (``benches/start.sp``) runs the same order in CI at every corner in both ranges, through 15 to 16, 16 to 32 and 32 to 31, and holds its overshoot, dip, gate-node peak and vbias movement as rows. ``runs/start/README.md`` keeps its recorded attempts.
 
