@@ -59,7 +59,7 @@ rload_n load_n 0 50
 .ic v(xstage.gate_n3)={vbias_set+gate_offset} v(xstage.gate_n4)={vbias_set+gate_offset} v(xstage.gate_n5)={vbias_set+gate_offset}
 .ic v(vbias)={vbias_set}
 
-.tran 20p {26/fc}
+.tran 20p {40/fc}
 
 .control
 save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
