@@ -19,6 +19,8 @@ The output array is drawn (`layout/output_array.tcl`), and every bench that plac
 
 ## Results
 
+The table below is from the sign-off run of commit d7a5aed, before the parked drivers, the shared enables, the replica pair, the redrawn gate path and the 32-finger merge. This revision has no complete sign-off run yet. Its last clean-clone run before the final commits (commit e2c479c, `.ci/run` with an empty HOME) took 2002 s of wall time and 13,244 s of CPU (about 221 minutes, over the 200-minute budget) in the first of its two runs, with a ramp record running beside it. In those runs the new rows start_overshoot (0.07 to 0.42 dB), lv_peak (at most 1.35 V), vbias_dip (at most 47 mV), park_start_error (-11.6 to 4.7 mV), vbias_offset_corners, segment_gain_spread and drain_peak_kit were met in design runs or in the clean-clone run, start_dip was not met in the low range (up to 2.73 dB at slow_cold), vbias_settle was missed at slow_hot (25.37 ns against 25 ns), and the model's calibration at slow_cold stopped as unsettled, which the final commit addresses by a longer output-stage run. Both open rows stand in `signoff/pending`.
+
 Figures from the sign-off run of commit d7a5aed (`.ci/run` in a clean clone with an empty HOME, 2026-12-23). Each cell is the worst value at that corner over the row's conditions and samples. The View column says what was simulated. Rows whose bench places the output array (full, span, backoff, stability, stability_cm, step, mirror_bias) simulate the drawn array from its extraction, with parallel fingers merged (`python/kensa/merge.py`), and every other block as its schematic. The model's rows come from the model calibrated at that corner on block runs and compared with whole-circuit runs, all with the extracted array. The sequencer's rows come from its RTL in Icarus and its routed layout. signoff's own table calls the transistor rows "met on the schematic", because some blocks are still schematics. The table is printed by `scripts/results_table.py` from that run's `spec/values.csv`, and the run's whole table is kept in `runs/signoff-d7a5aed.md`. The corners are typical (tt, 1.2 V, vpa 1.5 V, 27 C), slow_hot (ss, 1.08 V, vpa 1.4 V, 85 C), slow_cold (ss, 1.08 V, vpa 1.4 V, -40 C) and fast_cold (ff, 1.32 V, vpa 1.6 V, -40 C). Rows after array_area are the project's own.
 
 | Row | Limit | Unit | View | typical | slow_hot | slow_cold | fast_cold |
