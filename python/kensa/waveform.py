@@ -10,6 +10,12 @@ SAMPLES_PER_PERIOD = 64
 def window(time, values, frequency, periods, end=None):
     """The last whole periods before end, resampled on a uniform grid of exact periods."""
     time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+
+    # Keep the later of two samples at one time, as ngspice writes at some breakpoints
+    if time.size > 1:
+        later = np.concatenate([np.diff(time) != 0, [True]])
+        time, values = time[later], values[later]
     if time.size < 2 or np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise steadily")
     end = time[-1] if end is None else end
@@ -17,7 +23,7 @@ def window(time, values, frequency, periods, end=None):
     if start < time[0] - 1e-15 or end > time[-1] + 1e-15:
         raise MeasureError(f"the window of {periods} periods before {end:.4g} s lies outside the record")
     grid = start + np.arange(periods * SAMPLES_PER_PERIOD) / (frequency * SAMPLES_PER_PERIOD)
-    return grid, np.interp(grid, time, np.asarray(values, dtype=float))
+    return grid, np.interp(grid, time, values)
 
 
 def harmonics(time, values, frequency, periods, count=5, end=None):

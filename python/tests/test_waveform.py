@@ -74,3 +74,17 @@ def test_table_refuses_missing_garbled_and_short_records(tmp_path):
     short.write_text("time v\n0 1\n")
     with pytest.raises(MeasureError, match="fewer than two rows"):
         table.read(short, ["time"])
+
+
+def test_repeated_time_keeps_the_later_sample_and_falling_time_fails():
+    time = np.linspace(0, 20e-9, 4001)
+    values = np.sin(2 * np.pi * 836.5e6 * time)
+    repeated_time = np.insert(time, 2000, time[2000])
+    repeated_values = np.insert(values, 2000, 5.0)
+    clean = waveform.harmonics(time, values, 836.5e6, 10, 1)
+    twice = waveform.harmonics(repeated_time, repeated_values, 836.5e6, 10, 1)
+    assert abs(twice[1]) == pytest.approx(abs(clean[1]), rel=1e-6)
+    falling = time.copy()
+    falling[2000] = falling[1990]
+    with pytest.raises(MeasureError, match="rise steadily"):
+        waveform.harmonics(falling, values, 836.5e6, 10, 1)
