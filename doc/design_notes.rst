@@ -127,7 +127,7 @@ Hand-over gap at a code step
    The first parked driver took its park from its own carrier through one RC and switched through a weight-scaled inverter on its code pin. The start bench then showed a dip of 2.1 to 2.3 dB lasting about 2 ns at every step that stopped some segments and started others (typical, both ranges). The code pins' load grew with the weight, so through the 1 kohm logic driver a large segment started up to 0.3 ns after the small ones stopped, and the output network, whose envelope answers in about 1 ns, passed that gap to the load. Every code pin now sees one fixed 16u and 8u inverter, a shared enable per segment drives both sides' drivers, the stopping segment lags the starting one by about 100 ps through a weak pull-down on en, and the hold switches close over about 2 ns. A stopping drive is left at a rail, and the park switch is 1.5u and 3u per unit so that this kick ends within about 30 ps. On the output stage alone with an ideal vbias the three steps of the start bench then gave dips and overshoots of 0.01 to 0.33 dB at typical and slow_hot.
 
 Parked segments' ripple reached the load
-   With its park taken from one carrier through a 2 ns filter, a parked gate carried about 80 mVpp of carrier ripple while bias_en led, and that current, behind the running segments' in phase, took power from the load during the lead tick. The park reference now averages inverters on both carriers, whose fundamentals cancel. What remains during the lead tick in the high range is the output conductance and the quiescent current of the biased but undriven units, about 0.2 dB at slow_cold for the steps 15 to 16 and 16 to 32, in which as many units are parked as run. It is part of the start_dip figure.
+   With its park taken from one carrier through a 2 ns filter, a parked gate carried about 80 mVpp of carrier ripple while bias_en was ahead, and that current, behind the running segments' in phase, took power from the load during the leading tick. The park reference now averages inverters on both carriers, whose fundamentals cancel. What remains during the leading tick in the high range is the output conductance and the quiescent current of the biased but undriven units, about 0.2 dB at slow_cold for the steps 15 to 16 and 16 to 32, in which as many units are parked as run. It is part of the start_dip figure.
 
 Per-driver park and enable doubled the run time
    Each driver with its own enable chain and two park inverters held 24 MOS devices against 10 before, and one whole-circuit transient took 96 s against 55 s (full bench, typical, high range). The enable chain and hold inverter are now one block per segment for both sides (segment_enable), and the park one block per side (park_reference), which leaves 8 MOS devices a driver. The same run takes 51 s.
@@ -145,7 +145,7 @@ Merged array devices ran hot
    The extraction's fingers were merged into one device per segment, up to 128 fingers. The kit's hv card scales the body resistance with the finger count over the width, so such a device had the body of one 4-finger unit, its body pumped at the carrier, and at equal terminal voltages it carried 6 to 10% (64 fingers) and 15 to 21% (128 fingers) more current per finger than a unit. Low-range power at code 63 read 1.0 dB high at typical and 1.6 dB high at fast_cold, and segments 4 and 5 looked stronger per unit than the small ones, which explains much of the model's fitted gains of 1.5 and 1.9. Merged devices now hold at most 32 fingers (0.4% high), and the full bench sums the parts of segments 4 and 5. With that, spread 3 on segments 0 to 4 and the redrawn gate path, the largest over the smallest per-unit fundamental drain current of the six segments is 1.02 to 1.04 in the high range and 1.05 to 1.12 in the low range at the locked corners, against 1.11 to 1.21 and 1.32 to 1.64 before the gate path was redrawn (full bench, extracted array, design runs on commit d6101fa).
 
 Gate path of the drawn array
-   Every gate bus was 0.6 um Metal3 and every track 0.3 um Metal2 whatever the weight, every via of the gate path was a single cut (201 on Via1, 70 on Via2, 12 each on Via3 and TopVia1), side n's gate nets carried 1.8 to 2.4 times side p's Metal1, and segment 0 had 22.7 fF (p) and 29.7 fF (n) of gate wiring against 8.0 to 8.4 fF a unit on segment 5. The buses are now 0.0625 um a unit wide (0.4 um at least) and fed at mid-height, every gate-path via has two cuts or more (three on tracks that carry 8 units), the sides are mirror images ordered p0 to p5, vss, array, vss, n5 to n0 with a vss shield in every gap, and segments 0 to 3 sit in the two middle rows beside their buses. The array shrank from 37,407 to 27,893 um2. Segments 2 to 5 now carry 6.1 to 7.1 fF a unit and segments 0 and 1 8.8 to 10.0 fF. Segment 1's two units must keep their centroid at the array centre, so their shared track reaches it, and segment 0 carries its switch, capacitor lead and bus alone. The drains gained about 40 fF (465 and 450 fF). The table below is printed by ``scripts/gate_wiring.py --rst`` from Magic's unmerged extraction of the final layout (capacitance only).
+   Every gate bus was 0.6 um Metal3 and every track 0.3 um Metal2 whatever the weight, every via of the gate path was a single cut (201 on Via1, 70 on Via2, 12 each on Via3 and TopVia1), side n's gate nets carried 1.8 to 2.4 times side p's Metal1, and segment 0 had 22.7 fF (p) and 29.7 fF (n) of gate wiring against 8.0 to 8.4 fF a unit on segment 5. The buses are now 0.0625 um a unit wide (0.4 um at least) and fed at mid-height, every gate-path via has two cuts or more (three on tracks that carry 8 units), the sides are mirror images ordered p0 to p5, vss, array, vss, n5 to n0 with a vss shield in every gap, and segments 0 to 3 sit in the two middle rows beside their buses. The array shrank from 37,407 to 27,893 um2. Segments 2 to 5 now carry 6.1 to 7.1 fF a unit and segments 0 and 1 8.8 to 10.0 fF. Segment 1's two units must keep their centroid at the array centre, so their shared track reaches it, and segment 0 carries its switch, capacitor connection and bus alone. The drains gained about 40 fF (465 and 450 fF). The table below is printed by ``scripts/gate_wiring.py --rst`` from Magic's unmerged extraction of the final layout (capacitance only).
 
    .. list-table:: Gate wiring capacitance per unit (fF)
       :header-rows: 1
@@ -275,7 +275,7 @@ Neutralisation of the drawn residual
    Sizing each neutralising capacitor for the schematic's 5.25 fF a unit plus the drawn gate-to-own-drain residual (0.33 to 21.7 fF from segment 0 to 5) over-neutralised the stage, and the output stage's least K fell from 40.5 to 24.8 at slow_hot. The device's effective gate-drain capacitance at the bench's bias is 3.5 to 4.2 fF, and the stage's reverse transmission is least near 3.5 to 3.75 fF a unit at slow_hot and above 4.0 fF at fast_cold. Each capacitor is now 3.9 fF a unit plus its segment's residual (4.25 to 146.5 fF), which gives an output-stage K of 90.0 at slow_hot and 93.7 at fast_cold (stability bench, extracted array).
 
 Shorts and spacing in the redrawn gate path
-   Risers of the two middle rows in the same column overlapped on Metal1 and shorted gate_p0 to gate_p1 to gate_p3, which LVS found; each riser now sits 0.6 um off the unit centre. Track centres on a 0.005 um grid left 0.19 um of Metal2 after rounding (M2.a), so slot heights snap to 0.01 um. A switch's Metal2 line came within 0.07 um of a track's landing pad (M2.b) and now joins its capacitor's Metal4 lead outside the buses. The capacitor generator drew small plates under 1.64 um of TopMetal1 and a hold stack 1.4 um from the next plate (TM1.a, TM1.b), so the lead now covers the plate and each slot is taller.
+   Risers of the two middle rows in the same column overlapped on Metal1 and shorted gate_p0 to gate_p1 to gate_p3, which LVS found; each riser now sits 0.6 um off the unit centre. Track centres on a 0.005 um grid left 0.19 um of Metal2 after rounding (M2.a), so slot heights snap to 0.01 um. A switch's Metal2 line came within 0.07 um of a track's landing pad (M2.b) and now joins its capacitor's Metal4 connection outside the buses. The capacitor generator drew small plates under 1.64 um of TopMetal1 and a hold stack 1.4 um from the next plate (TM1.a, TM1.b), so the connection now covers the plate and each slot is taller.
 
 Code 31 below code 30 during the ramp up
    At typical the level after the 30-to-31 step ended its tick 0.040 dB below code 30 (9.92 against 9.965 dBm), while segment 5's gates charged toward vbias with their drive held low. With the park and the replica pair, the ramp at typical has no step whose level moves against the code, and its deepest dip is 0.38 dB, at 31 to 32 (``runs/ramp``, ramp bench on commit 1958f77, extracted array before the gate path was redrawn, other blocks schematics).

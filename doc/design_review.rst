@@ -225,7 +225,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
    * - Y1
      - serious
      - A driver parked at its mean only while bias_en leads would push charge into vbias wherever vbias is below about 0.5 V, lifting the running segments one tick before the code.
-     - The drive is parked whenever the segment is disabled, so bias_en only charges the gate from ground to vbias. vbias's excursion either way from the lead edge on replaces the old dip.
+     - The drive is parked whenever the segment is disabled, so bias_en only charges the gate from ground to vbias. vbias's excursion either way from the leading edge on replaces the old dip.
      - row vbias_dip, now start.vbias_move_mv in both ranges
    * - Y2
      - serious

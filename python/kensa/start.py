@@ -53,7 +53,7 @@ def changes(time, values, shortest=SHORTEST_S):
 
 
 def step_times(time, code, bias):
-    """Each code step after the first: (lead edge, code edge, from, to), the lead edge being the bias_en change
+    """Each code step after the first: (leading edge, code edge, from, to), the leading edge being the bias_en change
     that raised a bit ahead of the code, or the code edge where none did."""
     code_changes = changes(time, decoded(code, "code"))
     bias_changes = changes(time, decoded(bias, "bias_en"))
@@ -88,7 +88,7 @@ def settled_mean(centres, values, end, frequency=CARRIER_HZ):
 
 
 def measure(columns, frequency=CARRIER_HZ):
-    """Per step: settled levels, overshoot, dip and vbias movement from its lead edge; and the gate peak."""
+    """Per step: settled levels, overshoot, dip and vbias movement from its leading edge; and the gate peak."""
     time = columns["time"]
     centres, power = envelope(time, columns["vload"], frequency)
     vbias_centres, vbias = sliding_mean(time, columns["vbias"], frequency)
@@ -100,7 +100,7 @@ def measure(columns, frequency=CARRIER_HZ):
         before = level(centres, power, lead, frequency)
         after = level(centres, power, end, frequency)
 
-        # Hold the lead tick to the old level, the hand-over to the higher one, the rest to the new level
+        # Hold the leading tick to the old level, the hand-over to the higher one, the rest to the new level
         window = (centres >= lead) & (centres < end)
         handover = (centres >= edge - 0.5 * period) & (centres < edge + HANDOVER_PERIODS * period)
         reference = np.where(centres < edge - 0.5 * period, before,

@@ -1,6 +1,6 @@
 # Segment starts: attempts on start_overshoot, start_dip, lv_peak and vbias_dip
 
-These are the recorded attempts at the rows of the start bench (`benches/start.sp`, `python/kensa/start.py`). Each deck runs the whole circuit in the sequencer's order: active and the carrier first, bias_en one 26 MHz tick ahead of each rising code bit and dropped with the code, through codes 15, 16, 32 and 31. The figures are taken from each bias_en lead edge on. Every run simulated the output array from its merged extraction and the other blocks as schematics, with `signoff sim signoff/kensa.toml start --corner C --samples 0 --at range_hi=R` outside CI. The limits are 0.5 dB for the overshoot and the dip, 1.5 V for the gate nodes and 50 mV for vbias.
+These are the recorded attempts at the rows of the start bench (`benches/start.sp`, `python/kensa/start.py`). Each deck runs the whole circuit in the sequencer's order: active and the carrier first, bias_en one 26 MHz tick ahead of each rising code bit and dropped with the code, through codes 15, 16, 32 and 31. The figures are taken from each bias_en leading edge on. Every run simulated the output array from its merged extraction and the other blocks as schematics, with `signoff sim signoff/kensa.toml start --corner C --samples 0 --at range_hi=R` outside CI. The limits are 0.5 dB for the overshoot and the dip, 1.5 V for the gate nodes and 50 mV for vbias.
 
 ## Attempt 1: drive held at vss (the design before this work)
 
@@ -22,7 +22,7 @@ Each driver floated when disabled and held its drive, through a transmission gat
 | typical, high | 0.18 | 2.10 | 50.9 | 1.273 |
 | typical, low | 0.10 | 2.31 | 25.9 | 0.939 |
 
-A first tuning of the same circuit (a weak en_b pull-up and a slow hold) brought the dip to 0.79 and 0.26 dB and showed the parked segments' carrier ripple taking up to 0.78 dB from the load during the lead tick.
+A first tuning of the same circuit (a weak en_b pull-up and a slow hold) brought the dip to 0.79 and 0.26 dB and showed the parked segments' carrier ripple taking up to 0.78 dB from the load during the leading tick.
 
 ## Attempt 3: one enable a segment, one park reference a side, replica pair
 
