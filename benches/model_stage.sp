@@ -1,7 +1,7 @@
 KENSA model calibration: output stage at one code, gate bias from the mirror bias's run
 .include ../spice/output_stage.spice
 .include network.spice
-.param code=1 vbias_set=0.7
+.param code=1 vbias_set=0.7 periods=40
 .param fc=836.5e6 edge=60p
 .options method=gear reltol=1e-4
 
@@ -35,11 +35,12 @@ vcode3 code3 0 {vdd*bit3}
 vcode4 code4 0 {vdd*bit4}
 vcode5 code5 0 {vdd*bit5}
 
-* gate bias through 1 kohm and 10 pF
-* The filter only keeps the enable charge off the ideal source; the settled gate bias is the
-* source's level, which is the mirror bias's own vbias from its calibration run.
+* gate bias through 10 ohm and 10 pF
+* The settled gate bias is the source's level, the mirror bias's own vbias from its calibration run.
+* Through 1 kohm vbias took 10 ns to recover from the enable charge, and at slow_cold the low range
+* still read 0.05 dB low at code 9 and 0.4 dB low at code 63 after 40 periods.
 vbias bias_source 0 {vbias_set}
-rbias bias_source vbias 1k
+rbias bias_source vbias 10
 xcb1 vbias 0 cap_cmim w=58u l=58u
 xcb2 vbias 0 cap_cmim w=58u l=58u
 
@@ -59,7 +60,10 @@ rload_n load_n 0 50
 .ic v(xstage.gate_n3)={vbias_set+gate_offset} v(xstage.gate_n4)={vbias_set+gate_offset} v(xstage.gate_n5)={vbias_set+gate_offset}
 .ic v(vbias)={vbias_set}
 
-.tran 20p {40/fc}
+* run length
+* The low range's gates settle slowest, at slow_cold, where the bias feed lifts their mean about
+* 40 mV above vbias with a time constant near 7 ns, so the model bench sets periods for each range.
+.tran 20p {periods/fc}
 
 .control
 save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)

@@ -13,8 +13,22 @@ import numpy as np
 from . import deck, full, waveform
 from .table import MeasureError, read
 
-CALIBRATION_CODES = (1, 3, 12, 24, 48, 56)
+# Each range is calibrated from its own block runs, never at the compared codes.
+# The low range's six segment gains come from codes whose solve amplifies a block run's error by
+# 1.125 at most: one segment alone, or segments 3 and 5 beside segment 0. The high range's unit
+# amplitude comes from code 1, its power of the segment gain from code 12, where segments 2 and 3
+# (the low range's strongest) run well below the knee, and the knee, which both ranges share,
+# from codes 48 and 56, near full power, so that code 63 lies close to the runs that set it.
+LOW_CODES = (1, 2, 4, 9, 16, 33)
+HIGH_CODES = (1, 12, 48, 56)
+CALIBRATION_CODES = {0: LOW_CODES, 1: HIGH_CODES}
 COMPARED_CODES = (8, 32, 63)
+KNEE_ERROR_DB = 0.05
+
+# Carrier periods of each range's output-stage runs
+# The high range's gates settle within 0.01 dB by 24 periods at every corner. The low range's are
+# slowest at slow_cold, where 40 periods leave them within 0.03 dB.
+STAGE_PERIODS = {0: 40, 1: 24}
 RANGES = (0, 1)
 SEGMENTS = 6
 CARRIER_HZ = full.CARRIER_HZ
@@ -82,51 +96,102 @@ def least_squares(residual, start, iterations=300):
     return vector, error
 
 
-def check_points(points):
-    for code, range_hi in points:
+def check_points(points, exact=False):
+    """Raise unless the runs are finite, in both ranges and off the compared codes; with exact, at exactly each range's codes."""
+    for (code, range_hi), value in points.items():
         if code in COMPARED_CODES:
             raise MeasureError(f"code {code} is a compared code and must not calibrate the model")
+        if not np.isfinite(value):
+            raise MeasureError(f"the block run at range_hi {range_hi} code {code} gives no number ({value})")
     if {range_hi for _, range_hi in points} != set(RANGES):
         raise MeasureError("the calibration needs both ranges")
+    if exact:
+        for range_hi in RANGES:
+            codes = sorted(code for code, r in points if r == range_hi)
+            if codes != sorted(CALIBRATION_CODES[range_hi]):
+                raise MeasureError(f"range_hi {range_hi} needs block runs at exactly codes "
+                                   f"{', '.join(map(str, CALIBRATION_CODES[range_hi]))}, not {', '.join(map(str, codes))}")
+
+
+def weights(codes):
+    """Each code's units in each segment, a row a code."""
+    return np.array([[2 ** k if code >> k & 1 else 0 for k in range(SEGMENTS)] for code in codes], dtype=float)
+
+
+# Fitted power parameters, and whether the fit takes each as a logarithm
+POWER_FITTED = ["UNIT_AMPLITUDE_LO"] + [f"SEGMENT_GAIN_{k}" for k in range(1, SEGMENTS)] + [
+    "UNIT_AMPLITUDE_HI", "AMPLITUDE_POWER_HI", "SATURATED_AMPLITUDE", "KNEE_SHARPNESS"]
+POWER_LOGARITHMIC = [name != "AMPLITUDE_POWER_HI" for name in POWER_FITTED]
 
 
 def fit_power(points):
-    """Segment gains, range bias and knee from {(code, range_hi): pout_dbm}.
+    """Segment gains, range bias and knee from {(code, range_hi): pout_dbm} at each range's calibration codes.
 
-    The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the
-    unit amplitudes of segments 0 to 5. The high range's runs at codes 1 to 24 then give its unit
-    amplitude and its power of the segment gain, and its top runs (48 and 56) give the knee."""
-    check_points(points)
-    for range_hi in RANGES:
-        if sorted(code for code, r in points if r == range_hi) != sorted(CALIBRATION_CODES):
-            raise MeasureError(f"range_hi {range_hi} needs block runs at exactly codes {', '.join(map(str, CALIBRATION_CODES))}")
+    The low range's runs are first solved as linear for the six segments' unit amplitudes. Code 1 of
+    the high range then gives its unit amplitude, its next code its power of the segment gain, and its
+    top two codes the knee. A last fit of all ten parameters to the ten runs together takes the
+    knee's small share of the low range into account, and matches every run."""
+    check_points(points, exact=True)
+    low, high = CALIBRATION_CODES[0], CALIBRATION_CODES[1]
 
     # Solve the low range for each segment's unit amplitude
-    weights = np.array([[2 ** k if code >> k & 1 else 0 for k in range(SEGMENTS)] for code in CALIBRATION_CODES], dtype=float)
-    units = np.linalg.solve(weights, [10 ** (points[code, 0] / 20) for code in CALIBRATION_CODES])
+    units = np.linalg.solve(weights(low), [10 ** (points[code, 0] / 20) for code in low])
     if np.any(units <= 0):
         raise MeasureError(f"the low-range block runs give a segment no gain: {np.round(units / units[0], 3)}")
     values = {f"SEGMENT_GAIN_{k}": units[k] / units[0] for k in range(SEGMENTS)}
-    values.update(UNIT_AMPLITUDE_LO=units[0], AMPLITUDE_POWER_LO=1.0, SATURATED_AMPLITUDE=1e6, KNEE_SHARPNESS=2.0,
-                  UNIT_AMPLITUDE_HI=10 ** (points[1, 1] / 20), AMPLITUDE_POWER_HI=0.5)
+    values.update(UNIT_AMPLITUDE_LO=units[0], AMPLITUDE_POWER_LO=1.0,
+                  SATURATED_AMPLITUDE=2 * 10 ** (points[high[-1], 1] / 20), KNEE_SHARPNESS=2.0,
+                  UNIT_AMPLITUDE_HI=10 ** (points[high[0], 1] / 20), AMPLITUDE_POWER_HI=0.5)
 
-    def fit(names, codes):
+    def fit(names, keys):
+        logarithmic = [POWER_LOGARITHMIC[POWER_FITTED.index(name)] for name in names]
+
+        def unpack(vector):
+            return dict(values, **{name: np.exp(x) if log else x for name, x, log in zip(names, vector, logarithmic)})
+
         def residual(vector):
-            trial = dict(values, **dict(zip(names, np.exp(vector))))
-            return np.array([power_dbm(code, 1, trial) - points[code, 1] for code in codes])
+            trial = unpack(vector)
+            return np.array([power_dbm(code, range_hi, trial) - points[code, range_hi] for code, range_hi in keys])
 
-        vector, _ = least_squares(residual, np.log([values[name] for name in names]))
-        values.update(zip(names, np.exp(vector)))
+        vector, _ = least_squares(residual, [np.log(values[name]) if log else values[name] for name, log in zip(names, logarithmic)])
+        values.update(unpack(vector))
 
-    # Fit the high range below the knee, then the knee on its top runs
-    fit(["UNIT_AMPLITUDE_HI", "AMPLITUDE_POWER_HI"], CALIBRATION_CODES[:4])
-    values["SATURATED_AMPLITUDE"] = 2 * 10 ** (points[CALIBRATION_CODES[-1], 1] / 20)
-    fit(["SATURATED_AMPLITUDE", "KNEE_SHARPNESS"], CALIBRATION_CODES[4:])
+    # The high range below the knee, the knee on its top runs, then all ten parameters together
+    fit(["UNIT_AMPLITUDE_HI", "AMPLITUDE_POWER_HI"], [(code, 1) for code in high[:-2]])
+    fit(["SATURATED_AMPLITUDE", "KNEE_SHARPNESS"], [(code, 1) for code in high[-2:]])
+    fit(POWER_FITTED, sorted(points))
 
     error = np.array([power_dbm(code, range_hi, values) - power for (code, range_hi), power in points.items()])
     values = {name: float(value) for name, value in values.items()}
     values["power_fit_rms_db"] = float(np.sqrt(np.mean(error ** 2)))
     return values
+
+
+def gain_condition(parameters):
+    """The low range's solve for its segments, in relative terms: the condition number of d ln(run amplitude) /
+    d ln(segment unit amplitude), and the largest relative change of a segment gain for a relative change of
+    one run's amplitude."""
+    units = np.array([gain(k, parameters) for k in range(SEGMENTS)])
+    matrix = weights(CALIBRATION_CODES[0]) * units
+    matrix /= matrix.sum(axis=1, keepdims=True)
+    inverse = np.linalg.inv(matrix)
+    gains = inverse[1:] - inverse[0]
+    return float(np.linalg.cond(matrix)), float(np.max(np.abs(gains)))
+
+
+def knee_sensitivity(points, parameters, error_db=KNEE_ERROR_DB):
+    """The largest change of the model's high-range code-63 power, in dB, for an error of error_db in any one
+    calibration run, and that run."""
+    reference = power_dbm(63, 1, parameters)
+    worst, where = 0.0, None
+    for key in sorted(points):
+        for sign in (1, -1):
+            moved = dict(points)
+            moved[key] += sign * error_db
+            change = abs(power_dbm(63, 1, fit_power(moved)) - reference)
+            if change > worst:
+                worst, where = change, key
+    return worst, where
 
 
 def fit_current(points, parameters):
@@ -238,7 +303,8 @@ def sweep(parameters, folder, root):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--jobs", type=int, default=3)
+    # A command bench gets one sign-off slot, so it runs one simulation at a time unless told otherwise
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
     root = Path(__file__).resolve().parents[2]
     benches = root / "benches"
@@ -254,7 +320,8 @@ def main():
         return bias_record(folder / "model_bias.dat")
 
     def stage_run(code, range_hi, vbias):
-        folder = deck.run(benches / "model_stage.sp", work / f"stage_range{range_hi}_code{code}", {"code": code, "vbias_set": f"{vbias:.6f}"})
+        settings = {"code": code, "vbias_set": f"{vbias:.6f}", "periods": STAGE_PERIODS[range_hi]}
+        folder = deck.run(benches / "model_stage.sp", work / f"stage_range{range_hi}_code{code}", settings)
         values = full.record(folder / "model_stage.dat", vpa, vdd)
         return values["pout_dbm"], values["pdc_output_mw"] / vpa
 
@@ -262,26 +329,28 @@ def main():
         power, supply = full.whole_circuit(benches / "full.sp", code, range_hi, work / f"whole_range{range_hi}_code{code}", vpa, vdd)
         return power, supply / vpa
 
+    pool = ThreadPoolExecutor(max_workers=args.jobs)
     try:
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            # Start the whole-circuit runs beside the calibration
-            print("model: mirror-bias runs in both ranges, whole-circuit runs at codes 8, 32 and 63", flush=True)
-            bias = {range_hi: pool.submit(bias_run, range_hi) for range_hi in RANGES}
-            whole = {(range_hi, code): pool.submit(whole_run, code, range_hi) for range_hi in RANGES for code in COMPARED_CODES}
-            range_bias = {range_hi: future.result() for range_hi, future in bias.items()}
-            for range_hi, (vbias, replica) in range_bias.items():
-                print(f"vbias_range{range_hi}_v = {vbias:.6g}")
-                print(f"replica_range{range_hi}_ma = {replica:.6g}")
+        # The mirror bias first, since the output-stage runs take its vbias
+        print("model: mirror-bias runs in both ranges", flush=True)
+        bias = {range_hi: pool.submit(bias_run, range_hi) for range_hi in RANGES}
+        range_bias = {range_hi: future.result() for range_hi, future in bias.items()}
+        for range_hi, (vbias, replica) in range_bias.items():
+            print(f"vbias_range{range_hi}_v = {vbias:.6g}")
+            print(f"replica_range{range_hi}_ma = {replica:.6g}")
 
-            print("model: output-stage runs at codes 1, 3, 12, 24, 48 and 56", flush=True)
-            stage = {(code, range_hi): pool.submit(stage_run, code, range_hi, range_bias[range_hi][0])
-                     for range_hi in RANGES for code in CALIBRATION_CODES}
-            calibration = {key: future.result() for key, future in stage.items()}
-            whole_runs = {key: future.result() for key, future in whole.items()}
-            whole_dbm = {key: power for key, (power, _) in whole_runs.items()}
+        # Then each range's output-stage runs, with the whole-circuit runs queued behind them
+        for range_hi in RANGES:
+            print(f"model: output-stage runs in range {range_hi} at codes {', '.join(map(str, CALIBRATION_CODES[range_hi]))}", flush=True)
+        stage = {(code, range_hi): pool.submit(stage_run, code, range_hi, range_bias[range_hi][0])
+                 for range_hi in RANGES for code in CALIBRATION_CODES[range_hi]}
+        print(f"model: whole-circuit runs at codes {', '.join(map(str, COMPARED_CODES))} in both ranges", flush=True)
+        whole = {(range_hi, code): pool.submit(whole_run, code, range_hi) for range_hi in RANGES for code in COMPARED_CODES}
+        calibration = {key: future.result() for key, future in stage.items()}
 
         # Fit the model to the block runs only
-        parameters = fit_power({key: power for key, (power, _) in calibration.items()})
+        powers = {key: power for key, (power, _) in calibration.items()}
+        parameters = fit_power(powers)
         parameters.update(fit_current({key: current for key, (_, current) in calibration.items()}, parameters))
         parameters["VPA"] = vpa
         for (code, range_hi), (power, current) in sorted(calibration.items()):
@@ -290,9 +359,20 @@ def main():
         for name in sorted(parameters):
             print(f"model_{name.lower()} = {parameters[name]:.6g}")
 
+        # How far an error in one block run carries
+        condition, amplification = gain_condition(parameters)
+        knee, (knee_code, knee_range) = knee_sensitivity(powers, parameters)
+        print(f"model: {KNEE_ERROR_DB} dB in one block run moves a segment gain by {100 * amplification * np.log(10) * KNEE_ERROR_DB / 20:.2f}% "
+              f"at most, and the high range's code 63 by {knee:.3f} dB at most (range {knee_range} code {knee_code})")
+        print(f"model_gain_condition = {condition:.6g}")
+        print(f"model_gain_amplification = {amplification:.6g}")
+        print(f"model_knee_sensitivity_db = {knee:.6g}")
+
         # Sweep every setting, then compare with the whole circuit
         rows, figures = sweep(parameters, work / "sweep", root)
         model_dbm = {key: rows[key][0] for key in rows}
+        whole_runs = {key: future.result() for key, future in whole.items()}
+        whole_dbm = {key: power for key, (power, _) in whole_runs.items()}
         for (range_hi, code), (power, current) in sorted(whole_runs.items()):
             print(f"model: range {range_hi} code {code}: whole circuit {power:.3f} dBm, {current:.3f} mA; "
                   f"model {model_dbm[range_hi, code]:.3f} dBm, {rows[range_hi, code][1]:.3f} mA")
@@ -310,6 +390,9 @@ def main():
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        # Drop the runs still queued after a failure
+        pool.shutdown(wait=True, cancel_futures=True)
     print(f"mono_falls = {figures['mono_falls']:.0f}")
     print(f"overlap_db = {figures['overlap_db']:.6g}")
     print(f"agree_db = {agree:.6g}")

@@ -16,13 +16,18 @@ KNOWN = {
 }
 
 
-def calibration(parameters, codes=model.CALIBRATION_CODES):
+def calibration(parameters, codes=None):
+    codes = codes or model.CALIBRATION_CODES
     return {(code, range_hi): (model.power_dbm(code, range_hi, parameters), model.current_ma(code, range_hi, parameters))
-            for code in codes for range_hi in model.RANGES}
+            for range_hi in model.RANGES for code in codes[range_hi]}
+
+
+def powers(points):
+    return {key: power for key, (power, _) in points.items()}
 
 
 def fitted(points):
-    parameters = model.fit_power({key: power for key, (power, _) in points.items()})
+    parameters = model.fit_power(powers(points))
     parameters.update(model.fit_current({key: current for key, (_, current) in points.items()}, parameters))
     return parameters
 
@@ -33,25 +38,99 @@ def test_power_of_known_staircase():
     assert model.power_dbm(63, 1, flat) - model.power_dbm(63, 0, flat) == pytest.approx(20 * np.log10(0.0966 / 0.0184), abs=1e-6)
 
 
+def test_calibration_codes_are_each_ranges_own_and_never_compared():
+    for range_hi in model.RANGES:
+        assert not set(model.CALIBRATION_CODES[range_hi]) & set(model.COMPARED_CODES)
+    # The knee is taken near full power in the high range
+    assert min(model.CALIBRATION_CODES[1][-2:]) >= 48
+
+
+def test_fit_returns_known_parameters():
+    parameters = model.fit_power(powers(calibration(KNOWN)))
+    for name in model.POWER_FITTED:
+        assert parameters[name] == pytest.approx(KNOWN[name], rel=1e-5, abs=1e-6), name
+    assert parameters["power_fit_rms_db"] < 1e-6
+
+
+@pytest.mark.parametrize("run", [(code, range_hi) for range_hi in (0, 1) for code in model.CALIBRATION_CODES[range_hi]])
+def test_fit_with_an_error_in_one_run_stays_close(run):
+    # 0.02 dB in one block run moves a segment gain by about 1.125 times its 0.23% in amplitude at most
+    points = powers(calibration(KNOWN))
+    points[run] += 0.02
+    parameters = model.fit_power(points)
+    relative = 10 ** (0.02 / 20) - 1
+    for k in range(1, 6):
+        name = f"SEGMENT_GAIN_{k}"
+        assert abs(parameters[name] / KNOWN[name] - 1) <= 1.2 * relative, name
+    assert parameters["UNIT_AMPLITUDE_LO"] == pytest.approx(KNOWN["UNIT_AMPLITUDE_LO"], rel=1.2 * relative)
+    assert parameters["UNIT_AMPLITUDE_HI"] == pytest.approx(KNOWN["UNIT_AMPLITUDE_HI"], rel=5 * relative)
+    for code in model.COMPARED_CODES:
+        for range_hi in model.RANGES:
+            assert model.power_dbm(code, range_hi, parameters) == pytest.approx(model.power_dbm(code, range_hi, KNOWN), abs=0.1)
+
+
+def test_gain_condition_of_the_low_range_codes():
+    condition, amplification = model.gain_condition(KNOWN)
+    assert condition < 1.3
+    assert amplification <= 1.2
+    # The codes of the first calibration were ill-conditioned
+    old = {0: (1, 3, 12, 24, 48, 56), 1: model.CALIBRATION_CODES[1]}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(model, "CALIBRATION_CODES", old)
+        assert model.gain_condition(KNOWN)[0] > 10
+
+
+def test_knee_sensitivity_bounds_code_63():
+    points = powers(calibration(KNOWN))
+    parameters = model.fit_power(points)
+    sensitivity, run = model.knee_sensitivity(points, parameters)
+    assert run in points
+    assert 0 < sensitivity < 0.3
+    reference = model.power_dbm(63, 1, parameters)
+    for key in points:
+        for error in (0.05, -0.05, 0.03):
+            moved = dict(points)
+            moved[key] += error
+            change = abs(model.power_dbm(63, 1, model.fit_power(moved)) - reference)
+            assert change <= sensitivity + 1e-9
+
+
 def test_fit_recovers_the_compared_codes():
     parameters = fitted(calibration(KNOWN))
     for code in model.COMPARED_CODES:
         for range_hi in model.RANGES:
-            assert model.power_dbm(code, range_hi, parameters) == pytest.approx(model.power_dbm(code, range_hi, KNOWN), abs=0.02)
+            assert model.power_dbm(code, range_hi, parameters) == pytest.approx(model.power_dbm(code, range_hi, KNOWN), abs=1e-4)
             assert model.current_ma(code, range_hi, parameters) == pytest.approx(model.current_ma(code, range_hi, KNOWN), rel=0.01)
-    assert parameters["UNIT_AMPLITUDE_HI"] == pytest.approx(KNOWN["UNIT_AMPLITUDE_HI"], rel=0.01)
-    assert parameters["SEGMENT_GAIN_5"] == pytest.approx(KNOWN["SEGMENT_GAIN_5"], rel=0.01)
 
 
 def test_fit_refuses_a_compared_code():
-    points = calibration(KNOWN, (1, 3, 8, 24, 48, 56))
+    codes = {0: (1, 2, 4, 8, 16, 33), 1: model.CALIBRATION_CODES[1]}
     with pytest.raises(MeasureError, match="compared code"):
-        model.fit_power({key: power for key, (power, _) in points.items()})
+        model.fit_power(powers(calibration(KNOWN, codes)))
+    with pytest.raises(MeasureError, match="compared code"):
+        model.fit_current({key: current for key, (_, current) in calibration(KNOWN, codes).items()}, KNOWN)
 
 
 def test_fit_needs_both_ranges():
-    points = {key: power for key, (power, _) in calibration(KNOWN).items() if key[1] == 1}
+    points = {key: power for key, power in powers(calibration(KNOWN)).items() if key[1] == 1}
     with pytest.raises(MeasureError, match="both ranges"):
+        model.fit_power(points)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "extra", "other_range"])
+def test_fit_fails_on_a_missing_or_garbled_run(damage):
+    points = powers(calibration(KNOWN))
+    if damage == "missing":
+        del points[9, 0]
+    elif damage == "garbled":
+        points[16, 0] = float("nan")
+    elif damage == "extra":
+        points[3, 0] = -20.0
+    else:
+        # The high range's knee code in place of a low-range run
+        del points[33, 0]
+        points[56, 0] = points[56, 1]
+    with pytest.raises(MeasureError):
         model.fit_power(points)
 
 
