@@ -50,10 +50,11 @@ build/layout/output_array.gds: layout/output_array.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/output_array.tcl > build/layout/magic.log 2>&1 < /dev/null
 	test -s $@
 
-# Magic extracts every finger as a device, which makes a whole-circuit transient about four times slower
+# Magic extracts every finger as a device, which makes a whole-circuit transient about four times slower,
+# so each group of parallel fingers is joined as m copies of one finger
 build/extracted/output_array.merged.spice: build/layout/output_array.gds build/xschem/output_array.spice python/kensa/merge.py
 	signoff extract signoff/output_array.toml output_array
-	PYTHONPATH=python python3 -m kensa.merge build/extracted/output_array.spice $@
+	PYTHONPATH=python python3 -m kensa.merge build/extracted/output_array.spice $@ --probes build/extracted/full_probes
 
 # Plot the drawn array for the datasheet
 layout-plot: build/layout/output_array.gds

@@ -8,24 +8,13 @@ KENSA full: whole circuit at a steady code
 .options method=gear
 .tran 20p {tstop}
 
+* Segment drain currents, saved and summed by the includes that merge.py writes from the extraction
+.include ../build/extracted/full_probes.save.spice
+
 .control
 save v(load_p) v(load_n) v(out_p) v(out_n) i(vvpa) i(vvdd)
 
-* Segment currents and gates
-* The probes name the array's devices as merge.py names them from their nets, so they need the merged extraction.
-* merge.py splits segments 4 and 5 into devices of 32 fingers, whose currents are summed.
-save @n.xdut.xstage.xarray.xgate_p0_drain_p_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_p1_drain_p_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_p2_drain_p_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_p3_drain_p_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_p4_drain_p_vss_0.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_p4_drain_p_vss_1.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_0.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_1.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_2.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_3.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n0_drain_n_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n1_drain_n_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n2_drain_n_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n3_drain_n_vss.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n4_drain_n_vss_0.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_n4_drain_n_vss_1.nsg13_hv_nmos[ids]
-save @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_0.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_1.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_2.nsg13_hv_nmos[ids] @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_3.nsg13_hv_nmos[ids]
+* Segment gates
 save v(xdut.xstage.gate_p0) v(xdut.xstage.gate_p1) v(xdut.xstage.gate_p2) v(xdut.xstage.gate_p3) v(xdut.xstage.gate_p4) v(xdut.xstage.gate_p5) v(xdut.xstage.gate_n0) v(xdut.xstage.gate_n1) v(xdut.xstage.gate_n2) v(xdut.xstage.gate_n3) v(xdut.xstage.gate_n4) v(xdut.xstage.gate_n5)
 run
 let vload = v(load_p) - v(load_n)
@@ -36,19 +25,10 @@ let vdn = v(out_n)
 set wr_singlescale
 set wr_vecnames
 wrdata full.dat vload ipa idd vdp vdn
+.endc
+.include ../build/extracted/full_probes.sum.spice
 
-let id_p0 = @n.xdut.xstage.xarray.xgate_p0_drain_p_vss.nsg13_hv_nmos[ids]
-let id_p1 = @n.xdut.xstage.xarray.xgate_p1_drain_p_vss.nsg13_hv_nmos[ids]
-let id_p2 = @n.xdut.xstage.xarray.xgate_p2_drain_p_vss.nsg13_hv_nmos[ids]
-let id_p3 = @n.xdut.xstage.xarray.xgate_p3_drain_p_vss.nsg13_hv_nmos[ids]
-let id_p4 = @n.xdut.xstage.xarray.xgate_p4_drain_p_vss_0.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_p4_drain_p_vss_1.nsg13_hv_nmos[ids]
-let id_p5 = @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_0.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_1.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_2.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_p5_drain_p_vss_3.nsg13_hv_nmos[ids]
-let id_n0 = @n.xdut.xstage.xarray.xgate_n0_drain_n_vss.nsg13_hv_nmos[ids]
-let id_n1 = @n.xdut.xstage.xarray.xgate_n1_drain_n_vss.nsg13_hv_nmos[ids]
-let id_n2 = @n.xdut.xstage.xarray.xgate_n2_drain_n_vss.nsg13_hv_nmos[ids]
-let id_n3 = @n.xdut.xstage.xarray.xgate_n3_drain_n_vss.nsg13_hv_nmos[ids]
-let id_n4 = @n.xdut.xstage.xarray.xgate_n4_drain_n_vss_0.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_n4_drain_n_vss_1.nsg13_hv_nmos[ids]
-let id_n5 = @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_0.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_1.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_2.nsg13_hv_nmos[ids] + @n.xdut.xstage.xarray.xgate_n5_drain_n_vss_3.nsg13_hv_nmos[ids]
+.control
 let vg_p0 = v(xdut.xstage.gate_p0)
 let vg_p1 = v(xdut.xstage.gate_p1)
 let vg_p2 = v(xdut.xstage.gate_p2)

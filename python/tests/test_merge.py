@@ -2,6 +2,7 @@ import pytest
 from conftest import CASES
 
 from kensa import merge
+from kensa.merge import number
 from kensa.table import MeasureError
 
 
@@ -9,8 +10,9 @@ def devices(name, reverse=False):
     source = (CASES / name).read_text().splitlines()
     if reverse:
         source = source[:2] + source[2:-1][::-1] + source[-1:]
-    lines, fingers, count = merge.merge(source)
-    return [line for line in lines if len(line.split()) > 5 and line.split()[5] in merge.MOS_MODELS], lines, fingers, count
+    lines, members = merge.merge(source)
+    fingers = sum(count for _, count in members.values())
+    return [line for line in lines if len(line.split()) > 5 and line.split()[5] in merge.MOS_MODELS], lines, fingers, len(members)
 
 
 def named(name, reverse=False):
@@ -21,30 +23,31 @@ def sizes(line):
     return dict(field.split("=") for field in line.split()[6:])
 
 
-def test_parallel_fingers_become_one_device():
+def test_parallel_fingers_become_copies_of_one_finger():
+    print("checking that three fingers join as m=3 of one finger")
     merged, _, fingers, count = devices("merge_fingers.spice")
     assert (fingers, count) == (4, 2)
     first = merged[0].split()
     assert first[1:6] == ["drain", "gate_a", "vss", "vss", "sg13_hv_nmos"]
-    assert sizes(merged[0])["ng"] == "3"
-    assert float(sizes(merged[0])["w"]) == pytest.approx(15e-6)
+    assert (sizes(merged[0])["ng"], sizes(merged[0])["m"]) == ("1", "3")
+    assert float(number(sizes(merged[0])["w"])) == pytest.approx(5e-6)
     assert sizes(merged[0])["pre_layout"] == "0"
 
 
 def test_swapped_finger_keeps_drain_and_source_areas_apart():
     merged, _, _, _ = devices("merge_fingers.spice")
     drain_first = sizes(merged[0])
-    assert float(drain_first["ad"]) == pytest.approx(3e-12)
-    assert float(drain_first["as"]) == pytest.approx(9e-12)
-    assert float(drain_first["pd"]) == pytest.approx(6e-6)
-    assert float(drain_first["ps"]) == pytest.approx(12e-6)
+    assert float(drain_first["ad"]) == pytest.approx(1e-12)
+    assert float(drain_first["as"]) == pytest.approx(3e-12)
+    assert float(drain_first["pd"]) == pytest.approx(2e-6)
+    assert float(drain_first["ps"]) == pytest.approx(4e-6)
 
 
 def test_other_gate_stays_its_own_device():
     merged, _, _, _ = devices("merge_fingers.spice")
     assert merged[1].split()[2] == "gate_b"
-    assert sizes(merged[1])["ng"] == "1"
-    assert float(sizes(merged[1])["w"]) == pytest.approx(5e-6)
+    assert (sizes(merged[1])["ng"], sizes(merged[1])["m"]) == ("1", "1")
+    assert float(number(sizes(merged[1])["w"])) == pytest.approx(5e-6)
 
 
 def test_capacitors_and_wire_loads_are_kept():
@@ -86,8 +89,8 @@ def test_split_device_names_carry_a_suffix_in_either_order():
     for reverse in (False, True):
         merged = named("merge_split.spice", reverse)
         assert set(merged) == {"Xgate_drain_vss_0", "Xgate_drain_vss_1", "Xbus_1__drain_vss"}
-        assert float(sizes(merged["Xgate_drain_vss_0"])["w"]) == pytest.approx(2e-6)
-        assert float(sizes(merged["Xgate_drain_vss_1"])["w"]) == pytest.approx(10e-6)
+        assert (number(sizes(merged["Xgate_drain_vss_0"])["w"]), sizes(merged["Xgate_drain_vss_0"])["m"]) == (pytest.approx(2e-6), "1")
+        assert (number(sizes(merged["Xgate_drain_vss_1"])["w"]), sizes(merged["Xgate_drain_vss_1"])["m"]) == (pytest.approx(5e-6), "2")
 
 
 def test_name_taken_by_another_instance_fails():
@@ -96,17 +99,56 @@ def test_name_taken_by_another_instance_fails():
         devices("merge_clash.spice")
 
 
-def test_large_groups_split_into_devices_of_at_most_the_limit():
-    source = (CASES / "merge_fingers.spice").read_text().splitlines()
-    lines, fingers, count = merge.merge(source, most=2)
-    merged = [line for line in lines if len(line.split()) > 5 and line.split()[5] in merge.MOS_MODELS]
-    assert (fingers, count) == (4, 3)
-    parts = sorted((line.split()[0], sizes(line)["ng"], float(sizes(line)["w"])) for line in merged if line.split()[2] == "gate_a")
-    assert parts == [("Xgate_a_drain_vss_0", "2", pytest.approx(10e-6)), ("Xgate_a_drain_vss_1", "1", pytest.approx(5e-6))]
-    total = sum(float(sizes(line)["ad"]) + float(sizes(line)["as"]) for line in merged if line.split()[2] == "gate_a")
-    assert total == pytest.approx(12e-12)
+def test_segments_are_listed_with_their_finger_counts():
+    print("checking each segment's joined device and finger count on the whole array")
+    lines = (CASES / "merge_array.spice").read_text().splitlines()
+    _, members = merge.merge(lines)
+    found = merge.segments(members)
+    assert sorted(found) == sorted((side, k) for side in "pn" for k in range(6))
+    assert found["n", 5] == ["Xgate_n5_drain_n_vss"]
+    joined = {line.split()[0]: sizes(line) for line in merge.merge(lines)[0] if line.startswith("Xgate_")}
+    assert joined["Xgate_p3_drain_p_vss"]["m"] == "32"
+    assert joined["Xgate_n0_drain_n_vss"]["m"] == "4"
 
 
-def test_limit_below_one_finger_fails():
-    with pytest.raises(MeasureError, match="at least one finger"):
-        merge.merge((CASES / "merge_fingers.spice").read_text().splitlines(), most=0)
+def test_kept_fingers_are_each_probed():
+    print("checking that the unmerged probes name every finger of a segment")
+    lines = (CASES / "merge_array.spice").read_text().splitlines()
+    kept, members = merge.keep(lines)
+    assert kept == lines
+    found = merge.segments(members)
+    assert len(found["p", 5]) == 128 and len(found["n", 0]) == 4
+    assert len(set(sum(found.values(), []))) == 504
+
+
+def test_probe_includes_sum_every_device_of_a_segment():
+    print("checking the save and sum blocks")
+    found = {(side, k): [f"Xa{side}{k}", f"Xb{side}{k}"] for side in "pn" for k in range(6)}
+    save, total = merge.probes(found, "xdut.xarray")
+    assert save.splitlines()[1] == ".control" and save.splitlines()[-1] == ".endc"
+    assert "save @n.xdut.xarray.xap0.nsg13_hv_nmos[ids] @n.xdut.xarray.xbp0.nsg13_hv_nmos[ids]" in save
+    assert "let id_n4 = @n.xdut.xarray.xan4.nsg13_hv_nmos[ids] + @n.xdut.xarray.xbn4.nsg13_hv_nmos[ids]" in total
+    assert sum(line.startswith("let id_") for line in total.splitlines()) == 12
+
+
+def test_segment_short_of_a_finger_fails():
+    print("checking that a segment with a finger missing is refused")
+    _, members = merge.merge((CASES / "merge_array_short.spice").read_text().splitlines())
+    with pytest.raises(MeasureError, match="segment 3 of side n has 31 fingers"):
+        merge.segments(members)
+
+
+def test_netlist_without_a_segment_fails():
+    print("checking that a netlist without the array's segments is refused for probes")
+    _, members = merge.merge((CASES / "merge_fingers.spice").read_text().splitlines())
+    with pytest.raises(MeasureError, match="no output device"):
+        merge.segments(members)
+
+
+def test_probes_are_written_beside_the_netlist(tmp_path):
+    print("checking the command line writes the netlist and both includes")
+    stem = tmp_path / "probes"
+    assert merge.main_with([str(CASES / "merge_array.spice"), str(tmp_path / "out.spice"), "--probes", str(stem)]) == 0
+    assert "m=128" in (tmp_path / "out.spice").read_text()
+    assert (tmp_path / "probes.sum.spice").read_text().count("let id_") == 12
+    assert merge.main_with([str(CASES / "merge_array_short.spice"), str(tmp_path / "out.spice"), "--probes", str(stem)]) == 1
