@@ -279,3 +279,7 @@ Shorts and spacing in the redrawn gate path
 
 Code 31 below code 30 during the ramp up
    At typical the level after the 30-to-31 step ended its tick 0.040 dB below code 30 (9.92 against 9.965 dBm), while segment 5's gates charged toward vbias with their drive held low. With the park and the replica pair, the ramp at typical has no step whose level moves against the code, and its deepest dip is 0.38 dB, at 31 to 32 (``runs/ramp``, ramp bench on commit 1958f77, extracted array before the gate path was redrawn, other blocks schematics).
+
+Merge of 32 fingers read the low range high
+   Devices of 32 fingers still carried more current per finger than the drawn fingers, because the kit's hv card scales the body resistance with the finger count over the width. In the low range, where the bias sits near threshold, code 63 read 2.559 dBm at fast_cold against 2.099 dBm on Magic's 846 unmerged fingers, and 0.20 dB high at typical, with segments 3 to 5 5.7 to 5.9% high a unit. Each group of parallel fingers is now joined as m copies of one drawn finger, which costs nothing more to simulate. Against the unmerged netlist every segment's per-unit current agrees within 0.1% and delivered power within 0.006 dB in both ranges at typical and fast_cold (full bench, code 63, ``runs/merge/``). ``python/kensa/merge.py`` also writes the full bench's segment probes from the groups it joins, and refuses a segment whose finger count is not four a unit.
+
