@@ -16,7 +16,14 @@
 .param tick={1/26e6} settle_ticks=2 t_active=1n
 .param t_code={t_active+settle_ticks*tick}
 .param t_settled=60n
-.param tstop={t_code+t_settled+10/fc}
+
+* Record from a settled start
+* A transient with steady = 1 starts from the operating point with every pin at its final level,
+* and its record ends t_steady later. Delivered power comes within 0.005 dB of its final value
+* by 65 ns in the high range at every corner, but only by 90 ns in the low range at code 63 at
+* slow_hot and slow_cold.
+.param t_steady={range_hi > 0.5 ? 70n : 100n}
+.param tstop={steady > 0.5 ? t_steady+10/fc : t_code+t_settled+10/fc}
 .param edge_logic=100p
 
 * Supplies and bias current

@@ -1,11 +1,17 @@
 KENSA step: output stage at codes 31 and 32, one mismatch sample
 .include network.spice
 .param code=31 range_hi=1
-.param fc=836.5e6 steady=0
+.param fc=836.5e6 steady=1
 .param edge=60p
 .include output_stage.spice
 
-* Code one tick after active
+* Settled start
+* No row of this bench judges the start, so both runs start settled. Code 32 starts segment 5
+* from the operating point, and in the low range its power comes within 0.003 dB of its final
+* value only after 90 ns at typical.
+.param t_steady={range_hi > 0.5 ? 60n : 90n}
+
+* Code one tick after active, in the product's order
 * This bench has no preamplifier to start, and vbias settles within 25 ns of active at every
 * corner, so one 26 MHz tick is enough and each run is 39 ns shorter.
 .param settle_ticks=1

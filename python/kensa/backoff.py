@@ -9,21 +9,12 @@ from .table import MeasureError
 
 TARGET_DBM = 0.0
 TRIALS = 4
-FIRST_CODE = 32
-# First guesses near 0 dBm in each range, from the full bench's power at code 63 (about 14.5 and 4 dBm at
-# typical) at 20 dB a decade of code, so the search brackets the target in two or three runs
-FIRST_CODES = {1: 12, 0: 40}
+DB_PER_DECADE = 20
+# First guess in the high range, where the whole circuit gives 0.2 dBm at code 10 at typical
+FIRST_CODE = 10
+# The low range's first guess is the high range's code at 0 dBm times this, their ratio at typical (47.6 over 9.8)
+RANGE_RATIO = 4.8
 CODES = range(1, 64)
-
-
-def nearest_code(code, tried):
-    """The untried code nearest to code, within 1 to 63."""
-    code = min(max(int(round(code)), CODES[0]), CODES[-1])
-    for offset in range(len(CODES)):
-        for candidate in (code + offset, code - offset):
-            if candidate in CODES and candidate not in tried:
-                return candidate
-    return None
 
 
 def bracket(tried, target=TARGET_DBM):
@@ -36,28 +27,51 @@ def bracket(tried, target=TARGET_DBM):
     return (low, high) if low != high or tried[low] == target else None
 
 
+def next_code(tried, target=TARGET_DBM):
+    """The code to run next: a secant guess in log(code), kept strictly between the tried codes that lie either side of
+    the target, or None once no code is left there."""
+    low = max((code for code, power in tried.items() if power < target), default=CODES[0] - 1)
+    high = min((code for code, power in tried.items() if power >= target), default=CODES[-1] + 1)
+    if high - low <= 1:
+        return None
+
+    # Take the slope from the two runs nearest the target, else assume 20 dB a decade
+    ordered = sorted(tried.items(), key=lambda item: abs(item[1] - target))[:2]
+    code, power = ordered[0]
+    slope = DB_PER_DECADE / math.log(10)
+    if len(ordered) == 2:
+        (code_a, power_a), (code_b, power_b) = ordered
+        measured = (power_b - power_a) / (math.log(code_b) - math.log(code_a))
+        slope = measured if measured > 0 else slope
+    guess = math.exp(math.log(code) + (target - power) / slope)
+    return min(max(int(round(guess)), low + 1), high - 1)
+
+
 def search(measure, target=TARGET_DBM, trials=TRIALS, first=FIRST_CODE):
-    """Codes around the target power: a secant search in log(code), at most trials runs of measure(code) -> dBm."""
+    """Two adjacent codes around the target power, in at most trials runs of measure(code) -> dBm."""
     tried = {}
-    code = first
+    code = min(max(int(round(first)), CODES[0]), CODES[-1])
     while len(tried) < trials and code is not None:
         tried[code] = measure(code)
+        if not math.isfinite(tried[code]):
+            raise MeasureError(f"code {code} gave no power")
         found = bracket(tried, target)
         if found and abs(found[1] - found[0]) <= 1:
             return found, tried
-        ordered = sorted(tried.items(), key=lambda item: abs(item[1] - target))[:2]
-        if len(ordered) == 1:
-            # Assume power rises 20 dB a decade of code for the second guess
-            guess = code * 10 ** ((target - tried[code]) / 20)
-        else:
-            (code_a, power_a), (code_b, power_b) = ordered
-            slope = (power_b - power_a) / (math.log(code_b) - math.log(code_a))
-            guess = math.exp(math.log(code_a) + (target - power_a) / slope) if slope > 0 else code_a + (1 if power_a < target else -1)
-        code = nearest_code(guess, tried)
+        code = next_code(tried, target)
     found = bracket(tried, target)
     if not found:
-        raise MeasureError(f"no two codes either side of {target} dBm in {trials} runs: {dict(sorted(tried.items()))}")
+        raise MeasureError(f"no two codes either side of {target} dBm in {len(tried)} runs: {dict(sorted(tried.items()))}")
     return found, tried
+
+
+def code_at_target(found, power, target=TARGET_DBM):
+    """The code that would deliver the target, interpolated in log(code) between the bracketing codes."""
+    low, high = found
+    if power[high] == power[low]:
+        return float(low)
+    share = (target - power[low]) / (power[high] - power[low])
+    return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
 
 
 def at_target(found, power, supply, target=TARGET_DBM):
@@ -77,6 +91,7 @@ def main():
         if not template.is_file():
             raise MeasureError(f"{template}: no such deck")
         supply_at = {}
+        first = FIRST_CODE
         for range_hi in (1, 0):
             power, supply = {}, {}
 
@@ -86,9 +101,13 @@ def main():
                 print(f"backoff: pout {power[code]:.3f} dBm, output-stage DC {supply[code]:.3f} mW", flush=True)
                 return power[code]
 
-            found, _ = search(measure, first=FIRST_CODES[range_hi])
+            found, tried = search(measure, first=first)
             supply_at[range_hi] = at_target(found, power, supply)
+            print(f"backoff: range_hi {range_hi} bracketed by codes {found[0]} and {found[1]} in {len(tried)} runs", flush=True)
             print(f"pdc_0dbm_mw_range{range_hi} = {supply_at[range_hi]:.6g}")
+
+            # Start the low range from the high range's code at 0 dBm
+            first = RANGE_RATIO * code_at_target(found, power)
         if supply_at[1] <= 0:
             raise MeasureError("the high range draws no output-stage power at 0 dBm")
     except MeasureError as error:

@@ -80,8 +80,10 @@ def segment_record(path):
 
 
 def whole_circuit(template, code, range_hi, folder, vpa, vdd):
-    """One whole-circuit run of the full bench at a code and range: (pout_dbm, output-stage DC power in mW)."""
-    deck.run(template, folder, {"code": code, "range_hi": range_hi})
+    """One whole-circuit run of the full bench at a code and range from a settled start: (pout_dbm, output-stage DC
+    power in mW)."""
+    # Start from the operating point with every pin at its final level, since no caller judges the start
+    deck.run(template, folder, {"code": code, "range_hi": range_hi, "steady": 1})
     values = record(Path(folder) / "full.dat", vpa, vdd)
     return values["pout_dbm"], values["pdc_output_mw"]
 

@@ -1,8 +1,13 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from conftest import CASES
-from kensa import full, span
+from conftest import CASES, ROOT
+from kensa import deck, full, span
 from kensa.table import MeasureError, read
 
 
@@ -152,3 +157,58 @@ def test_segment_missing_and_garbled_records_fail(tmp_path):
         full.segment_record(tmp_path / "segments.dat")
     with pytest.raises(MeasureError):
         full.segment_record(tmp_path / "none.dat")
+
+
+def test_whole_circuit_starts_settled(tmp_path, monkeypatch):
+    print("checking that a whole-circuit run starts settled and reads its own record")
+    given = {}
+
+    def run(template, folder, parameters):
+        given.update(parameters)
+        shutil.copy(CASES / "full_settled.dat", Path(folder) / "full.dat")
+        return folder
+
+    monkeypatch.setattr(full.deck, "run", run)
+    power, supply = full.whole_circuit(ROOT / "benches" / "full.sp", 12, 0, tmp_path, 1.5, 1.2)
+    assert given == {"code": 12, "range_hi": 0, "steady": 1}
+    assert power == pytest.approx(13.0103, abs=0.01)
+    assert supply == pytest.approx(60.0, rel=2e-3)
+
+
+def test_whole_circuit_fails_on_a_missing_record(tmp_path, monkeypatch):
+    print("checking that a whole-circuit run without its record fails")
+    monkeypatch.setattr(full.deck, "run", lambda template, folder, parameters: folder)
+    with pytest.raises(MeasureError, match="no such record"):
+        full.whole_circuit(ROOT / "benches" / "full.sp", 12, 1, tmp_path, 1.5, 1.2)
+
+
+def record_length(folder, parameters):
+    """tstop of the bench controls with parameters set after the deck's own, as deck.compose sets them."""
+    template = folder / "length.sp"
+    template.write_text(f"""KENSA record length
+.param code=63 range_hi=1
+.param fc=836.5e6 steady=0 vdd=1.2 vpa=1.5
+.include "{ROOT / 'benches' / 'controls.spice'}"
+ribias ibias 0 1k
+vlength length 0 {{tstop}}
+rlength length 0 1
+.control
+op
+print v(length)
+.endc
+.end
+""")
+    (folder / "empty.spice").write_text("* nothing\n")
+    (folder / "run.sp").write_text(deck.compose(template, parameters, folder / "empty.spice", folder / "empty.spice"))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    found = re.search(r"v\(length\)\s*=\s*(\S+)", done.stdout)
+    assert found, done.stdout
+    return float(found[1])
+
+
+@pytest.mark.parametrize("steady, range_hi, length", [(0, 0, 149.8776e-9), (0, 1, 149.8776e-9),
+                                                      (1, 0, 111.9541e-9), (1, 1, 81.9541e-9)])
+def test_record_length_of_each_start(tmp_path, steady, range_hi, length):
+    print(f"checking the record length with steady {steady} in range_hi {range_hi}")
+    parameters = {"code": 12, "range_hi": range_hi, "steady": steady}
+    assert record_length(tmp_path, parameters) == pytest.approx(length, abs=1e-12)
