@@ -20,15 +20,16 @@ cascode M59 holds rdrain about 0.18 V below vdd. The replicas' drains therefore 
 and steady, as a unit's drain at vpa does, instead of at their own gate bias with the
 carrier's ripple on it, which dipped them into triode. The cascode passes the difference
 of the share and the replicas into rbias, so their mean current equals the share fed into
-rdrain. The loop integrates on C1 and C6, and R2 places a zero on the 2 ns bias pole of
-the replica gates, so the loop settles like one pole. Keep R2 x C6 equal to that time
-constant if the driver's rppd or coupling capacitor changes.
+rdrain. The loop integrates on C1 and C6, and R2 places a zero near the bias pole of the
+replica gates, about 2 ns at typical and slower at slow_cold, where the feed's transmission
+gate is weak. R2 is rhigh, whose resistance falls with temperature, so the zero follows that
+pole from slow_cold to slow_hot. Retune R2 x C6 if the driver's rppd or coupling capacitor changes.
 Where rbias comes within 0.1 V of rdrain (high range at the slow corners) the cascode
 runs as a small resistance, and rdrain sits just above rbias, as before.
 vbias is a buffered copy of rbias, the node that biases the replica gates, which keeps
 segment enables out of the replica loop. The buffer offset adds to the segment bias,
-because the replica gates are not fed from vbias. rbias carries only a few mV of carrier
-ripple, so the buffer has nothing to rectify.
+because the replica gates are not fed from vbias. rbias carries about 12 to 28 mV peak to
+peak of carrier ripple, which leaves the buffer offset unchanged.
 vbias runs from about 0.27 V (low range, fast_cold) to 0.90 V (high range, slow_hot) on a
 1.08 V supply, so the buffer has an nmos pair (M22, M23) and a pmos pair (M41, M42) in
 parallel. M43 to M46 fold the pmos pair's currents into the same load mirror. Near 0.6 V
@@ -378,22 +379,23 @@ C {lab_pin.sym} 740 800 0 1 {name=l189 sig_type=std_logic lab=vss}
 T {One output unit, 20u/0.45u, side p} 660 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 980 800 0 0 {name=C1
 model=cap_cmim
-w=21e-6
-l=21e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
 N 980 770 980 750 {lab=rbias}
 C {lab_pin.sym} 980 750 0 1 {name=l193 sig_type=std_logic lab=rbias}
 N 980 830 980 850 {lab=vss}
 C {lab_pin.sym} 980 850 0 1 {name=l195 sig_type=std_logic lab=vss}
-T {0.66 pF: the fast part of the
-integrating capacitance. Less overshoots
-the low range at slow_cold, more
-slows it at slow_hot} 920 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2300 800 0 0 {name=R2
+T {0.3 pF: the fast part of the
+integrating capacitance, small so the
+replica current settles in the low range
+at slow_cold. It doubles the carrier
+ripple on rbias} 920 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2300 800 0 0 {name=R2
 w=1e-6
-l=9e-6
-model=rppd
+l=1.2e-6
+model=rhigh
 body=vss
 spiceprefix=X
 b=0
@@ -402,9 +404,16 @@ N 2300 770 2300 750 {lab=rbias}
 C {lab_pin.sym} 2300 750 0 1 {name=l370 sig_type=std_logic lab=rbias}
 N 2300 830 2300 850 {lab=rdamp}
 C {lab_pin.sym} 2300 850 0 1 {name=l371 sig_type=std_logic lab=rdamp}
-T {2.4 kohm with C6: the zero at 2.4 ns
-cancels the replica gates' bias
-pole, so the loop settles as one pole} 2240 870 0 0 0.2 0.2 {}
+T {rhigh, 1.9 kohm at 27 C, with C6: a zero
+near the replica gates' bias pole. Its
+temperature coefficient of -2300 ppm/K
+gives 2.8 kohm at slow_cold, where the
+feed's transmission gate is slow and a
+shorter zero overshoots, and 2.1 kohm at
+slow_hot, where a longer zero leaves a
+slow tail. 7 % more resistance puts
+slow_cold past 23 ns, and 7 % less
+slow_hot} 2240 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2620 800 0 0 {name=C6
 model=cap_cmim
 w=25.8e-6
@@ -942,7 +951,6 @@ T {1.0 pF: kicks pbias most of the way
 from vdd to its level when active
 rises. M9 alone takes about 8 ns.
 More overshoots at slow_cold} 1880 2520 0 0 0.2 0.2 {}
-capacitor, see C6} 2200 2520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 3300 0 0 {name=M58
 l=0.5u
 w=25u
