@@ -4,7 +4,7 @@ Mirror bias bench
 .include network.spice
 .options method=gear
 
-.param fc=836.5e6 range_level=1 start_level=0 tick={1/26e6}
+.param fc=836.5e6 range_level=1 start_level=0
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -27,34 +27,33 @@ XMpre ibias_pre ibias_pre 0 0 sg13_lv_nmos w=5u l=0.5u
 
 * control lines, 100 ps edges through 500 ohm
 * start_level = 1 holds active and segments 0 to 4 on from the operating point
-* Each bias_en leads its drive_en by one 26 MHz tick, as the ramp sequencer drives them
 Vactive active_source 0 PULSE({start_level*vdd} {vdd} 5n 100p 100p 1 2)
 Ractive active_source active 500
 Vrange range_source 0 {range_level*vdd}
 Rrange range_source range_hi 500
-Vbias_en0 bias_en0_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vbias_en0 bias_en0_source 0 {start_level*vdd}
 Rbias_en0 bias_en0_source bias_en0 500
-Vdrive_en0 drive_en0_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
+Vdrive_en0 drive_en0_source 0 {start_level*vdd}
 Rdrive_en0 drive_en0_source drive_en0 500
-Vbias_en1 bias_en1_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vbias_en1 bias_en1_source 0 {start_level*vdd}
 Rbias_en1 bias_en1_source bias_en1 500
-Vdrive_en1 drive_en1_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
+Vdrive_en1 drive_en1_source 0 {start_level*vdd}
 Rdrive_en1 drive_en1_source drive_en1 500
-Vbias_en2 bias_en2_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vbias_en2 bias_en2_source 0 {start_level*vdd}
 Rbias_en2 bias_en2_source bias_en2 500
-Vdrive_en2 drive_en2_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
+Vdrive_en2 drive_en2_source 0 {start_level*vdd}
 Rdrive_en2 drive_en2_source drive_en2 500
-Vbias_en3 bias_en3_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vbias_en3 bias_en3_source 0 {start_level*vdd}
 Rbias_en3 bias_en3_source bias_en3 500
-Vdrive_en3 drive_en3_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
+Vdrive_en3 drive_en3_source 0 {start_level*vdd}
 Rdrive_en3 drive_en3_source drive_en3 500
-Vbias_en4 bias_en4_source 0 PULSE({start_level*vdd} {vdd} 55n 100p 100p 1 2)
+Vbias_en4 bias_en4_source 0 {start_level*vdd}
 Rbias_en4 bias_en4_source bias_en4 500
-Vdrive_en4 drive_en4_source 0 PULSE({start_level*vdd} {vdd} {55n+tick} 100p 100p 1 2)
+Vdrive_en4 drive_en4_source 0 {start_level*vdd}
 Rdrive_en4 drive_en4_source drive_en4 500
-Vbias_en5 bias_en5_source 0 PWL(0 0 135n 0 135.1n {vdd})
+Vbias_en5 bias_en5_source 0 0
 Rbias_en5 bias_en5_source bias_en5 500
-Vdrive_en5 drive_en5_source 0 PWL(0 0 {135n+tick} 0 {135.1n+tick} {vdd})
+Vdrive_en5 drive_en5_source 0 0
 Rdrive_en5 drive_en5_source drive_en5 500
 
 Xmirror ibias range_hi active drive_p drive_n vbias ibias_pre vdd 0 mirror_bias
@@ -78,20 +77,22 @@ Rload_n load_n 0 50
 let step = 1/(836.5e6*60)
 let samples = 60
 let t_active = 5.05e-9
-let t_codes = 55e-9
-let t_event = 135.05e-9
+let t_end = 55e-9
 
+* The record ends at 55 ns, where the sequencer's codes would start, which leaves 25 ns
+* of settled record after the specification's 25 ns. The vbias dip on a segment enable
+* is the start bench's figure.
 foreach level 1 0
   echo "mirror bias bench: range_hi = $level, active rising at 5 ns"
   alterparam range_level = $level
   alterparam start_level = 0
   reset
   save v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
-  tran $&step 215n
+  tran $&step $&t_end
   linearize v(vbias) @n.xmirror.xmreplica.nsg13_hv_nmos[ids] @n.xmpre.nsg13_lv_nmos[ids]
 
   * start from failure markers
-  foreach name final replica pre settle dip recover
+  foreach name final replica pre settle
     let $name = -999
   end
 
@@ -104,24 +105,18 @@ foreach level 1 0
   let index = vector(length(mean))
   let end = length(mean) - 1
 
-  * settling from active, before the codes start
+  * settling from active to the last whole period
   * The replica current is checked too, since vbias can settle while the loop still moves.
   let replica_mean = (replica_sum[samples,last] - replica_sum[0,last-samples])/(samples*step)
-  let j_codes = floor(t_codes/step + 0.5) - samples - 1
-  let settled = mean[j_codes]
-  let replica_settled = replica_mean[j_codes]
-  let outside = (abs(mean - settled) gt 0.005*settled) + (abs(replica_mean - replica_settled) gt 0.005*replica_settled)
-  let outside = (outside gt 0)*(index lt j_codes)
-  let settle = (vecmax(outside*index) + samples + 1)*step - t_active
-
-  * dip and recovery on enabling segment 5
-  let j_event = floor(t_event/step + 0.5) - samples
-  let before = mean[j_event - 1]
-  let dip = before - vecmin(mean[j_event,end])
+  let j_end = floor(t_end/step + 0.5) - samples - 1
+  if j_end le end
+    let settled = mean[j_end]
+    let replica_settled = replica_mean[j_end]
+    let outside = (abs(mean - settled) gt 0.005*settled) + (abs(replica_mean - replica_settled) gt 0.005*replica_settled)
+    let outside = (outside gt 0)*(index lt j_end)
+    let settle = (vecmax(outside*index) + samples + 1)*step - t_active
+  end
   let final = mean[end]
-  let outside = (abs(mean - final) gt 0.01*final)*(index ge j_event)
-  let recover = (vecmax(outside*index) + samples + 1)*step - t_event
-  let recover = recover*(recover gt 0)
 
   * replica and preamplifier currents over the last ten periods
   let replica = (replica_sum[last] - replica_sum[last-10*samples])/(10*samples*step)
@@ -131,8 +126,6 @@ foreach level 1 0
   set replica_$level = "$&replica"
   set pre_$level = "$&pre"
   set settle_$level = "$&settle"
-  set dip_$level = "$&dip"
-  set recover_$level = "$&recover"
   destroy all
 end
 
@@ -167,8 +160,6 @@ foreach level 1 0
   set crossover_$level = "$&crossover"
   alterparam force_on = 0
   destroy all
-
-  destroy all
 end
 
 * report what was measured, the worse range for the shared figures
@@ -178,11 +169,8 @@ let replica_ma_hi = 1e3*$replica_1
 let replica_ma_lo = 1e3*$replica_0
 let ibias_pre_ua = 1e6*$pre_1
 let settle_ns = 1e9*(($settle_1 ge $settle_0)*$settle_1 + ($settle_0 gt $settle_1)*$settle_0)
-let dip_mv = 1e3*(($dip_1 ge $dip_0)*$dip_1 + ($dip_0 gt $dip_1)*$dip_0)
-let recover_ns = 1e9*(($recover_1 ge $recover_0)*$recover_1 + ($recover_0 gt $recover_1)*$recover_0)
 let missing = ($vbias_1 eq -999) + ($vbias_0 eq -999) + ($replica_1 eq -999) + ($replica_0 eq -999)
 let missing = missing + ($pre_1 eq -999) + ($settle_1 eq -999) + ($settle_0 eq -999)
-let missing = missing + ($dip_1 eq -999) + ($dip_0 eq -999) + ($recover_1 eq -999) + ($recover_0 eq -999)
 let missing = missing + ($margin_1 eq -999) + ($margin_0 eq -999)
 let phase_margin_deg = ($margin_1 le $margin_0)*$margin_1 + ($margin_0 lt $margin_1)*$margin_0
 let crossover_mhz = 1e-6*(($crossover_1 le $crossover_0)*$crossover_1 + ($crossover_0 lt $crossover_1)*$crossover_0)
@@ -195,8 +183,6 @@ else
   echo "replica_ma_lo = $&replica_ma_lo"
   echo "ibias_pre_ua = $&ibias_pre_ua"
   echo "settle_ns = $&settle_ns"
-  echo "dip_mv = $&dip_mv"
-  echo "recover_ns = $&recover_ns"
   echo "buffer_crossover_mhz = $&crossover_mhz"
   echo "buffer_phase_margin_deg = $&phase_margin_deg"
 end

@@ -131,7 +131,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - serious
      - With bias_en one tick ahead of the drive, as the sequencer drives it, enabling segment 5 dipped vbias 63 mV at slow_hot in the first cut, and 88 to 100 mV with the whole revised output stage on vbias.
      - Slower bias feed on the two largest segments and a vbias buffer with a reservoir, an input stage with headroom at the low range's bias, and a faster tail.
-     - row vbias_dip, ``benches/mirror_bias.sp`` in the sequencer's order
+     - row vbias_dip, ``benches/start.sp`` in the sequencer's order
    * - C4
      - serious
      - The whole-circuit benches applied the code at the instant the carrier started, so vbias slewed by up to 0.4 V during the measurement, and one crossing took about 35 ns to settle.
