@@ -6,8 +6,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# signoff writes run.log.cmd when a run starts, and every file of the run folder before it ends
-STARTED = "run.log.cmd"
+# signoff writes run.log.cmd (a deck) or command.log.cmd (a command bench) when a run starts,
+# and every file of the run folder before it ends
+STARTED = ("run.log.cmd", "command.log.cmd")
 
 
 class LedgerError(Exception):
@@ -16,13 +17,13 @@ class LedgerError(Exception):
 
 def run_folders(top):
     """Every folder under top where signoff started a run: its own runs, not those of a command bench's children."""
-    found = sorted(path.parent for path in top.rglob(STARTED))
+    found = sorted({path.parent for name in STARTED for path in top.rglob(name)})
     return [folder for folder in found if not any(other != folder and folder.is_relative_to(other) for other in found)]
 
 
 def seconds(folder):
     """Time from the run's start to the last file written in its folder, which is its CPU time on one thread."""
-    start = (folder / STARTED).stat().st_mtime
+    start = min((folder / name).stat().st_mtime for name in STARTED if (folder / name).is_file())
     end = max(path.stat().st_mtime for path in folder.rglob("*") if path.is_file())
     if end < start:
         raise LedgerError(f"{folder}: a file is older than the run's start")

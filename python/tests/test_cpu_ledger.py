@@ -9,11 +9,11 @@ cpu_ledger = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(cpu_ledger)
 
 
-def run(folder, start, files):
+def run(folder, start, files, started="run.log.cmd"):
     """A run folder started at start, with each file written at its own time."""
     folder.mkdir(parents=True)
-    (folder / "run.log.cmd").write_text("ngspice -b run.sp\n")
-    os.utime(folder / "run.log.cmd", (start, start))
+    (folder / started).write_text("ngspice -b run.sp\n")
+    os.utime(folder / started, (start, start))
     for name, moment in files.items():
         path = folder / name
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -25,8 +25,9 @@ def test_runs_add_up_by_bench_and_fault(tmp_path):
     print("checking a ledger of known run times")
     run(tmp_path / "kensa/spec/full/typical_range_hi_1.0", 1000, {"run.log": 1060, "post.log": 1062})
     run(tmp_path / "kensa/spec/full/fast_cold_range_hi_1.0", 2000, {"run.log": 2120})
-    run(tmp_path / "kensa/spec/model/typical", 3000, {"whole/run.log": 3300, "command.log": 3600})
-    run(tmp_path / "kensa/faults/segment3/spec/model/typical", 5000, {"command.log": 5240})
+    run(tmp_path / "kensa/spec/model/typical", 3000, {"whole/run.sp": 3001, "whole/run.log": 3300, "command.log": 3600},
+        started="command.log.cmd")
+    run(tmp_path / "kensa/faults/segment3/spec/model/typical", 5000, {"command.log": 5240}, started="command.log.cmd")
     lines = cpu_ledger.ledger(tmp_path)
     assert lines["kensa", "full"] == (2, pytest.approx(182.0))
     assert lines["kensa", "model"] == (1, pytest.approx(600.0))
