@@ -33,8 +33,6 @@ vcode4 code4 0 {vdd*bit4}
 vcode5 code5 0 {vdd*bit5}
 
 * Preamplifier from the carrier port into the coil and buffer chain, with the top level's pin loads
-vport1 rf_in_p 0 dc 0 ac 1 portnum 1 z0 50
-vport2 rf_in_n 0 dc 0 ac 1 portnum 2 z0 50
 ipre vdd ibias_pre_bench 100u
 xpre rf_in_p rf_in_n coil_p coil_n ibias_pre_bench active vdd 0 preamp
 xcoil coil_p coil_n preamp_coil
@@ -49,8 +47,6 @@ cw_buffer_p buffer_p 0 45f
 cw_buffer_n buffer_n 0 45f
 cblock3 coil_p port3 10n
 cblock4 coil_n port4 10n
-vport3 port3 0 dc 0 ac 1 portnum 3 z0 50
-vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
 
 * Bias and output stage, driver inputs held low, bias_en tied to the code
 xbias ibias range_hi active carrier_p carrier_n vbias ibias_pre vdd 0 mirror_bias
@@ -67,12 +63,8 @@ rload_n load_n 0 50
 * The drain ports sit behind DC blocks beside the network, because the balun passes no common mode to the load.
 cblock5 drive_port_p port5 10n
 cblock6 drive_port_n port6 10n
-vport5 port5 0 dc 0 ac 1 portnum 5 z0 50
-vport6 port6 0 dc 0 ac 1 portnum 6 z0 50
 cblock7 out_p port7 10n
 cblock8 out_n port8 10n
-vport7 port7 0 dc 0 ac 1 portnum 7 z0 50
-vport8 port8 0 dc 0 ac 1 portnum 8 z0 50
 rtie_p0 xstage.drive_p0 drive_port_p {on0 > 0.5 ? 1m : 1T}
 rtie_p1 xstage.drive_p1 drive_port_p {on1 > 0.5 ? 1m : 1T}
 rtie_p2 xstage.drive_p2 drive_port_p {on2 > 0.5 ? 1m : 1T}
@@ -86,12 +78,40 @@ rtie_n3 xstage.drive_n3 drive_port_n {on3 > 0.5 ? 1m : 1T}
 rtie_n4 xstage.drive_n4 drive_port_n {on4 > 0.5 ? 1m : 1T}
 rtie_n5 xstage.drive_n5 drive_port_n {on5 > 0.5 ? 1m : 1T}
 
+* Ports, one four-port at a time
+* ngspice's sp analysis took about 13 times longer with all eight ports in one run than with
+* each four-port in a run of its own. The two four-ports share no node but the supplies and
+* ground, so the ports of the other four-port are plain 0 V sources while one is measured.
+.param part=1
+.if (part == 1)
+vport1 rf_in_p 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_in_n 0 dc 0 ac 1 portnum 2 z0 50
+vport3 port3 0 dc 0 ac 1 portnum 3 z0 50
+vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
+vport5 port5 0 dc 0
+vport6 port6 0 dc 0
+vport7 port7 0 dc 0
+vport8 port8 0 dc 0
+.else
+vport1 rf_in_p 0 dc 0
+vport2 rf_in_n 0 dc 0
+vport3 port3 0 dc 0
+vport4 port4 0 dc 0
+vport5 port5 0 dc 0 ac 1 portnum 1 z0 50
+vport6 port6 0 dc 0 ac 1 portnum 2 z0 50
+vport7 port7 0 dc 0 ac 1 portnum 3 z0 50
+vport8 port8 0 dc 0 ac 1 portnum 4 z0 50
+.endif
+
 .control
 echo stability_cm: S-parameters from 0.1 to 3 GHz
 set wr_singlescale
 set wr_vecnames
 sp lin 146 0.1G 3G
 wrdata preamp_sp.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-wrdata output_sp.dat S_5_5 S_5_6 S_5_7 S_5_8 S_6_5 S_6_6 S_6_7 S_6_8 S_7_5 S_7_6 S_7_7 S_7_8 S_8_5 S_8_6 S_8_7 S_8_8
+alterparam part=2
+reset
+sp lin 146 0.1G 3G
+wrdata output_sp.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
 .endc
 .end

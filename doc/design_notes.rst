@@ -283,3 +283,6 @@ Code 31 below code 30 during the ramp up
 Merge of 32 fingers read the low range high
    Devices of 32 fingers still carried more current per finger than the drawn fingers, because the kit's hv card scales the body resistance with the finger count over the width. In the low range, where the bias sits near threshold, code 63 read 2.559 dBm at fast_cold against 2.099 dBm on Magic's 846 unmerged fingers, and 0.20 dB high at typical, with segments 3 to 5 5.7 to 5.9% high a unit. Each group of parallel fingers is now joined as m copies of one drawn finger, which costs nothing more to simulate. Against the unmerged netlist every segment's per-unit current agrees within 0.1% and delivered power within 0.006 dB in both ranges at typical and fast_cold (full bench, code 63, ``runs/merge/``). ``python/kensa/merge.py`` also writes the full bench's segment probes from the groups it joins, and refuses a segment whose finger count is not four a unit.
 
+Stability benches slowed by eight ports in one analysis
+   ngspice's sp analysis of the stability benches took 18.6 s with the preamplifier's and the output stage's four ports in one run of eight, and 1.4 s for either four-port alone, though the circuit was the same. The two four-ports share no node but the supplies and ground, so each bench now measures one four-port at a time, with the other's ports left as plain 0 V sources. K, abs(delta) and the common-mode figures are the same to the printed digits (typical, code 42, low range), and a setting of both benches takes 10.6 s against 45.7 s.
+
