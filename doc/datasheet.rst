@@ -237,9 +237,27 @@ Real-number model
      - CURRENT_COMPRESSION
      - Fall of the DC current with the knee's compression
 
-The segment gains are fitted from six codes, which magnifies small errors, so the spread of the units is measured instead: the full bench probes each segment's drain current at code 63, and the row segment_gain_spread holds the largest over the smallest per-unit fundamental current at 1.15. Earlier fits gave segment 5 up to 1.9 times segment 0's gain in the low range. Most of that came from merging the extraction into devices of 128 fingers, whose body the kit's models treat as one unit's, and the rest from the small segments' heavier gate wiring and shorter bias feed, all three since removed (see the design notes).
+The spread of the units is also measured directly: the full bench probes each segment's drain current at code 63, and the row segment_gain_spread holds the largest over the smallest per-unit fundamental current at 1.15. Earlier fits gave segment 5 up to 1.9 times segment 0's gain in the low range. Most of that came from merging the extraction into devices of 128 fingers, whose body the kit's models treat as one unit's, some from the small segments' heavier gate wiring and shorter bias feed, all since removed (see the design notes), and the rest from a fit that solved the gains from codes that mixed many segments.
 
-The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network, driven from 60 ps edges through inverters sized as the buffer chain's last stage, gate bias at that vbias through 1 kohm) at codes 1, 3, 12, 24, 48 and 56 in both ranges give the rest. The low range lies 8 dB or more below the knee, so its six runs are solved as linear for the six segment gains and A_lo. The high range's runs at codes 1 to 24 give A_hi and p_hi, and its runs at 48 and 56 give the knee. The current parameters are a least-squares fit to the twelve runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of the sign-off run of commit 5d2e888.
+The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner, one simulation at a time. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network, driven from 60 ps edges through inverters sized as the buffer chain's last stage, gate bias at that vbias through 10 ohm) give the rest, each range from its own codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Codes
+     - Periods
+     - Parameters
+   * - low
+     - 1, 2, 4, 9, 16, 33
+     - 40
+     - g_1 to g_5 and A_lo
+   * - high
+     - 1, 12, 48, 56
+     - 24
+     - A_hi (code 1), p_hi (code 12), S and n (codes 48 and 56)
+
+Each low-range code holds one segment alone, or segment 3 or 5 beside segment 0, so an error in one run moves a segment gain by about 1.1 times as much (the bench prints model_gain_condition, the condition number of that solve in relative terms, about 1.17). The knee, shared by both ranges, comes from the high range's runs near full power, and the bench prints model_knee_sensitivity_db, the largest change of the model's code 63 in the high range for a 0.05 dB error in any one run (about 0.11 dB). A last fit of all ten power parameters to the ten runs matches every run. The current parameters are a least-squares fit to the ten runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of a model bench run on commit 3c3f665, outside CI.
 
 The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit d7a5aed, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
 

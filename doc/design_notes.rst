@@ -286,3 +286,12 @@ Merge of 32 fingers read the low range high
 Stability benches slowed by eight ports in one analysis
    ngspice's sp analysis of the stability benches took 18.6 s with the preamplifier's and the output stage's four ports in one run of eight, and 1.4 s for either four-port alone, though the circuit was the same. The two four-ports share no node but the supplies and ground, so each bench now measures one four-port at a time, with the other's ports left as plain 0 V sources. K, abs(delta) and the common-mode figures are the same to the printed digits (typical, code 42, low range), and a setting of both benches takes 10.6 s against 45.7 s.
 
+
+Model's segment gains solved from codes that mix segments
+   The low range's six segment gains were solved exactly from the block runs at codes 1, 3, 12, 24, 48 and 56, whose solve has a condition number of 59 (23 in relative terms), so 0.1 dB of error in one run moved segment 2's gain 21%. At typical the gains came out as 1.04, 1.28, 1.00, 1.11 and 1.03 (segments 1 to 5), and the model fell at 5 steps, while the block runs at every code rise at every step (model bench at typical on commit 7d7c248). Each range now has its own codes. The low range takes 1, 2, 4, 9, 16 and 33, each one segment alone or segment 3 or 5 beside segment 0, whose solve amplifies a run's error by 1.11 at most (condition number 1.17 in relative terms). Before the array was joined with m, the gains at typical came out as 1.022, 1.061, 1.100, 1.079 and 1.063, and the model fitted to them agreed within 0.2 dB with block runs at all 126 settings of both ranges (design runs at typical, before the calibration's gate bias was changed as the next entry says). With the array joined with m they are 1.021, 1.054, 1.063, 1.042 and 1.028, the model rises at every step at typical, slow_hot and fast_cold, and it agrees with the whole circuit within 0.10, 0.24, 0.29 and 0.11 dB at typical, slow_hot, slow_cold and fast_cold (model bench on commit 3c3f665, outside CI). The high range takes its unit amplitude from code 1, its power of the segment gain from code 12 and the knee from 48 and 56, four runs instead of six. Taking the power from code 2, 4 or 33 instead put the high range's code 8 0.06 to 0.5 dB off the same block runs. The knee still comes from the top two codes. Taken from the low range's codes up to 33, it put the high range's code 63 0.8 to 1.1 dB above the block runs at typical and slow_cold. From 48 and 56 a 0.05 dB error in one run moves that code by 0.11 dB at most, which the bench prints as model_knee_sensitivity_db. A last fit of all ten power parameters to the ten runs then matches every run exactly, with the knee's small share of the low range included. These runs simulated the drawn array from its extraction.
+
+Calibration's gate bias recovered through 1 kohm
+   The output-stage calibration fed vbias through 1 kohm onto 10 pF, so vbias took 10 ns to recover from the enable charge. At slow_cold the low range read 0.05 dB low at code 9 and 0.42 dB low at code 63 (1.19 against 1.61 dBm) after 40 carrier periods, though the supply current passed the settledness check, and the block runs fell 0.16 dB at the 31-to-32 step. The resistor is now 10 ohm, and the settled gate bias is the same. The gates then settle with their own bias feed, about 7 ns, toward a mean that the feed's transmission gate lifts about 40 mV above vbias at slow_cold in the low range. The high range's runs come within 0.01 dB by 24 periods at every corner, and the low range's within 0.03 dB by 40 periods at slow_cold, so the bench runs them for 24 and 40 periods. The mirror-bias run keeps its 45 ns, because at slow_cold vbias still moves 0.18 mV in the low range between 40 and 45 ns, about 0.04 dB there.
+
+Segment 5 weak in the low range at slow_cold
+   At slow_cold the low range falls at the 31-to-32 step: the whole circuit reads -4.038 dBm at code 31 and -4.100 dBm at code 32 (full bench started settled), and settled 60-period block runs -4.261 and -4.310 dBm, so the model calibrated there falls 0.21 dB at that step (mono_falls 1). The feed's transmission gate in ``segment_driver`` rectifies the carrier ripple that reaches it through the feed resistor and lifts each gate's mean above vbias. Segment 5 has the longer feed (spread 5), which passes less ripple, so its gates sit at +36.4 mV against +39.6 to +40.2 mV for segments 0 to 4. Near threshold that leaves segment 5 about 4.5% weaker a unit than the mean of the others, which is more than the step's margin. With spread 3 on segment 5 the same block runs step up 0.31 dB. Spread 5 was chosen so that the vbias buffer follows segment 5's enable charge, so the fix is not yet made: either segment 5 takes spread 3 and the start bench's rows are rerun, or the feed stops rectifying (a pass gate that conducts well at 0.48 V at slow_cold), which also bears on the open start_dip row. These runs simulated the drawn array from its extraction, joined with m.

@@ -40,8 +40,8 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
    * - R6
      - serious
      - A model calibrated at single-segment codes agrees at the compared codes while being 4.5 dB low at code 31.
-     - Calibrate from block runs at codes 1, 3, 12, 24, 48 and 56, never at the compared codes.
-     - ``model`` bench at every corner (its fit refuses a compared code, tested in ``python/tests/test_model.py``), and the planted fault ``tests/faults/segment3_driver_weight4.patch``, which the row model_monotonic catches
+     - Never calibrate at the compared codes 8, 32 and 63, so that code 63, which sums every segment, tests the model's sum. The first calibration codes (1, 3, 12, 24, 48 and 56) made an ill-conditioned solve, so each range now has its own: 1, 2, 4, 9, 16 and 33 in the low range, and 1, 12, 48 and 56 in the high range.
+     - ``model`` bench at every corner (its fit refuses a compared code, tested in ``python/tests/test_model.py``), and the planted fault ``tests/faults/segment3_driver_weight4.patch``, which the row model_monotonic_typical catches
    * - R7
      - serious
      - At the 31 to 32 step, segment 5's gates start from ground when its drive starts.

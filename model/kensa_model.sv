@@ -1,35 +1,35 @@
 // KENSA real-number model
 
-// The defaults are the model bench's fit at typical in the clean-clone CI run of commit 5d2e888.
+// The defaults are the model bench's fit at typical in a design run on commit 3c3f665, outside CI.
 // The model bench sets every parameter from its own corner's block runs.
 module kensa_model #(
     // Segment gain, the low-range fundamental of one unit of segment k over one of segment 0
     parameter real SEGMENT_GAIN_0 = 1.0,
-    parameter real SEGMENT_GAIN_1 = 1.152,
-    parameter real SEGMENT_GAIN_2 = 1.405,
-    parameter real SEGMENT_GAIN_3 = 1.213,
-    parameter real SEGMENT_GAIN_4 = 1.438,
-    parameter real SEGMENT_GAIN_5 = 1.545,
+    parameter real SEGMENT_GAIN_1 = 1.021,
+    parameter real SEGMENT_GAIN_2 = 1.054,
+    parameter real SEGMENT_GAIN_3 = 1.063,
+    parameter real SEGMENT_GAIN_4 = 1.042,
+    parameter real SEGMENT_GAIN_5 = 1.028,
 
     // Range bias, delivered amplitude (sqrt mW) and output-stage DC current (mA) of one unit of segment 0
-    parameter real UNIT_AMPLITUDE_LO = 0.01836,
-    parameter real UNIT_AMPLITUDE_HI = 0.0968,
-    parameter real UNIT_CURRENT_LO   = 0.1536,
-    parameter real UNIT_CURRENT_HI   = 0.8646,
+    parameter real UNIT_AMPLITUDE_LO = 0.01977,
+    parameter real UNIT_AMPLITUDE_HI = 0.1007,
+    parameter real UNIT_CURRENT_LO   = 0.1683,
+    parameter real UNIT_CURRENT_HI   = 0.9101,
 
     // Each range's sensitivity to the segment gain, as its power
     // The low range defines the gains, so its amplitude power is 1 by construction.
     parameter real AMPLITUDE_POWER_LO = 1.0,
-    parameter real AMPLITUDE_POWER_HI = 0.2895,
-    parameter real CURRENT_POWER_LO   = 1.151,
-    parameter real CURRENT_POWER_HI   = 0.4023,
+    parameter real AMPLITUDE_POWER_HI = 0.2438,
+    parameter real CURRENT_POWER_LO   = 1.241,
+    parameter real CURRENT_POWER_HI   = 0.4158,
 
     // Knee compression, saturated amplitude (sqrt mW) and the sharpness of the knee
-    parameter real SATURATED_AMPLITUDE = 6.815,
-    parameter real KNEE_SHARPNESS      = 1.637,
+    parameter real SATURATED_AMPLITUDE = 6.978,
+    parameter real KNEE_SHARPNESS      = 1.523,
 
     // Fall of the DC current with compression, as a power of the amplitude's compression
-    parameter real CURRENT_COMPRESSION = 0.8991,
+    parameter real CURRENT_COMPRESSION = 0.7838,
 
     parameter real VPA = 1.5,
     parameter real FLOOR_DBM = -100.0

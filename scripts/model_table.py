@@ -11,7 +11,7 @@ CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 SHOWN = ["segment_gain_1", "segment_gain_2", "segment_gain_3", "segment_gain_4", "segment_gain_5",
          "unit_amplitude_lo", "unit_amplitude_hi", "amplitude_power_hi", "saturated_amplitude", "knee_sharpness",
          "unit_current_lo", "unit_current_hi", "current_power_lo", "current_power_hi", "current_compression",
-         "power_fit_rms_db", "current_fit_rms_pct", "vbias_range0_v", "vbias_range1_v",
+         "power_fit_rms_db", "current_fit_rms_pct", "gain_condition", "knee_sensitivity_db", "vbias_range0_v", "vbias_range1_v",
          "mono_falls", "overlap_db", "agree_db"]
 FIGURE = re.compile(r"^(?:model_)?([a-z0-9_]+) = (\S+)$")
 

@@ -66,7 +66,7 @@ Figures from the sign-off run of commit d7a5aed (`.ci/run` in a clean clone with
 
 Every binding row is met at every locked corner except backoff_dc_ratio, which stands in `signoff/pending` with its figure after three recorded attempts (`runs/backoff/`). pout, drain_efficiency, stability_k and stability_delta are met on the extracted array, the least delivered power being 13.55 dBm at slow_hot. The model agrees with the whole circuit within 0.44 dB at every corner, and the sequencer routes with no violation and 20.15 ns of setup and 0.115 ns of hold slack at the slow and fast corners with a 5% derate. The stretch row of 14 dBm at typical is met (14.84 dBm), and the stretch span of 50 dB at typical is missed by 0.5 dB (49.51 dB). The drawn array takes 37,407 um2 (159 by 235 um) and passes DRC, LVS and the array_step row (`signoff/output_array.toml`, SIGNOFF PASS in the same run). At the crossings of `signoff/crossings.toml` delivered power is at least 13.16 dBm and the drain peak at most 3.04 V, SIGNOFF PASS in the same run. Every planted fault was caught in that run. The vbias buffer's offset (19.09 mV against 20 mV) and the vbias settling at slow_cold (24.22 ns against 25 ns) are met with little margin. The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open (0.94 to 0.95) instead. The layout was not checked for antenna rules or metal current density. The recorded ramp run (`runs/ramp/`) shows no power dip above 0.32 dB, but a short overshoot of 3.3 to 5.3 dB at each step that starts a large segment, which is not fixed.
 
-One whole-circuit transient (the full bench at typical, 140 ns from active rising) takes about 52 to 60 s of CPU on one thread with the extracted array, over the plan's 45 s, because the record waits two 26 MHz ticks before the code and 50 ns after it. The model bench adds six such runs and fourteen block runs at each corner. The whole CI run took 1481 s of wall time on 8 cores. A second clean-clone run on commit 7d87f06, which changed only documents, the layout plot script, the test-case generators (with byte-identical cases) and a make target after d7a5aed, gave the same figures in 1520 s.
+One whole-circuit transient (the full bench at typical, 140 ns from active rising) takes about 52 to 60 s of CPU on one thread with the extracted array, over the plan's 45 s, because the record waits two 26 MHz ticks before the code and 50 ns after it. The model bench adds six such runs, started settled, and twelve block runs at each corner (two mirror-bias runs and ten output-stage runs), one at a time. The whole CI run took 1481 s of wall time on 8 cores. A second clean-clone run on commit 7d87f06, which changed only documents, the layout plot script, the test-case generators (with byte-identical cases) and a make target after d7a5aed, gave the same figures in 1520 s.
 
 ## Commands
 
@@ -95,7 +95,7 @@ Each planted fault is a patch that `signoff` applies to a copy of the tree, and 
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/segment5_same_phase.patch` | Segment 5 of side n fed from side p's carrier | main_typical |
-| `tests/faults/segment3_driver_weight4.patch` | Segment 3's drivers at weight 4, copied from segment 2 | model_monotonic |
+| `tests/faults/segment3_driver_weight4.patch` | Segment 3's drivers at weight 4, copied from segment 2 | model_monotonic_typical |
 | `tests/faults/bias_en_present_only.patch` | The sequencer's bias_en from the present code only | sequencer_bench |
 | `tests/faults/park_switch_swapped.patch` | The park switch's gates wired to en and en_b the wrong way round | park_start_error |
 | `tests/faults/switches_on_side_p.patch` | Every gate-to-ground switch run to side p's gate bus | LVS of `signoff/output_array.toml` |
