@@ -286,3 +286,6 @@ Merge of 32 fingers read the low range high
 Stability benches slowed by eight ports in one analysis
    ngspice's sp analysis of the stability benches took 18.6 s with the preamplifier's and the output stage's four ports in one run of eight, and 1.4 s for either four-port alone, though the circuit was the same. The two four-ports share no node but the supplies and ground, so each bench now measures one four-port at a time, with the other's ports left as plain 0 V sources. K, abs(delta) and the common-mode figures are the same to the printed digits (typical, code 42, low range), and a setting of both benches takes 10.6 s against 45.7 s.
 
+Second-harmonic samples run from active rising
+   The ten mismatch samples of the second harmonic ran the full bench in the product's order, 150 ns from active rising, although the row judges only the settled window. They now start settled (steady = 1), which ends the record 82 ns after the start and halves each sample's CPU (99 s against 198 s for three runs, typical, high range). On the first two samples the figure moved from -51.95 to -50.93 dBc and from -44.73 to -44.86 dBc, and delivered power by 0.003 dB (full bench, extracted array). The rows that judge the whole record, drain_peak and drain_peak_kit, keep the product's order.
+
