@@ -289,3 +289,12 @@ Stability benches slowed by eight ports in one analysis
 Second-harmonic samples run from active rising
    The ten mismatch samples of the second harmonic ran the full bench in the product's order, 150 ns from active rising, although the row judges only the settled window. They now start settled (steady = 1), which ends the record 82 ns after the start and halves each sample's CPU (99 s against 198 s for three runs, typical, high range). On the first two samples the figure moved from -51.95 to -50.93 dBc and from -44.73 to -44.86 dBc, and delivered power by 0.003 dB (full bench, extracted array). The rows that judge the whole record, drain_peak and drain_peak_kit, keep the product's order.
 
+Runs that spent their first ticks waiting for the bias
+   The span, step and backoff benches and the model's whole-circuit runs started from active rising and waited two 26 MHz ticks (one in the step bench) before the code, which none of their rows judge. They now start settled (steady = 1, every pin at its final level from the operating point) and end once delivered power is within 0.005 dB of its final value: 70 ns in the high range and 100 ns in the low range (60 and 90 ns in the step bench). Against the product's order the span moved by at most 0.008 dB and took 63 to 83 s against 117 to 179 s a corner (span bench, extracted array). At slow_hot and slow_cold the product-order record of the low range ends 0.03 and 0.05 dB short of its settled power, because 60 ns after the code step is not enough there, although the settledness check (1% of DC current) passes. The step bench showed the same thing: at slow_cold in the low range the 31 to 32 step read -0.006 dB in the product's order, 0.095 dB with 150 ns of settling and 0.097 dB from a settled start.
+
+Backoff search stepping away from 0 dBm
+   The backoff search stepped up whenever its guess landed on a code already run, even with the target below, and its first guesses assumed 20 dB a decade down from code 63, which sits at the knee. The next code now always lies between the codes that bracket 0 dBm, the high range starts at code 10 and the low range at 4.8 times the high range's code at 0 dBm. It takes 4 runs at typical (7 before) and 5 at slow_hot (6 before).
+
+vbias_settle missed at slow_hot
+   With the replica pair and the parked drivers, vbias settled in 25.37 ns at slow_hot in the low range, where the loop gain is lowest, because C6 still charged through R2 with a zero slower than the replica gates' bias pole. At slow_cold the feed's transmission gate is weak, the gate mean builds up 42 mV above rbias slowly, and a faster zero overshot (25.6 ns with R2 at 2.0 kohm). C1 is now 0.3 pF and R2 an rhigh resistor, whose temperature coefficient gives 2.8 kohm at slow_cold and 2.1 kohm at slow_hot, so vbias settles in 11.7 to 20.8 ns over the corners (18.3 ns at slow_hot, mirror_bias bench). The choice is narrow: R2 7% lower gave 23.0 ns at slow_hot, and 7% higher 24.2 ns at slow_cold. The mirror-bias bench now ends at 55 ns, where the settle window ends, and takes 59 to 90 s a corner instead of 197 to 245 s; the dip on enabling segment 5 is judged by the start bench.
+
