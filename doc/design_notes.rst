@@ -286,6 +286,17 @@ Merge of 32 fingers read the low range high
 Stability benches slowed by eight ports in one analysis
    ngspice's sp analysis of the stability benches took 18.6 s with the preamplifier's and the output stage's four ports in one run of eight, and 1.4 s for either four-port alone, though the circuit was the same. The two four-ports share no node but the supplies and ground, so each bench now measures one four-port at a time, with the other's ports left as plain 0 V sources. K, abs(delta) and the common-mode figures are the same to the printed digits (typical, code 42, low range), and a setting of both benches takes 10.6 s against 45.7 s.
 
+Second-harmonic samples run from active rising
+   The ten mismatch samples of the second harmonic ran the full bench in the product's order, 150 ns from active rising, although the row judges only the settled window. They now start settled (steady = 1), which ends the record 82 ns after the start and halves each sample's CPU (99 s against 198 s for three runs, typical, high range). On the first two samples the figure moved from -51.95 to -50.93 dBc and from -44.73 to -44.86 dBc, and delivered power by 0.003 dB (full bench, extracted array). The rows that judge the whole record, drain_peak and drain_peak_kit, keep the product's order.
+
+Runs that spent their first ticks waiting for the bias
+   The span, step and backoff benches and the model's whole-circuit runs started from active rising and waited two 26 MHz ticks (one in the step bench) before the code, which none of their rows judge. They now start settled (steady = 1, every pin at its final level from the operating point) and end once delivered power is within 0.005 dB of its final value: 70 ns in the high range and 100 ns in the low range (60 and 90 ns in the step bench). Against the product's order the span moved by at most 0.008 dB and took 63 to 83 s against 117 to 179 s a corner (span bench, extracted array). At slow_hot and slow_cold the product-order record of the low range ends 0.03 and 0.05 dB short of its settled power, because 60 ns after the code step is not enough there, although the settledness check (1% of DC current) passes. The step bench showed the same thing: at slow_cold in the low range the 31 to 32 step read -0.006 dB in the product's order, 0.095 dB with 150 ns of settling and 0.097 dB from a settled start.
+
+Backoff search stepping away from 0 dBm
+   The backoff search stepped up whenever its guess landed on a code already run, even with the target below, and its first guesses assumed 20 dB a decade down from code 63, which sits at the knee. The next code now always lies between the codes that bracket 0 dBm, the high range starts at code 10 and the low range at 4.8 times the high range's code at 0 dBm. It takes 4 runs at typical (7 before) and 5 at slow_hot (6 before).
+
+vbias_settle missed at slow_hot
+   With the replica pair and the parked drivers, vbias settled in 25.37 ns at slow_hot in the low range, where the loop gain is lowest, because C6 still charged through R2 with a zero slower than the replica gates' bias pole. At slow_cold the feed's transmission gate is weak, the gate mean builds up 42 mV above rbias slowly, and a faster zero overshot (25.6 ns with R2 at 2.0 kohm). C1 is now 0.3 pF and R2 an rhigh resistor, whose temperature coefficient gives 2.8 kohm at slow_cold and 2.1 kohm at slow_hot, so vbias settles in 11.7 to 20.8 ns over the corners (18.3 ns at slow_hot, mirror_bias bench). The choice is narrow: R2 7% lower gave 23.0 ns at slow_hot, and 7% higher 24.2 ns at slow_cold. The mirror-bias bench now ends at 55 ns, where the settle window ends, and takes 59 to 90 s a corner instead of 197 to 245 s; the dip on enabling segment 5 is judged by the start bench.
 
 Model's segment gains solved from codes that mix segments
    The low range's six segment gains were solved exactly from the block runs at codes 1, 3, 12, 24, 48 and 56, whose solve has a condition number of 59 (23 in relative terms), so 0.1 dB of error in one run moved segment 2's gain 21%. At typical the gains came out as 1.04, 1.28, 1.00, 1.11 and 1.03 (segments 1 to 5), and the model fell at 5 steps, while the block runs at every code rise at every step (model bench at typical on commit 7d7c248). Each range now has its own codes. The low range takes 1, 2, 4, 9, 16 and 33, each one segment alone or segment 3 or 5 beside segment 0, whose solve amplifies a run's error by 1.11 at most (condition number 1.17 in relative terms). Before the array was joined with m, the gains at typical came out as 1.022, 1.061, 1.100, 1.079 and 1.063, and the model fitted to them agreed within 0.2 dB with block runs at all 126 settings of both ranges (design runs at typical, before the calibration's gate bias was changed as the next entry says). With the array joined with m they are 1.021, 1.054, 1.063, 1.042 and 1.028, the model rises at every step at typical, slow_hot and fast_cold, and it agrees with the whole circuit within 0.10, 0.24, 0.29 and 0.11 dB at typical, slow_hot, slow_cold and fast_cold (model bench on commit 3c3f665, outside CI). The high range takes its unit amplitude from code 1, its power of the segment gain from code 12 and the knee from 48 and 56, four runs instead of six. Taking the power from code 2, 4 or 33 instead put the high range's code 8 0.06 to 0.5 dB off the same block runs. The knee still comes from the top two codes. Taken from the low range's codes up to 33, it put the high range's code 63 0.8 to 1.1 dB above the block runs at typical and slow_cold. From 48 and 56 a 0.05 dB error in one run moves that code by 0.11 dB at most, which the bench prints as model_knee_sensitivity_db. A last fit of all ten power parameters to the ten runs then matches every run exactly, with the knee's small share of the low range included. These runs simulated the drawn array from its extraction.
