@@ -3,7 +3,7 @@ KENSA model calibration: output stage at one code, gate bias from the mirror bia
 .include network.spice
 .param code=1 vbias_set=0.7 periods=40
 .param fc=836.5e6 edge=60p
-.options method=gear reltol=1e-4
+.options method=gear
 
 * code bits
 .param bit0={code-2*floor(code/2)}

@@ -58,7 +58,7 @@ XMunit1 drain1 gate1 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 Rdrain1 vpa drain1 2.4k
 
 Xen32 drive_en32 bias_en32 en32 en_b32 hold32 vdd 0 segment_enable weight=32
-X32 in park en32 en_b32 bias_en32 hold32 vbias drive32 gate32 vdd 0 segment_driver weight=32 spread=5
+X32 in park en32 en_b32 bias_en32 hold32 vbias drive32 gate32 vdd 0 segment_driver weight=32 spread=4
 XMhold32 gate32 hold32 0 0 sg13_lv_nmos w=32u l=0.13u ng=32
 XMunit32_0 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XMunit32_1 drain32 gate32 0 0 sg13_hv_nmos w=20u l=0.45u ng=4
