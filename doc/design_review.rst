@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). The landed design was reviewed a third time (W1 to W12), and the plan for the next step once more (Y1 to Y5). W1 to W7 and Y1 to Y3 are answered below, W8 to W12 and Y5 are not answered yet, and Y4, the CPU ledger, is kept in the README. Every row names the test or run that covers it.
+The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). The landed design was reviewed a third time (W1 to W12), and the plan for the next step once more (Y1 to Y5). W1 to W7 and Y1 to Y3 are answered below, W8 to W12 and Y5 are not answered yet, and Y4, the CPU ledger, is kept in the README. The fourth review (Z1 to Z9) and the review of the next step's plan (X1 to X5) followed. Z5, Z6, Z8, Z9, X3 and X5 are answered below, and Z1 to Z4, Z7, X1, X2 and X4 are not answered yet. Every row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +237,34 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - Order: each of the replica, the park, the gate path, the weights and the drain peak changes what the next one measures.
      - The replica, the park and the gate path were designed side by side and judged together on the merged design, the weights and the drain peak after them, and every row is rerun in the final sign-off run.
      - the sign-off run named in the README
+   * - Z5
+     - serious
+     - The model's low range was solved exactly from codes 1, 3, 12, 24, 48 and 56 (condition number 59), so 0.1 dB in one block run moved a segment gain 21%. The model fell at 1 to 5 code steps at every corner and agreed within 1.73 dB at slow_cold.
+     - Each range is calibrated from its own block runs: the low range from codes 1, 2, 4, 9, 16 and 33 (condition number 1.17 to 1.18, so an error in one run moves a gain by at most 1.12 times as much), the high range from codes 1, 12, 48 and 56, with a joint fit of all ten parameters. The block runs hold vbias through 10 ohm instead of 1 kohm, whose slow recovery read the low range 0.05 to 0.4 dB low at slow_cold. On transistors the low range fell 0.06 dB from code 31 to 32 at slow_cold, so segment 5's bias feed went from spread 5 to 4.
+     - rows model_monotonic, model_overlap and model_agreement at every corner, and model_monotonic_typical with the planted fault ``tests/faults/segment3_driver_weight4.patch``, in the sign-off run named in the README
+   * - Z6
+     - serious
+     - The merge of the extraction into devices of up to 32 fingers read the low range 0.46 dB high at fast_cold and 0.20 dB high at typical, with segments 3 to 5 5.7 to 5.9% high a unit.
+     - Each group of parallel fingers is joined as m copies of one drawn finger, within 0.1% a unit and 0.006 dB of Magic's unmerged netlist in both ranges at typical and fast_cold. ``python/kensa/merge.py`` writes the full bench's segment probes from the groups it joins and refuses a segment whose finger count is not four a unit. A joined segment takes one mismatch draw, which the kit scales to its whole area.
+     - ``runs/merge/``, row segment_gain_spread
+   * - Z8
+     - serious
+     - A clean-clone CI run took 294 CPU-minutes on 8 cores, which a two-core machine could not finish within CI's 120 minutes.
+     - The stability benches measure one four-port at a time (an eight-port sp analysis took 13 times as long), the model runs one simulation at a time on ten output-stage runs at the default tolerance and its planted fault reruns it at typical alone, the span, step and backoff benches and the model's and the second harmonic's whole-circuit runs start settled, the backoff search brackets 0 dBm in 4 to 5 runs, and the mirror-bias bench ends where its settle window ends. No row, corner, sample count, compared code or planted fault was dropped.
+     - CI's CPU time and the ledger by bench in the README
+   * - Z9
+     - minor
+     - The open items and the README's table did not carry the last sign-off run's figures, and several margins moved without a note.
+     - The open items and the README's and datasheet's tables come from the sign-off run named in the README, and ``doc/design_notes.rst`` gives the moved margins with their causes.
+     - the sign-off run named in the README
+   * - X3
+     - serious
+     - Taking the knee from the low range's well-conditioned codes (up to 16 and 33) would let a 0.05 dB error in one block run move the high range's code 63 by up to 3.9 dB.
+     - The knee, which both ranges share, still comes from the high range's codes 48 and 56. The bench prints the knee's sensitivity, the largest move of the high range's code 63 for 0.05 dB in any one block run: 0.105 to 0.108 dB.
+     - ``model`` bench (model_knee_sensitivity_db), ``python/tests/test_model.py``
+   * - X5
+     - serious
+     - What the next steps keep at the least was already near 150 CPU-minutes.
+     - As Z8. The README's ledger gives CPU-minutes by bench and by planted fault from the sign-off run's folders (``scripts/cpu_ledger.py``).
+     - CI's CPU time and the ledger in the README
+
