@@ -237,7 +237,7 @@ Real-number model
      - CURRENT_COMPRESSION
      - Fall of the DC current with the knee's compression
 
-The spread of the units is also measured directly: the full bench probes each segment's drain current at code 63, and the row segment_gain_spread holds the largest over the smallest per-unit fundamental current at 1.15. Earlier fits gave segment 5 up to 1.9 times segment 0's gain in the low range. Most of that came from merging the extraction into devices of 128 fingers, whose body the kit's models treat as one unit's, some from the small segments' heavier gate wiring and shorter bias feed, all since removed (see the design notes), and the rest from a fit that solved the gains from codes that mixed many segments.
+The spread of the units is also measured directly: the full bench probes each segment's drain current at code 63, and the row segment_gain_spread holds the largest over the smallest per-unit fundamental current at 1.15. Earlier fits gave segment 5 up to 1.9 times segment 0's gain in the low range. Most of that came from merging the extraction into devices of 128 fingers, whose body the kit's models treat as one unit's (devices of 32 fingers still read segments 3 to 5 about 6% high a unit in the low range), some from the small segments' heavier gate wiring and shorter bias feed, all since removed (see the design notes), and the rest from a fit that solved the gains from codes that mixed many segments. The whole-circuit benches now simulate the extraction with each group of parallel fingers joined as m copies of one drawn finger, within 0.1% a unit of Magic's unmerged netlist (``runs/merge/``).
 
 The model bench (``python/kensa/model.py``) calibrates the model at each corner from block runs that CI makes at that corner, one simulation at a time. A mirror-bias run in each range (``benches/model_bias.sp``) gives vbias with the carrier running. Output-stage runs (``benches/model_stage.sp``, segment drivers, array, tank and network, driven from 60 ps edges through inverters sized as the buffer chain's last stage, gate bias at that vbias through 10 ohm) give the rest, each range from its own codes:
 
@@ -257,7 +257,7 @@ The model bench (``python/kensa/model.py``) calibrates the model at each corner 
      - 24
      - A_hi (code 1), p_hi (code 12), S and n (codes 48 and 56)
 
-Each low-range code holds one segment alone, or segment 3 or 5 beside segment 0, so an error in one run moves a segment gain by about 1.1 times as much (the bench prints model_gain_condition, the condition number of that solve in relative terms, about 1.17). The knee, shared by both ranges, comes from the high range's runs near full power, and the bench prints model_knee_sensitivity_db, the largest change of the model's code 63 in the high range for a 0.05 dB error in any one run (about 0.11 dB). A last fit of all ten power parameters to the ten runs matches every run. The current parameters are a least-squares fit to the ten runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of a model bench run on commit 3c3f665, outside CI.
+Each low-range code holds one segment alone, or segment 3 or 5 beside segment 0, so an error in one run moves a segment gain by about 1.1 times as much (the bench prints model_gain_condition, the condition number of that solve in relative terms, about 1.17). The knee, shared by both ranges, comes from the high range's runs near full power, and the bench prints model_knee_sensitivity_db, the largest change of the model's code 63 in the high range for a 0.05 dB error in any one run (about 0.11 dB). A last fit of all ten power parameters to the ten runs matches every run. The current parameters are a least-squares fit to the ten runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``, started settled) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of a model bench run on commit 3c3f665, outside CI.
 
 The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit d7a5aed, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
 
