@@ -16,9 +16,10 @@ class LedgerError(Exception):
 
 
 def run_folders(top):
-    """Every folder under top where signoff started a run: its own runs, not those of a command bench's children."""
+    """Every folder under top where signoff started a simulation, without the folders that only hold such runs (a fault's
+    copy); a command bench's own simulations write no start file, so they stay inside its run."""
     found = sorted({path.parent for name in STARTED for path in top.rglob(name)})
-    return [folder for folder in found if not any(other != folder and folder.is_relative_to(other) for other in found)]
+    return [folder for folder in found if not any(other != folder and other.is_relative_to(folder) for other in found)]
 
 
 def seconds(folder):

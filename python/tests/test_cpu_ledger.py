@@ -27,11 +27,15 @@ def test_runs_add_up_by_bench_and_fault(tmp_path):
     run(tmp_path / "kensa/spec/full/fast_cold_range_hi_1.0", 2000, {"run.log": 2120})
     run(tmp_path / "kensa/spec/model/typical", 3000, {"whole/run.sp": 3001, "whole/run.log": 3300, "command.log": 3600},
         started="command.log.cmd")
-    run(tmp_path / "kensa/faults/segment3/spec/model/typical", 5000, {"command.log": 5240}, started="command.log.cmd")
+    run(tmp_path / "kensa/faults/segment3", 4990, {"patch.log": 4991})
+    run(tmp_path / "kensa/faults/segment3/run/spec/model/typical", 5000, {"command.log": 5240}, started="command.log.cmd")
+    run(tmp_path / "kensa/faults/park/run/spec/segment_driver/typical", 6000, {"run.log": 6030})
+    run(tmp_path / "kensa/faults/park/run/spec/segment_driver/slow_hot", 6000, {"run.log": 6040})
     lines = cpu_ledger.ledger(tmp_path)
     assert lines["kensa", "full"] == (2, pytest.approx(182.0))
     assert lines["kensa", "model"] == (1, pytest.approx(600.0))
     assert lines["kensa", "fault segment3"] == (1, pytest.approx(240.0))
+    assert lines["kensa", "fault park"] == (2, pytest.approx(70.0))
 
 
 def test_table_puts_the_largest_first_in_either_order(tmp_path):
