@@ -58,7 +58,7 @@ The core's pins are listed below. The sequencer's own pins follow in its section
    * - active
      - input
      - vdd
-     - Powers the preamplifier, the buffer chain and the mirror bias. With active low the core draws at most 0.11 uA (row idle_current, sign-off run of commit d7a5aed, schematics)
+     - Powers the preamplifier, the buffer chain and the mirror bias. With active low the core draws at most 0.16 uA (row idle_current, sign-off run of commit 1e33b85, schematics)
    * - ibias
      - input
      - analog
@@ -145,7 +145,7 @@ If tx_en rises again during the ramp-down with the same range_in, the code turns
 Verification
 ~~~~~~~~~~~~
 
-``tb/ramp_sequencer_tb.sv`` runs the sequencer around the real-number model in Icarus and compares every output on every clock tick with a reference written from the behaviour above. It runs directed cases at every prescale and then 6000 random actions at prescales 0 to 3, from fixed seeds, and counts every failed check. The counts in the table below are what the bench printed in the sign-off run of commit d7a5aed. ``tb/ramp_sequencer_reset_tb.sv`` holds rst_n low from time 0, releases it, resets again mid-ramp, and counts every output bit that is unknown. ``tb/run`` runs both.
+``tb/ramp_sequencer_tb.sv`` runs the sequencer around the real-number model in Icarus and compares every output on every clock tick with a reference written from the behaviour above. It runs directed cases at every prescale and then 6000 random actions at prescales 0 to 3, from fixed seeds, and counts every failed check. The counts in the table below are what the bench printed in the sign-off run of commit 1e33b85. ``tb/ramp_sequencer_reset_tb.sv`` holds rst_n low from time 0, releases it, resets again mid-ramp, and counts every output bit that is unknown. ``tb/run`` runs both.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ Implementation
    * - Hold slack, worst of slow and fast
      - 0.115 ns
 
-Every figure in the table is from the flow run of the sign-off run of commit d7a5aed. The hold margin at the fast corner is small because repair stops at the flow's 0.1 ns margin.
+Every figure in the table is from the flow run of the sign-off run of commit 1e33b85. The hold margin at the fast corner is small because repair stops at the flow's 0.1 ns margin.
 
 Real-number model
 -----------------
@@ -259,7 +259,7 @@ The model bench (``python/kensa/model.py``) calibrates the model at each corner 
 
 Each low-range code holds one segment alone, or segment 3 or 5 beside segment 0, so an error in one run moves a segment gain by about 1.1 times as much (the bench prints model_gain_condition, the condition number of that solve in relative terms, about 1.17). The knee, shared by both ranges, comes from the high range's runs near full power, and the bench prints model_knee_sensitivity_db, the largest change of the model's code 63 in the high range for a 0.05 dB error in any one run (about 0.11 dB). A last fit of all ten power parameters to the ten runs matches every run. The current parameters are a least-squares fit to the ten runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``, started settled) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of a model bench run on commit 3c3f665, outside CI.
 
-The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit d7a5aed, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
+The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit 1e33b85, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -270,122 +270,132 @@ The parameters at each corner, printed by ``scripts/model_table.py`` from the si
      - slow_cold
      - fast_cold
    * - segment_gain_1
-     - 1.152
-     - 1.118
-     - 1.165
-     - 1.208
+     - 1.021
+     - 1.019
+     - 1.027
+     - 1.028
    * - segment_gain_2
-     - 1.405
-     - 1.239
-     - 1.305
-     - 1.462
+     - 1.054
+     - 1.045
+     - 1.064
+     - 1.075
    * - segment_gain_3
-     - 1.213
-     - 1.199
-     - 1.296
-     - 1.405
+     - 1.063
+     - 1.05
+     - 1.072
+     - 1.09
    * - segment_gain_4
-     - 1.438
-     - 1.417
-     - 1.512
-     - 1.7
+     - 1.042
+     - 1.034
+     - 1.05
+     - 1.063
    * - segment_gain_5
-     - 1.545
-     - 1.514
-     - 1.649
-     - 1.918
-   * - unit_amplitude_lo
-     - 0.01836
-     - 0.01862
-     - 0.01689
-     - 0.01801
-   * - unit_amplitude_hi
-     - 0.0968
-     - 0.08243
-     - 0.08648
-     - 0.1085
-   * - amplitude_power_hi
-     - 0.2895
-     - 0.25
-     - 0.2633
-     - 0.2534
-   * - saturated_amplitude
-     - 6.815
-     - 7.201
-     - 7.272
-     - 6.975
-   * - knee_sharpness
-     - 1.637
-     - 1.223
-     - 1.372
-     - 1.938
-   * - unit_current_lo
-     - 0.1536
-     - 0.1474
-     - 0.1307
-     - 0.1607
-   * - unit_current_hi
-     - 0.8646
-     - 0.7255
-     - 0.7291
      - 1.036
+     - 1.032
+     - 1.026
+     - 1.058
+   * - unit_amplitude_lo
+     - 0.01977
+     - 0.02066
+     - 0.01888
+     - 0.0193
+   * - unit_amplitude_hi
+     - 0.1005
+     - 0.09253
+     - 0.09475
+     - 0.09422
+   * - amplitude_power_hi
+     - 0.2471
+     - 0.3307
+     - 0.2725
+     - 0.3252
+   * - saturated_amplitude
+     - 6.989
+     - 6.337
+     - 6.633
+     - 9.601
+   * - knee_sharpness
+     - 1.516
+     - 1.476
+     - 1.614
+     - 1.145
+   * - unit_current_lo
+     - 0.1684
+     - 0.1654
+     - 0.149
+     - 0.1799
+   * - unit_current_hi
+     - 0.9095
+     - 0.8274
+     - 0.8142
+     - 0.9052
    * - current_power_lo
-     - 1.151
-     - 1.179
-     - 1.157
-     - 1.111
+     - 1.233
+     - 1.451
+     - 1.303
+     - 1.056
    * - current_power_hi
-     - 0.4023
-     - 0.35
-     - 0.3789
-     - 0.3204
+     - 0.4001
+     - 0.5014
+     - 0.4714
+     - 0.4149
    * - current_compression
-     - 0.8991
-     - 0.9262
-     - 0.9432
-     - 0.9463
+     - 0.786
+     - 0.7223
+     - 0.7364
+     - 0.8589
    * - power_fit_rms_db
-     - 0.02764
-     - 0.06363
-     - 0.0417
-     - 0.03187
+     - 5.583e-15
+     - 8.685e-16
+     - 1.681e-15
+     - 3.567e-15
    * - current_fit_rms_pct
-     - 0.391
-     - 0.5659
-     - 0.4746
-     - 0.5293
+     - 0.1467
+     - 0.253
+     - 0.3194
+     - 0.03136
+   * - gain_condition
+     - 1.174
+     - 1.177
+     - 1.173
+     - 1.17
+   * - knee_sensitivity_db
+     - 0.106
+     - 0.1049
+     - 0.1078
+     - 0.1076
    * - vbias_range0_v
-     - 0.4208
-     - 0.5667
-     - 0.5583
-     - 0.3202
+     - 0.4008
+     - 0.5359
+     - 0.4799
+     - 0.2867
    * - vbias_range1_v
-     - 0.7868
-     - 0.9027
-     - 0.8407
-     - 0.659
+     - 0.7607
+     - 0.9142
+     - 0.8359
+     - 0.5766
    * - mono_falls
      - 0
      - 0
      - 0
      - 0
    * - overlap_db
-     - 24.72
-     - 25.96
-     - 25.4
-     - 25.14
+     - 22.19
+     - 23.23
+     - 22.3
+     - 22.7
    * - agree_db
-     - 0.4312
-     - 0.437
-     - 0.2641
-     - 0.2514
+     - 0.0991
+     - 0.2493
+     - 0.2687
+     - 0.1092
 
-At every corner the model's largest difference from the whole circuit is 0.25 to 0.44 dB, against the specification's 1.0 dB. It is monotonic in both ranges at every corner, and its ranges overlap by 24.7 to 26.0 dB. Records too long for CI, such as every code in both ranges on transistors, use the model.
+At every corner the model's largest difference from the whole circuit is 0.10 to 0.27 dB, against the specification's 1.0 dB. It is monotonic in both ranges at every corner, and its ranges overlap by 22.2 to 23.2 dB. The low-range gains are solved with a condition number of 1.17 to 1.18, and a 0.05 dB error in one block run moves the high range's code 63 by at most 0.105 to 0.108 dB. Records too long for CI, such as every code in both ranges on transistors, use the model.
 
 Results
 -------
 
-The figures come from the sign-off run of commit d7a5aed at the four locked corners (``.ci/run`` in a clean clone with an empty HOME). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, the schematics only, the model with its block and whole-circuit runs on the extracted array, the sequencer's RTL, or its routed layout. Rows after array_area are the project's own.
+The figures come from the sign-off run of commit 1e33b85 at the four locked corners (``.ci/run`` in a clean clone with an empty HOME). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, the schematics only, the model with its block and whole-circuit runs on the extracted array, the sequencer's RTL, or its routed layout. Rows after array_area are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +412,7 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - >= 12
      - dBm
      - extracted array
-     - 14.84
+     - 14.49
      - 
      - 
      - 
@@ -410,15 +420,15 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - >= 12
      - dBm
      - extracted array
-     - 14.84
-     - 13.55
-     - 14.24
-     - 15.79
+     - 14.49
+     - 13.71
+     - 14.2
+     - 14.49
    * - pout_stretch
      - >= 14 (stretch)
      - dBm
      - extracted array
-     - 14.84
+     - 14.49
      - 
      - 
      - 
@@ -426,15 +436,15 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - >= 25
      - %
      - extracted array
-     - 37.92
-     - 36.22
-     - 40.82
-     - 37.34
+     - 37.16
+     - 36.66
+     - 41.06
+     - 33.41
    * - dc_power_total
      - <= 150
      - mW
      - extracted array
-     - 96.13
+     - 96.33
      - 
      - 
      - 
@@ -442,47 +452,47 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= -25
      - dBc
      - extracted array
-     - -36.09
-     - -41.6
-     - -42.94
-     - -32.25
+     - -36.58
+     - -43.12
+     - -45.39
+     - -32.35
    * - third_harmonic (range_hi=1)
      - <= -25
      - dBc
      - extracted array
-     - -31.17
-     - -34.73
-     - -34.62
-     - -28.7
+     - -32.23
+     - -34.8
+     - -35.24
+     - -30.99
    * - drain_peak (range_hi=0)
      - <= 3.3
      - V
      - extracted array
-     - 1.938
-     - 1.776
-     - 1.765
-     - 2.372
+     - 1.794
+     - 1.7
+     - 1.677
+     - 1.904
    * - drain_peak (range_hi=1)
      - <= 3.3
      - V
      - extracted array
-     - 2.757
-     - 2.442
-     - 2.532
-     - 3.072
+     - 2.716
+     - 2.471
+     - 2.537
+     - 2.86
    * - span
      - >= 40
      - dB
      - extracted array
-     - 49.51
-     - 48.09
-     - 49.6
-     - 50.67
+     - 48.57
+     - 47.33
+     - 48.62
+     - 48.84
    * - span_stretch
      - >= 50 (stretch)
      - dB
      - extracted array
-     - 49.51
+     - 48.57
      - 
      - 
      - 
@@ -490,10 +500,10 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= 0.5
      - 
      - extracted array
-     - 0.9589
-     - 0.9328
-     - 0.9482
-     - 0.9732
+     - 0.9446
+     - 0.9049
+     - 0.9233
+     - 0.9651
    * - stability_k
      - >= 1
      - 
@@ -506,15 +516,15 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= 1
      - 
      - extracted array
-     - 0.8053
+     - 0.822
      - 0.8266
      - 0.8178
-     - 0.7765
+     - 0.8601
    * - monotonic_step (range_hi=0)
      - >= 0
      - dB
      - extracted array
-     - 1.331
+     - 0.006889
      - 
      - 
      - 
@@ -522,7 +532,7 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - >= 0
      - dB
      - extracted array
-     - 0.2889
+     - 0.1332
      - 
      - 
      - 
@@ -538,18 +548,18 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - >= 0
      - dB
      - model, and extracted-array runs
-     - 24.72
-     - 25.96
-     - 25.4
-     - 25.14
+     - 22.19
+     - 23.23
+     - 22.3
+     - 22.7
    * - model_agreement
      - <= 1.0
      - dB
      - model, and extracted-array runs
-     - 0.4312
-     - 0.437
-     - 0.2641
-     - 0.2514
+     - 0.0991
+     - 0.2493
+     - 0.2687
+     - 0.1092
    * - sequencer_bench
      - <= 0
      - 
@@ -594,7 +604,7 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - reported (stretch)
      - um2
      - layout
-     - 3.741e+04
+     - 2.789e+04
      - 
      - 
      - 
@@ -626,50 +636,58 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= 25
      - ns
      - extracted array
-     - 18.24
-     - 21.85
-     - 24.22
-     - 18.74
-   * - vbias_dip
-     - <= 50
-     - mV
-     - extracted array
-     - 31.32
-     - 41.89
-     - 34.62
-     - 26.93
+     - 13.3
+     - 18.4
+     - 20.75
+     - 11.71
    * - vbias_buffer_margin
      - >= 45
      - deg
      - extracted array
-     - 51.79
-     - 55.12
-     - 50.5
-     - 47.91
+     - 49.46
+     - 52.62
+     - 47.8
+     - 45.65
+   * - park_start_error
+     - >= -20 <= 20
+     - mV
+     - schematic
+     - 10.83
+     - 7.729
+     - -2.561
+     - -1.137
    * - vbias_offset
      - <= 20
      - mV
      - schematic
-     - 19.09
+     - 8.29
      - 
      - 
      - 
+   * - vbias_offset_corners
+     - <= 20
+     - mV
+     - schematic
+     - 4.757
+     - 8.333
+     - 1.181
+     - 4.511
    * - stability_cm_k
      - >= 1
      - 
      - extracted array
-     - 28.95
-     - 26.75
-     - 24.15
-     - 38.27
+     - 25.76
+     - 23.6
+     - 20.92
+     - 35.42
    * - stability_cm_delta
      - <= 1
      - 
      - extracted array
-     - 0.6964
-     - 0.6446
-     - 0.6677
-     - 0.7269
+     - 0.7882
+     - 0.7454
+     - 0.761
+     - 0.8253
    * - stability_cm_preamp
      - <= 1
      - 
@@ -682,10 +700,10 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= 10
      - uA
      - schematic
-     - 0.07469
-     - 0.0963
-     - 0.002494
-     - 0.1034
+     - 0.1038
+     - 0.1228
+     - 0.003692
+     - 0.158
    * - carrier_duty
      - >= 45 <= 55
      - %
@@ -698,12 +716,68 @@ The figures come from the sign-off run of commit d7a5aed at the four locked corn
      - <= -25
      - dBc
      - extracted array
-     - -47.26
+     - -44.85
      - 
      - 
      - 
+   * - segment_gain_spread
+     - <= 1.15
+     - 
+     - extracted array
+     - 1.053
+     - 1.051
+     - 1.069
+     - 1.068
+   * - model_monotonic_typical
+     - <= 0
+     - 
+     - model, and extracted-array runs
+     - 0
+     - 
+     - 
+     - 
+   * - start_overshoot
+     - <= 0.5
+     - dB
+     - extracted array
+     - 0.4679
+     - 0.3236
+     - 0.01401
+     - 0.2627
+   * - start_dip
+     - <= 0.5
+     - dB
+     - extracted array
+     - 0.7476
+     - 0.5813
+     - 2.767
+     - 0.5955
+   * - lv_peak
+     - <= 1.5
+     - V
+     - extracted array
+     - 1.236
+     - 1.353
+     - 1.267
+     - 1.084
+   * - vbias_dip
+     - <= 50
+     - mV
+     - extracted array
+     - 26.74
+     - 46.38
+     - 27.84
+     - 19.34
+   * - drain_peak_kit
+     - <= 3.0
+     - V
+     - extracted array
+     - 2.716
+     - 2.471
+     - 2.537
+     - 2.86
 
-Every built row is met at every locked corner except backoff_dc_ratio (see Open items). The model agrees with the whole circuit within 0.44 dB, and the sequencer's bench, reset test and flow rows are met. The stretch goal of 14 dBm at typical is met (14.84 dBm) and the 50 dB span at typical is missed by 0.5 dB (49.51 dB). The drain peak covers the whole record, from active rising through the code step. The vbias buffer's offset (19.09 mV against 20 mV, worst of ten samples) and the vbias settling at slow_cold (24.22 ns against 25 ns) are met with little margin. The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open instead, which keeps it stable with any passive carrier source. The drawn array takes 37,407 um2 and passes DRC, LVS and its array_step row in ``signoff/output_array.toml``. Every planted fault was caught in the same run: the segment-phase slip (main_typical), the segment-weight slip that the model catches (model_monotonic), the bias_en slip in the sequencer (sequencer_bench) and the layout's switch slip (LVS of the array).
+Every binding row is met at every locked corner except backoff_dc_ratio, and every project row except start_dip (see Open items). The model agrees with the whole circuit within 0.27 dB and is monotonic at every corner, and the sequencer's bench, reset test and flow rows are met. The stretch goal of 14 dBm at typical is met (14.49 dBm) and the 50 dB span at typical is missed (48.57 dB). The drain peak covers the whole record, from active rising through the code step. Margins to watch are the low range's 31 to 32 step (0.007 dB in its worst mismatch sample at typical), the start overshoot at typical in the low range (0.47 dB against 0.5 dB), vbias's excursion at slow_hot (46.4 mV against 50 mV) and the vbias buffer's phase margin at fast_cold (45.65 degrees against 45). The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open instead, which keeps it stable with any passive carrier source. The drawn array takes 27,893 um2 and passes DRC, LVS and its array_step row in ``signoff/output_array.toml``. Every planted fault was caught in the same run: the segment-phase slip (main_typical), the segment-weight slip that the model catches (model_monotonic_typical), the park switch's swapped gates (park_start_error), the bias_en slip in the sequencer (sequencer_bench) and the layout's switch slip (LVS of the array).
 
 Curves
 ------
@@ -724,7 +798,7 @@ Drain and load voltages and the load's harmonics at code 63 in the high range at
 
 Rollett K and \|delta\| of the preamplifier and the output stage from 0.1 to 3 GHz at code 63 in the high range at typical.
 
-Every curve is drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit d7a5aed, with the extracted array and the other blocks as schematics.
+Every curve is drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit 1e33b85, with the extracted array and the other blocks as schematics.
 
 Layout
 ------
@@ -755,6 +829,6 @@ Open items
 
 The row backoff_dc_ratio is not met. At 0 dBm the low range draws nearly the same output-stage DC power as the high range, against a limit of 0.5 of it, because both ranges drive every unit with the same square wave. The measured window and three recorded attempts (``runs/backoff/``) leave it unmet, and it stands in ``signoff/pending`` with its best figure. The closed-loop shape that the plan names as one attempt was not built.
 
-The row start_dip is not met in the low range: a starting segment's power falls below the lower of its two levels by up to 0.66 dB at typical and 3.19 dB at slow_cold in design runs, because the bias feed's switch rectifies part of the gate swing there and the park switch is near threshold at mid-supply at ss and -40 C, so the gate starts below its running mean. It stands in ``signoff/pending`` with the six recorded attempts of ``runs/start/README.md``. Every step is met in the high range.
+The row start_dip is not met: a starting segment's power falls below the lower of its two levels by up to 2.77 dB at slow_cold, 0.75 dB at typical and about 0.6 dB at the other corners in the low range, and by 0.58 dB at slow_cold in the high range (sign-off run of commit 1e33b85). In the low range the bias feed's switch rectifies part of the gate swing and the park switch is near threshold at mid-supply at ss and -40 C, so the gate starts below its running mean. The high range's figure at slow_cold was not traced. The row stands in ``signoff/pending`` with the six recorded attempts of ``runs/start/README.md``.
 
 Antenna rules and metal current density of the output array were not checked beyond a hand count of the gate path's via cuts.
