@@ -308,5 +308,5 @@ Segment 5 weak in the low range at slow_cold
    At slow_cold the low range falls at the 31-to-32 step: the whole circuit reads -4.038 dBm at code 31 and -4.100 dBm at code 32 (full bench started settled), and settled 60-period block runs -4.261 and -4.310 dBm, so the model calibrated there falls 0.21 dB at that step (mono_falls 1). The feed's transmission gate in ``segment_driver`` rectifies the carrier ripple that reaches it through the feed resistor and lifts each gate's mean above vbias. Segment 5 has the longer feed (spread 5), which passes less ripple, so its gates sit at +36.4 mV against +39.6 to +40.2 mV for segments 0 to 4. Near threshold that leaves segment 5 about 4.5% weaker a unit than the mean of the others, which is more than the step's margin. With spread 3 on segment 5 the same block runs step up 0.31 dB. Spread 5 was chosen so that the vbias buffer follows segment 5's enable charge, so the fix is not yet made: either segment 5 takes spread 3 and the start bench's rows are rerun, or the feed stops rectifying (a pass gate that conducts well at 0.48 V at slow_cold), which also bears on the open start_dip row. These runs simulated the drawn array from its extraction, joined with m.
 
 Margins that moved with the replica pair and the merges
-   Between the sign-off runs of commits d7a5aed and 7d7c248 several figures moved without a note. At fast_cold delivered power fell from 15.79 to 14.58 dBm and drain efficiency from 37.3 to 33.5%, because the replica pair removed the carrier ripple that the single replica rectified, which had left the units at fast_cold 1.8 dB over their intended bias. The low range fell 2.0 to 2.8 dB at codes 17 to 50 and the model's overlap from 25.4 to 22.0 dB mostly because the merge of up to 128 fingers had read segments 4 and 5 6 to 21% high a unit, which the low range's near-threshold bias magnifies; the 32-finger merge took most of that out and the m-joined merge the rest. The span at slow_hot fell from 48.1 to 47.3 dB; its cause was not traced apart from these. The start rows are not run at the crossings, so the low-range start overshoot of 0.75 dB and dip of 0.58 dB that a crossing gave in a design run are not judged there.
+   Between the sign-off runs of commits d7a5aed and 7d7c248 several figures moved without a note. At fast_cold delivered power fell from 15.79 to 14.58 dBm and drain efficiency from 37.3 to 33.5%, because the replica pair removed the carrier ripple that the single replica rectified, which had left the units at fast_cold 1.8 dB over their intended bias. The low range fell 2.0 to 2.8 dB at codes 17 to 50 and the model's overlap from 25.4 to 22.0 dB mostly because the merge of up to 128 fingers had read segments 4 and 5 6 to 21% high a unit, which the low range's near-threshold bias magnifies; the 32-finger merge took most of that out and the m-joined merge the rest. The span at slow_hot fell from 48.1 to 47.3 dB; its cause was not traced apart from these. In the sign-off run of commit 1e33b85 the low range's 31 to 32 step rose only 0.007 dB in its worst of ten mismatch samples at typical (1.33 dB in the run of d7a5aed), because the earlier merges read segment 5 high a unit, which flattered exactly that step; on the nominal circuit the step is 0.26 dB at typical. The start overshoot at typical in the low range is 0.47 dB against 0.43 dB in the landing's design runs, with segment 5 on spread 5 or 4 alike; its cause was not traced. The start rows are not run at the crossings, so the low-range start overshoot of 0.75 dB and dip of 0.58 dB that a crossing gave in a design run are not judged there.
 
