@@ -142,7 +142,7 @@ Cascode of the replica pair
    A 25 uA standing current let the cascode cut off in the low range, so rbias could only fall at the sink's 21 uA and had not settled by 45 ns; it is 50 uA. The cascode's gate bias through 6 kohm settled with a 7 ns time constant and took the start to 30 to 34 ns; it is 3 kohm with a kick capacitor. The doubled shares doubled the load on pbias and slowed the start to 29 to 36 ns, so the reference is 200 uA. The lift on the loop capacitor overshot the low range, whose rbias is now lower, so it was removed and the loop capacitors retuned. vbias settles in 15.3 to 23.1 ns (mirror_bias bench).
 
 Merged array devices ran hot
-   The extraction's fingers were merged into one device per segment, up to 128 fingers. The kit's hv card scales the body resistance with the finger count over the width, so such a device had the body of one 4-finger unit, its body pumped at the carrier, and at equal terminal voltages it carried 6 to 10% (64 fingers) and 15 to 21% (128 fingers) more current per finger than a unit. Low-range power at code 63 read 1.0 dB high at typical and 1.6 dB high at fast_cold, and segments 4 and 5 looked stronger per unit than the small ones, which explains much of the model's fitted gains of 1.5 and 1.9. Merged devices now hold at most 32 fingers (0.4% high), and the full bench sums the parts of segments 4 and 5. With that, spread 3 on segments 0 to 4 and the redrawn gate path, the largest over the smallest per-unit fundamental drain current of the six segments is 1.02 to 1.04 in the high range and 1.05 to 1.12 in the low range at the locked corners, against 1.11 to 1.21 and 1.32 to 1.64 before the gate path was redrawn (full bench, extracted array, design runs on commit d6101fa).
+   The extraction's fingers were merged into one device per segment, up to 128 fingers. The kit's hv card scales the body resistance with the finger count over the width, so such a device had the body of one 4-finger unit, its body pumped at the carrier, and at equal terminal voltages it carried 6 to 10% (64 fingers) and 15 to 21% (128 fingers) more current per finger than a unit. Low-range power at code 63 read 1.0 dB high at typical and 1.6 dB high at fast_cold, and segments 4 and 5 looked stronger per unit than the small ones, which explains much of the model's fitted gains of 1.5 and 1.9. Merged devices then held at most 32 fingers, which later proved still 6% high a unit in the low range (see Merge of 32 fingers read the low range high), and the full bench summed the parts of segments 4 and 5. With that, spread 3 on segments 0 to 4 and the redrawn gate path, the largest over the smallest per-unit fundamental drain current of the six segments is 1.02 to 1.04 in the high range and 1.05 to 1.12 in the low range at the locked corners, against 1.11 to 1.21 and 1.32 to 1.64 before the gate path was redrawn (full bench, extracted array, design runs on commit d6101fa).
 
 Gate path of the drawn array
    Every gate bus was 0.6 um Metal3 and every track 0.3 um Metal2 whatever the weight, every via of the gate path was a single cut (201 on Via1, 70 on Via2, 12 each on Via3 and TopVia1), side n's gate nets carried 1.8 to 2.4 times side p's Metal1, and segment 0 had 22.7 fF (p) and 29.7 fF (n) of gate wiring against 8.0 to 8.4 fF a unit on segment 5. The buses are now 0.0625 um a unit wide (0.4 um at least) and fed at mid-height, every gate-path via has two cuts or more (three on tracks that carry 8 units), the sides are mirror images ordered p0 to p5, vss, array, vss, n5 to n0 with a vss shield in every gap, and segments 0 to 3 sit in the two middle rows beside their buses. The array shrank from 37,407 to 27,893 um2. Segments 2 to 5 now carry 6.1 to 7.1 fF a unit and segments 0 and 1 8.8 to 10.0 fF. Segment 1's two units must keep their centroid at the array centre, so their shared track reaches it, and segment 0 carries its switch, capacitor connection and bus alone. The drains gained about 40 fF (465 and 450 fF). The table below is printed by ``scripts/gate_wiring.py --rst`` from Magic's unmerged extraction of the final layout (capacitance only).

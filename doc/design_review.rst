@@ -205,7 +205,7 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
    * - W4
      - serious
      - The model's fitted per-unit gains rose from 1 (segment 0) to 1.5 and 1.9 (segment 5) in the low range.
-     - Traced with a direct probe of each segment's drain current: much of it was the merged extraction (devices of 64 and 128 fingers carried 6 to 21% more per unit than the drawn units), the rest the small segments' heavier per-unit gate wiring and their shorter bias feed. Merged devices now hold at most 32 fingers, every segment but segment 5 has spread 3, and the gate wiring is evened in the layout (W5).
+     - Traced with a direct probe of each segment's drain current: much of it was the merged extraction (devices of 64 and 128 fingers carried 6 to 21% more per unit than the drawn units), the rest the small segments' heavier per-unit gate wiring and their shorter bias feed. Merged devices held at most 32 fingers, which still read segments 3 to 5 about 6% high in the low range (Z6); each group of fingers is now joined as m copies of one drawn finger. Every segment but segment 5 has spread 3 (segment 5 has 4), and the gate wiring is evened in the layout (W5). On the true merge the largest over the smallest per-unit current is 1.019 to 1.027 in the high range and 1.051 to 1.069 in the low range at the four corners (sign-off run of commit 1e33b85).
      - row segment_gain_spread (full bench), causes in ``doc/design_notes.rst``
    * - W5
      - serious
