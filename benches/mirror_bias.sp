@@ -80,7 +80,7 @@ let t_active = 5.05e-9
 let t_end = 55e-9
 
 * The record ends at 55 ns, where the sequencer's codes would start, which leaves 25 ns
-* of settled record after the specification's 25 ns. The vbias dip on a segment enable
+* of settled record after vbias_settle's 25 ns. The vbias dip on a segment enable
 * is the start bench's figure.
 foreach level 1 0
   echo "mirror bias bench: range_hi = $level, active rising at 5 ns"

@@ -11,7 +11,7 @@ KENSA step: output stage at codes 31 and 32, one mismatch sample
 * value only after 90 ns at typical.
 .param t_steady={range_hi > 0.5 ? 60n : 90n}
 
-* Code one tick after active, in the product's order
+* Product's order, for a design run with steady = 0: code one tick after active
 * This bench has no preamplifier to start, and vbias settles within 25 ns of active at every
 * corner, so one 26 MHz tick is enough and each run is 39 ns shorter.
 .param settle_ticks=1
