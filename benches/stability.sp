@@ -8,9 +8,8 @@ KENSA stability: preamplifier and output stage as differential two-ports
 .param on0={max(bit0, every)} on1={max(bit1, every)} on2={max(bit2, every)}
 .param on3={max(bit3, every)} on4={max(bit4, every)} on5={max(bit5, every)}
 
-* Preamplifier from the carrier port into the coil and buffer chain
-ipre vdd ibias_pre_bench 100u
-xpre rf_in_p rf_in_n coil_p coil_n ibias_pre_bench active vdd 0 preamp
+* Preamplifier from the carrier port into the coil and buffer chain, biased by the mirror bias
+xpre rf_in_p rf_in_n coil_p coil_n ibias_pre active vdd 0 preamp
 xcoil coil_p coil_n preamp_coil
 * Pin loads of the top level, pad and ESD and coil line
 cpad_rf_in_p rf_in_p 0 150f

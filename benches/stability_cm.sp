@@ -32,9 +32,8 @@ vcode3 code3 0 {vdd*bit3}
 vcode4 code4 0 {vdd*bit4}
 vcode5 code5 0 {vdd*bit5}
 
-* Preamplifier from the carrier port into the coil and buffer chain, with the top level's pin loads
-ipre vdd ibias_pre_bench 100u
-xpre rf_in_p rf_in_n coil_p coil_n ibias_pre_bench active vdd 0 preamp
+* Preamplifier from the carrier port into the coil and buffer chain, biased by the mirror bias, with the top level's pin loads
+xpre rf_in_p rf_in_n coil_p coil_n ibias_pre active vdd 0 preamp
 xcoil coil_p coil_n preamp_coil
 cpad_rf_in_p rf_in_p 0 150f
 cpad_rf_in_n rf_in_n 0 150f
@@ -50,7 +49,6 @@ cblock4 coil_n port4 10n
 
 * Bias and output stage, driver inputs held low, bias_en tied to the code
 xbias ibias range_hi active carrier_p carrier_n vbias ibias_pre vdd 0 mirror_bias
-iprebias ibias_pre 0 0
 vstatic_p carrier_p 0 0
 vstatic_n carrier_n 0 0
 xstage carrier_p carrier_n code0 code1 code2 code3 code4 code5 code0 code1 code2 code3 code4 code5

@@ -70,7 +70,7 @@ Preamplifier tank detuned by the pin loads
    150 fF of pad and ESD capacitance at the carrier and coil pins, with the 30 fF coil line, moved the tank's peak down by 3.0 to 3.5% (typical 881 to 849 MHz, slow_hot 844 to 814 MHz), and preamp_gain fell to 12.57 dB at slow_cold. The tank capacitors C4 and C8 went from 1.95 pF to 1.77 pF, which brings the peaks back to 881, 846, 848 and 920 MHz (typical, slow_hot, slow_cold, fast_cold).
 
 Preamplifier common-mode K below 1
-   The cross-coupled neutralising capacitors add to the gate-drain capacitance in common mode, and the common-mode input has little loss, so the preamplifier's common-mode Rollett K is 0.42 to 0.44 at every corner (``benches/stability_cm.sp``). The off-core coil leaves the preamplifier's outputs open in common mode, and with them open the common-mode reflection at the carrier pins stays at 0.94 to 0.95, so the preamplifier is stable with any passive carrier source. That reflection is held as the row stability_cm_preamp. A common-mode network at the inputs raised K to 1.3 in design runs but cost 1.4 to 1.6 dB of differential gain, which slow_cold cannot spare.
+   The cross-coupled neutralising capacitors add to the gate-drain capacitance in common mode, and the common-mode input has little loss, so the preamplifier's common-mode Rollett K is 0.42 to 0.44 at every corner (``benches/stability_cm.sp``). The off-core coil leaves the preamplifier's outputs open in common mode, and with them open the common-mode reflection at the carrier pins stays at 0.94 to 0.95, which the row stability_cm_preamp holds. That two-port does not include the path from the buffer chain through the replicas back into the preamplifier's bias, which the row quiet_no_carrier covers in the whole circuit. A common-mode network at the inputs raised K to 1.3 in design runs but cost 1.4 to 1.6 dB of differential gain, which slow_cold cannot spare.
 
 Capacitor generator refused small sides
    Magic's cap_cmim generator refuses sides under 2 um and would have drawn 2 um capacitors for the neutralisation of the small segments, which fails LVS on size. The layout script passes the rule's minimum of 1.14 um to the generator.

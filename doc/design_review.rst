@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). The landed design was reviewed a third time (W1 to W12), and the plan for the next step once more (Y1 to Y5). W1 to W7 and Y1 to Y3 are answered below, W8 to W12 and Y5 are not answered yet, and Y4, the CPU ledger, is kept in the README. The fourth review (Z1 to Z9) and the review of the next step's plan (X1 to X5) followed. Z5, Z6, Z8, Z9, X3 and X5 are answered below, and Z1 to Z4, Z7, X1, X2 and X4 are not answered yet. Every row names the test or run that covers it.
+The plan was reviewed twice before design work, by hand calculation only. The first review gave R1 to R12 and the plan was changed as their fixes say. The second review gave S1 to S4, which were then checked against the first-cut circuit with the shortest simulation that shows each one. After the first cut landed, the revised output stage's plan was reviewed by hand once more (V1 to V5), and the first cut itself was reviewed by reading every netlist and rerunning its benches with extra probes (C1 to C14). The landed design was reviewed a third time (W1 to W12), and the plan for the next step once more (Y1 to Y5). W1 to W7 and Y1 to Y3 are answered below, W8 to W12 and Y5 are not answered yet, and Y4, the CPU ledger, is kept in the README. The fourth review (Z1 to Z9) and the review of the next step's plan (X1 to X5) followed. Z5, Z6, Z8, Z9, X3 and X5 are answered below, and Z1 to Z4, Z7, X1, X2 and X4 are not answered yet. Q1 is a whole-circuit case found after that, answered below. Every row names the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -267,4 +267,8 @@ The plan was reviewed twice before design work, by hand calculation only. The fi
      - What the next steps keep at the least was already near 150 CPU-minutes.
      - As Z8. The README's ledger gives CPU-minutes by bench and by planted fault from the sign-off run's folders (``scripts/cpu_ledger.py``).
      - CI's CPU time and the ledger in the README
-
+   * - Q1
+     - serious
+     - With active high and no carrier the circuit oscillated in common mode: the replicas' current reached the preamplifier's bias through pbias.
+     - The preamplifier's own mirror leg; the legs that carry the replicas' ripple two mirrors off it.
+     - row quiet_no_carrier

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["typical", "slow_hot", "slow_cold", "fast_cold"]
 
 # Benches that place the output array, which they simulate from its extraction
-EXTRACTED = {"full", "span", "backoff", "stability", "stability_cm", "step", "mirror_bias", "array", "start"}
+EXTRACTED = {"full", "span", "backoff", "stability", "stability_cm", "step", "mirror_bias", "array", "start", "quiet", "idle"}
 VIEWS = {"model": "model, and extracted-array runs", "sequencer": "RTL", "sequencer_reset": "RTL",
          "sequencer_flow": "routed layout", "output_array": "layout"}
 

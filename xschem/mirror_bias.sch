@@ -44,11 +44,16 @@ When active rises, kick falls. C7 pulls pbias and C9 pulls vcas most of the way 
 levels, because their mirrors alone take several ns. rdrain starts from vdd.
 The shares are set for about 100 and 420 uA a replica at slow_hot and run about 5 % and 20 %
 higher at typical, since the share sources are close to triode at vdd = 1.08 V.
+The preamplifier's 100 uA comes from nmir on a leg of its own (M65, M66, M12). M21, M60
+and M62, whose drains carry the replicas' ripple, take their gates from nsink, two mirrors
+away from nmir, and M1 and M2 hold active_b firmly, so little of that ripple reaches nmir
+and the preamplifier's bias. With no carrier the buffer chain idles at mid-supply with
+high gain, and a common-mode path from the replicas into the preamplifier's bias then oscillates.
 active = 0 stops every current drawn from vdd. The input diode still sinks the
 bench current. MOS junction areas are left at 0 for the kit subcircuits to compute.} -920 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -550 0 0 {name=M1
 l=0.13u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -61,10 +66,12 @@ C {lab_pin.sym} -340 -550 0 0 {name=l15 sig_type=std_logic lab=active}
 N -280 -520 -280 -500 {lab=active_b}
 C {lab_pin.sym} -280 -500 0 1 {name=l17 sig_type=std_logic lab=active_b}
 C {lab_pin.sym} -280 -550 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {Static control} -360 -480 0 0 0.2 0.2 {}
+T {4u: holds active_b against the
+replica gates' pull-downs, whose
+drain swing it carries to nmir} -360 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -330 0 0 {name=M2
 l=0.13u
-w=0.5u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -77,7 +84,7 @@ C {lab_pin.sym} -340 -330 0 0 {name=l24 sig_type=std_logic lab=active}
 N -280 -300 -280 -280 {lab=vss}
 C {lab_pin.sym} -280 -280 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 -330 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {Static control} -360 -260 0 0 0.2 0.2 {}
+T {2u, with M1} -360 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -550 0 0 {name=M3
 l=0.13u
 w=1u
@@ -241,12 +248,12 @@ spiceprefix=X
 }
 N 1000 -330 1000 -350 {lab=vdd}
 C {lab_pin.sym} 1000 -350 0 1 {name=l112 sig_type=std_logic lab=vdd}
-N 960 -300 940 -300 {lab=pbias}
-C {lab_pin.sym} 940 -300 0 0 {name=l114 sig_type=std_logic lab=pbias}
+N 960 -300 940 -300 {lab=ppre}
+C {lab_pin.sym} 940 -300 0 0 {name=l114 sig_type=std_logic lab=ppre}
 N 1000 -270 1000 -250 {lab=ibias_pre}
 C {lab_pin.sym} 1000 -250 0 1 {name=l116 sig_type=std_logic lab=ibias_pre}
 C {lab_pin.sym} 1000 -300 0 1 {name=l117 sig_type=std_logic lab=vdd}
-T {Half of M10: 100 uA
+T {Copy of M66: 100 uA
 into the preamplifier} 920 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13
 l=0.5u
@@ -493,14 +500,14 @@ spiceprefix=X
 }
 N -280 1320 -280 1300 {lab=tail}
 C {lab_pin.sym} -280 1300 0 1 {name=l235 sig_type=std_logic lab=tail}
-N -320 1350 -340 1350 {lab=nmir}
-C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nmir}
+N -320 1350 -340 1350 {lab=nsink}
+C {lab_pin.sym} -340 1350 0 0 {name=l237 sig_type=std_logic lab=nsink}
 N -280 1380 -280 1400 {lab=vss}
 C {lab_pin.sym} -280 1400 0 1 {name=l239 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 1350 0 1 {name=l240 sig_type=std_logic lab=vss}
 T {12u/0.5u: 600 uA tail, for slew at
 the pass gate. Short, to keep the
-capacitance on nmir low} -360 1420 0 0 0.2 0.2 {}
+capacitance on nsink low} -360 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 1350 0 0 {name=M22
 l=0.25u
 w=20u
@@ -1002,12 +1009,12 @@ spiceprefix=X
 }
 N 360 3270 360 3250 {lab=rbias}
 C {lab_pin.sym} 360 3250 0 1 {name=l509 sig_type=std_logic lab=rbias}
-N 320 3300 300 3300 {lab=nmir}
-C {lab_pin.sym} 300 3300 0 0 {name=l510 sig_type=std_logic lab=nmir}
+N 320 3300 300 3300 {lab=nsink}
+C {lab_pin.sym} 300 3300 0 0 {name=l510 sig_type=std_logic lab=nsink}
 N 360 3330 360 3350 {lab=vss}
 C {lab_pin.sym} 360 3350 0 1 {name=l511 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 3300 0 1 {name=l512 sig_type=std_logic lab=vss}
-T {2u/1u copy of M5:
+T {2u/1u copy of M69:
 50 uA, M58's current
 back out of rbias} 280 3370 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 660 3300 0 0 {name=R3
@@ -1056,12 +1063,12 @@ spiceprefix=X
 }
 N 1320 3270 1320 3250 {lab=vcas}
 C {lab_pin.sym} 1320 3250 0 1 {name=l519 sig_type=std_logic lab=vcas}
-N 1280 3300 1260 3300 {lab=nmir}
-C {lab_pin.sym} 1260 3300 0 0 {name=l520 sig_type=std_logic lab=nmir}
+N 1280 3300 1260 3300 {lab=nsink}
+C {lab_pin.sym} 1260 3300 0 0 {name=l520 sig_type=std_logic lab=nsink}
 N 1320 3330 1320 3350 {lab=vss}
 C {lab_pin.sym} 1320 3350 0 1 {name=l521 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 3300 0 1 {name=l522 sig_type=std_logic lab=vss}
-T {2u/1u copy of M5:
+T {2u/1u copy of M69:
 50 uA through R3 and M61} 1240 3370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1620 3300 0 0 {name=M63
 l=0.13u
@@ -1112,3 +1119,162 @@ C {lab_pin.sym} 2260 3350 0 1 {name=l532 sig_type=std_logic lab=kick}
 T {0.2 pF: kicks vcas down when
 active rises, because M62
 alone takes about 5 ns} 2200 3370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 3650 0 0 {name=M65
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -280 3620 -280 3600 {lab=ppre}
+C {lab_pin.sym} -280 3600 0 1 {name=l533 sig_type=std_logic lab=ppre}
+N -320 3650 -340 3650 {lab=nmir}
+C {lab_pin.sym} -340 3650 0 0 {name=l534 sig_type=std_logic lab=nmir}
+N -280 3680 -280 3700 {lab=vss}
+C {lab_pin.sym} -280 3700 0 1 {name=l535 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -280 3650 0 1 {name=l536 sig_type=std_logic lab=vss}
+T {Copy of M5: 100 uA for the
+preamplifier on a leg of its
+own. From pbias, the replicas'
+common-mode current reached the
+preamplifier's bias, and a loop
+through the buffer chain
+oscillated with no carrier} -360 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 3650 0 0 {name=M66
+l=0.5u
+w=50u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 40 3620 40 3600 {lab=vdd}
+C {lab_pin.sym} 40 3600 0 1 {name=l537 sig_type=std_logic lab=vdd}
+N 0 3650 -20 3650 {lab=ppre}
+C {lab_pin.sym} -20 3650 0 0 {name=l538 sig_type=std_logic lab=ppre}
+N 40 3680 40 3700 {lab=ppre}
+C {lab_pin.sym} 40 3700 0 1 {name=l539 sig_type=std_logic lab=ppre}
+C {lab_pin.sym} 40 3650 0 1 {name=l540 sig_type=std_logic lab=vdd}
+T {Diode of M12, at M10's
+current density} -40 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 3650 0 0 {name=M67
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 360 3620 360 3600 {lab=vdd}
+C {lab_pin.sym} 360 3600 0 1 {name=l541 sig_type=std_logic lab=vdd}
+N 320 3650 300 3650 {lab=active}
+C {lab_pin.sym} 300 3650 0 0 {name=l542 sig_type=std_logic lab=active}
+N 360 3680 360 3700 {lab=ppre}
+C {lab_pin.sym} 360 3700 0 1 {name=l543 sig_type=std_logic lab=ppre}
+C {lab_pin.sym} 360 3650 0 1 {name=l544 sig_type=std_logic lab=vdd}
+T {Holds M12 off while inactive} 280 3720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 4000 0 0 {name=M68
+l=0.5u
+w=12.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -280 3970 -280 3950 {lab=vdd}
+C {lab_pin.sym} -280 3950 0 1 {name=l549 sig_type=std_logic lab=vdd}
+N -320 4000 -340 4000 {lab=pn}
+C {lab_pin.sym} -340 4000 0 0 {name=l550 sig_type=std_logic lab=pn}
+N -280 4030 -280 4050 {lab=nsink}
+C {lab_pin.sym} -280 4050 0 1 {name=l551 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} -280 4000 0 1 {name=l552 sig_type=std_logic lab=vdd}
+T {Copy of M72: 100 uA into M69} -360 4070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 4000 0 0 {name=M69
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 40 3970 40 3950 {lab=nsink}
+C {lab_pin.sym} 40 3950 0 1 {name=l553 sig_type=std_logic lab=nsink}
+N 0 4000 -20 4000 {lab=nsink}
+C {lab_pin.sym} -20 4000 0 0 {name=l554 sig_type=std_logic lab=nsink}
+N 40 4030 40 4050 {lab=vss}
+C {lab_pin.sym} 40 4050 0 1 {name=l555 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 4000 0 1 {name=l556 sig_type=std_logic lab=vss}
+T {Diode like M5 for M21, M60
+and M62, whose drains carry the
+replicas' ripple. On nmir their
+gate-drain capacitance put that
+ripple into the preamplifier's leg} -40 4070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 4000 0 0 {name=M70
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 3970 360 3950 {lab=nsink}
+C {lab_pin.sym} 360 3950 0 1 {name=l557 sig_type=std_logic lab=nsink}
+N 320 4000 300 4000 {lab=active_b}
+C {lab_pin.sym} 300 4000 0 0 {name=l558 sig_type=std_logic lab=active_b}
+N 360 4030 360 4050 {lab=vss}
+C {lab_pin.sym} 360 4050 0 1 {name=l559 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 4000 0 1 {name=l560 sig_type=std_logic lab=vss}
+T {Holds nsink low while inactive} 280 4070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 4000 0 0 {name=M71
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 680 3970 680 3950 {lab=pn}
+C {lab_pin.sym} 680 3950 0 1 {name=l561 sig_type=std_logic lab=pn}
+N 640 4000 620 4000 {lab=nmir}
+C {lab_pin.sym} 620 4000 0 0 {name=l562 sig_type=std_logic lab=nmir}
+N 680 4030 680 4050 {lab=vss}
+C {lab_pin.sym} 680 4050 0 1 {name=l563 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 4000 0 1 {name=l564 sig_type=std_logic lab=vss}
+T {Copy of M5: 100 uA into M72.
+Two mirrors keep nsink's ripple
+off nmir, and pbias would add
+its own} 600 4070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 4000 0 0 {name=M72
+l=0.5u
+w=12.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1000 3970 1000 3950 {lab=vdd}
+C {lab_pin.sym} 1000 3950 0 1 {name=l565 sig_type=std_logic lab=vdd}
+N 960 4000 940 4000 {lab=pn}
+C {lab_pin.sym} 940 4000 0 0 {name=l566 sig_type=std_logic lab=pn}
+N 1000 4030 1000 4050 {lab=pn}
+C {lab_pin.sym} 1000 4050 0 1 {name=l567 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1000 4000 0 1 {name=l568 sig_type=std_logic lab=vdd}
+T {12.5u/0.5u: a small pn, so that
+nsink follows nmir within a ns} 920 4070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 4000 0 0 {name=M73
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1320 3970 1320 3950 {lab=vdd}
+C {lab_pin.sym} 1320 3950 0 1 {name=l569 sig_type=std_logic lab=vdd}
+N 1280 4000 1260 4000 {lab=active}
+C {lab_pin.sym} 1260 4000 0 0 {name=l570 sig_type=std_logic lab=active}
+N 1320 4030 1320 4050 {lab=pn}
+C {lab_pin.sym} 1320 4050 0 1 {name=l571 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1320 4000 0 1 {name=l572 sig_type=std_logic lab=vdd}
+T {Holds M68 off while inactive} 1240 4070 0 0 0.2 0.2 {}
