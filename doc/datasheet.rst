@@ -261,7 +261,7 @@ The model bench (``python/kensa/model.py``) calibrates the model at each corner 
 
 Each low-range code holds one segment alone, or segment 3 or 5 beside segment 0, so an error in one run moves a segment gain by about 1.1 times as much (the bench prints model_gain_condition, the condition number of that solve in relative terms, about 1.17). The knee, shared by both ranges, comes from the high range's runs near full power, and the bench prints model_knee_sensitivity_db, the largest change of the model's code 63 in the high range for a 0.05 dB error in any one run (about 0.11 dB). A last fit of all ten power parameters to the ten runs matches every run. The current parameters are a least-squares fit to the ten runs' currents. The compared codes 8, 32 and 63 never enter the fit. Icarus then sweeps all 128 settings for mono_falls (steps within a range where the power falls) and overlap_db (code 63 in the low range over code 1 in the high range), and six whole-circuit runs (``benches/full.sp``, started settled) at codes 8, 32 and 63 in both ranges give agree_db, the largest difference from the model. The defaults in ``model/kensa_model.sv`` are the typical fit of a model bench run on commit 3c3f665, outside CI.
 
-The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit 1e33b85, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
+The parameters at each corner, printed by ``scripts/model_table.py`` from the sign-off run of commit 7c4b259, are listed below. The block runs and the whole-circuit runs simulate the extracted array with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -274,130 +274,130 @@ The parameters at each corner, printed by ``scripts/model_table.py`` from the si
    * - segment_gain_1
      - 1.021
      - 1.019
-     - 1.027
+     - 1.026
      - 1.028
    * - segment_gain_2
      - 1.054
      - 1.045
-     - 1.064
+     - 1.063
      - 1.075
    * - segment_gain_3
      - 1.063
      - 1.05
-     - 1.072
+     - 1.071
      - 1.09
    * - segment_gain_4
      - 1.042
      - 1.034
-     - 1.05
+     - 1.049
      - 1.063
    * - segment_gain_5
      - 1.036
      - 1.032
-     - 1.026
+     - 1.027
      - 1.058
    * - unit_amplitude_lo
-     - 0.01977
-     - 0.02066
-     - 0.01888
-     - 0.0193
+     - 0.01981
+     - 0.02074
+     - 0.01905
+     - 0.01924
    * - unit_amplitude_hi
-     - 0.1005
-     - 0.09253
-     - 0.09475
-     - 0.09422
+     - 0.1002
+     - 0.09099
+     - 0.09328
+     - 0.09458
    * - amplitude_power_hi
-     - 0.2471
-     - 0.3307
-     - 0.2725
-     - 0.3252
+     - 0.2495
+     - 0.3425
+     - 0.2836
+     - 0.3227
    * - saturated_amplitude
-     - 6.989
-     - 6.337
-     - 6.633
-     - 9.601
+     - 7.009
+     - 6.392
+     - 6.733
+     - 9.575
    * - knee_sharpness
-     - 1.516
-     - 1.476
-     - 1.614
-     - 1.145
+     - 1.51
+     - 1.458
+     - 1.575
+     - 1.149
    * - unit_current_lo
-     - 0.1684
-     - 0.1654
-     - 0.149
-     - 0.1799
+     - 0.1687
+     - 0.1661
+     - 0.1504
+     - 0.1793
    * - unit_current_hi
-     - 0.9095
-     - 0.8274
-     - 0.8142
-     - 0.9052
+     - 0.906
+     - 0.8117
+     - 0.8005
+     - 0.9088
    * - current_power_lo
      - 1.233
-     - 1.451
-     - 1.303
+     - 1.453
+     - 1.309
      - 1.056
    * - current_power_hi
-     - 0.4001
-     - 0.5014
-     - 0.4714
-     - 0.4149
+     - 0.4028
+     - 0.5188
+     - 0.486
+     - 0.4139
    * - current_compression
-     - 0.786
-     - 0.7223
-     - 0.7364
-     - 0.8589
+     - 0.7864
+     - 0.7249
+     - 0.7389
+     - 0.861
    * - power_fit_rms_db
-     - 5.583e-15
-     - 8.685e-16
-     - 1.681e-15
-     - 3.567e-15
+     - 6.795e-15
+     - 1.974e-15
+     - 3.731e-15
+     - 3.353e-15
    * - current_fit_rms_pct
-     - 0.1467
-     - 0.253
-     - 0.3194
-     - 0.03136
+     - 0.1472
+     - 0.2499
+     - 0.3104
+     - 0.03262
    * - gain_condition
-     - 1.174
+     - 1.175
      - 1.177
      - 1.173
      - 1.17
    * - knee_sensitivity_db
-     - 0.106
-     - 0.1049
-     - 0.1078
-     - 0.1076
+     - 0.1061
+     - 0.1054
+     - 0.1083
+     - 0.1075
    * - vbias_range0_v
-     - 0.4008
-     - 0.5359
-     - 0.4799
-     - 0.2867
+     - 0.4011
+     - 0.5369
+     - 0.4825
+     - 0.2863
    * - vbias_range1_v
-     - 0.7607
-     - 0.9142
-     - 0.8359
-     - 0.5766
+     - 0.7595
+     - 0.9079
+     - 0.8313
+     - 0.5777
    * - mono_falls
      - 0
      - 0
      - 0
      - 0
    * - overlap_db
-     - 22.19
-     - 23.23
-     - 22.3
-     - 22.7
+     - 22.24
+     - 23.41
+     - 22.52
+     - 22.65
    * - agree_db
-     - 0.0991
-     - 0.2493
-     - 0.2687
-     - 0.1092
+     - 0.09855
+     - 0.2494
+     - 0.2767
+     - 0.1118
 
-At every corner the model's largest difference from the whole circuit is 0.10 to 0.27 dB, against the specification's 1.0 dB. It is monotonic in both ranges at every corner, and its ranges overlap by 22.2 to 23.2 dB. The low-range gains are solved with a condition number of 1.17 to 1.18, and a 0.05 dB error in one block run moves the high range's code 63 by at most 0.105 to 0.108 dB. Records too long for CI, such as every code in both ranges on transistors, use the model.
+At every corner the model's largest difference from the whole circuit is 0.10 to 0.28 dB, against the specification's 1.0 dB. It is monotonic in both ranges at every corner, and its ranges overlap by 22.2 to 23.4 dB. The low-range gains are solved with a condition number of 1.17 to 1.18, and a 0.05 dB error in one block run moves the high range's code 63 by at most 0.105 to 0.108 dB. Records too long for CI, such as every code in both ranges on transistors, use the model.
 
 Results
 -------
 
-The figures come from the sign-off run of commit 1e33b85 at the four locked corners (``.ci/run`` in a clean clone with an empty HOME). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, the schematics only, the model with its block and whole-circuit runs on the extracted array, the sequencer's RTL, or its routed layout. Rows after array_area are the project's own.
+The figures come from the sign-off run of commit 7c4b259 at the four locked corners (``.ci/run`` in a clean clone with an empty HOME). Each cell is the worst value at that corner over the row's conditions and samples, as printed by ``scripts/results_table.py``. The View column says what the row's bench simulates: the extracted array with the other blocks as schematics, the schematics only, the model with its block and whole-circuit runs on the extracted array, the sequencer's RTL, or its routed layout. Rows after array_area are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -414,7 +414,7 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - >= 12
      - dBm
      - extracted array
-     - 14.49
+     - 14.48
      - 
      - 
      - 
@@ -422,15 +422,15 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - >= 12
      - dBm
      - extracted array
-     - 14.49
-     - 13.71
-     - 14.2
-     - 14.49
+     - 14.48
+     - 13.64
+     - 14.14
+     - 14.51
    * - pout_stretch
      - >= 14 (stretch)
      - dBm
      - extracted array
-     - 14.49
+     - 14.48
      - 
      - 
      - 
@@ -438,15 +438,15 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - >= 25
      - %
      - extracted array
-     - 37.16
-     - 36.66
-     - 41.06
-     - 33.41
+     - 37.13
+     - 36.54
+     - 40.9
+     - 33.48
    * - dc_power_total
      - <= 150
      - mW
      - extracted array
-     - 96.33
+     - 96.44
      - 
      - 
      - 
@@ -456,45 +456,45 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - extracted array
      - -36.58
      - -43.12
-     - -45.39
-     - -32.35
+     - -45.35
+     - -32.32
    * - third_harmonic (range_hi=1)
      - <= -25
      - dBc
      - extracted array
-     - -32.23
-     - -34.8
-     - -35.24
-     - -30.99
+     - -32.27
+     - -34.99
+     - -35.48
+     - -30.97
    * - drain_peak (range_hi=0)
      - <= 3.3
      - V
      - extracted array
      - 1.794
-     - 1.7
-     - 1.677
-     - 1.904
+     - 1.701
+     - 1.68
+     - 1.903
    * - drain_peak (range_hi=1)
      - <= 3.3
      - V
      - extracted array
-     - 2.716
-     - 2.471
-     - 2.537
-     - 2.86
+     - 2.714
+     - 2.462
+     - 2.527
+     - 2.863
    * - span
      - >= 40
      - dB
      - extracted array
-     - 48.57
-     - 47.33
-     - 48.62
-     - 48.84
+     - 48.54
+     - 47.22
+     - 48.47
+     - 48.88
    * - span_stretch
      - >= 50 (stretch)
      - dB
      - extracted array
-     - 48.57
+     - 48.54
      - 
      - 
      - 
@@ -502,31 +502,31 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= 0.5
      - 
      - extracted array
-     - 0.9446
-     - 0.9049
-     - 0.9233
-     - 0.9651
+     - 0.9451
+     - 0.9071
+     - 0.9244
+     - 0.9652
    * - stability_k
      - >= 1
      - 
      - extracted array
-     - 1.955
-     - 1.536
-     - 1.7
-     - 1.7
+     - 1.95
+     - 1.534
+     - 1.701
+     - 1.688
    * - stability_delta
      - <= 1
      - 
      - extracted array
      - 0.822
-     - 0.8266
-     - 0.8178
+     - 0.828
+     - 0.8203
      - 0.8601
    * - monotonic_step (range_hi=0)
      - >= 0
      - dB
      - extracted array
-     - 0.006889
+     - 0.09656
      - 
      - 
      - 
@@ -534,7 +534,7 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - >= 0
      - dB
      - extracted array
-     - 0.1332
+     - 0.1705
      - 
      - 
      - 
@@ -550,18 +550,18 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - >= 0
      - dB
      - model, and extracted-array runs
-     - 22.19
-     - 23.23
-     - 22.3
-     - 22.7
+     - 22.24
+     - 23.41
+     - 22.52
+     - 22.65
    * - model_agreement
      - <= 1.0
      - dB
      - model, and extracted-array runs
-     - 0.0991
-     - 0.2493
-     - 0.2687
-     - 0.1092
+     - 0.09855
+     - 0.2494
+     - 0.2767
+     - 0.1118
    * - sequencer_bench
      - <= 0
      - 
@@ -638,18 +638,18 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= 25
      - ns
      - extracted array
-     - 13.3
-     - 18.4
-     - 20.75
-     - 11.71
+     - 14.85
+     - 19.6
+     - 19.48
+     - 11.11
    * - vbias_buffer_margin
      - >= 45
      - deg
      - extracted array
-     - 49.46
-     - 52.62
-     - 47.8
-     - 45.65
+     - 49.43
+     - 52.38
+     - 47.62
+     - 45.56
    * - park_start_error
      - >= -20 <= 20
      - mV
@@ -662,7 +662,7 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= 20
      - mV
      - schematic
-     - 8.29
+     - 8.198
      - 
      - 
      - 
@@ -670,18 +670,18 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= 20
      - mV
      - schematic
-     - 4.757
-     - 8.333
-     - 1.181
-     - 4.511
+     - 4.676
+     - 6.4
+     - 1.591
+     - 4.555
    * - stability_cm_k
      - >= 1
      - 
      - extracted array
-     - 25.76
-     - 23.6
-     - 20.92
-     - 35.42
+     - 25.82
+     - 23.69
+     - 20.95
+     - 35.36
    * - stability_cm_delta
      - <= 1
      - 
@@ -694,18 +694,18 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= 1
      - 
      - extracted array
-     - 0.9427
-     - 0.9352
-     - 0.9377
-     - 0.953
+     - 0.943
+     - 0.9347
+     - 0.9368
+     - 0.9538
    * - idle_current
      - <= 10
      - uA
-     - schematic
-     - 0.1038
-     - 0.1228
-     - 0.003692
-     - 0.158
+     - extracted array
+     - 0.1074
+     - 0.1335
+     - 0.003718
+     - 0.1589
    * - carrier_duty
      - >= 45 <= 55
      - %
@@ -718,7 +718,7 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - <= -25
      - dBc
      - extracted array
-     - -44.85
+     - -43.85
      - 
      - 
      - 
@@ -743,43 +743,51 @@ The figures come from the sign-off run of commit 1e33b85 at the four locked corn
      - dB
      - extracted array
      - 0.4679
-     - 0.3236
-     - 0.01401
-     - 0.2627
+     - 0.3218
+     - 0.01373
+     - 0.2637
    * - start_dip
      - <= 0.5
      - dB
      - extracted array
-     - 0.7476
-     - 0.5813
-     - 2.767
-     - 0.5955
+     - 0.7473
+     - 0.5773
+     - 2.712
+     - 0.596
    * - lv_peak
      - <= 1.5
      - V
      - extracted array
-     - 1.236
-     - 1.353
-     - 1.267
-     - 1.084
+     - 1.234
+     - 1.348
+     - 1.263
+     - 1.085
    * - vbias_dip
      - <= 50
      - mV
      - extracted array
-     - 26.74
-     - 46.38
-     - 27.84
-     - 19.34
+     - 27.01
+     - 45.96
+     - 28.58
+     - 19.23
    * - drain_peak_kit
      - <= 3.0
      - V
      - extracted array
-     - 2.716
-     - 2.471
-     - 2.537
-     - 2.86
+     - 2.714
+     - 2.462
+     - 2.527
+     - 2.863
+   * - quiet_no_carrier
+     - <= 10
+     - mV
+     - extracted array
+     - 0.01666
+     - 0.02543
+     - 0.03967
+     - 0.0003915
 
-Every binding row is met at every locked corner except backoff_dc_ratio, and every project row except start_dip (see Open items). The model agrees with the whole circuit within 0.27 dB and is monotonic at every corner, and the sequencer's bench, reset test and flow rows are met. The stretch goal of 14 dBm at typical is met (14.49 dBm) and the 50 dB span at typical is missed (48.57 dB). The drain peak covers the whole record, from active rising through the code step. Margins to watch are the low range's 31 to 32 step (0.007 dB in its worst mismatch sample at typical), the start overshoot at typical in the low range (0.47 dB against 0.5 dB), vbias's excursion at slow_hot (46.4 mV against 50 mV) and the vbias buffer's phase margin at fast_cold (45.65 degrees against 45). The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open instead, which keeps it stable with any passive carrier source. The drawn array takes 27,893 um2 and passes DRC, LVS and its array_step row in ``signoff/output_array.toml``. Every planted fault was caught in the same run: the segment-phase slip (main_typical), the segment-weight slip that the model catches (model_monotonic_typical), the park switch's swapped gates (park_start_error), the bias_en slip in the sequencer (sequencer_bench) and the layout's switch slip (LVS of the array).
+Every binding row is met at every locked corner except backoff_dc_ratio, and every project row except start_dip (see Open items). The model agrees with the whole circuit within 0.28 dB and is monotonic at every corner, and the sequencer's bench, reset test and flow rows are met. The stretch goal of 14 dBm at typical is met (14.48 dBm) and the 50 dB span at typical is missed (48.54 dB). The drain peak covers the whole record, from active rising through the code step. Margins to watch are the start overshoot at typical in the low range (0.47 dB against 0.5 dB), vbias's excursion at slow_hot (46.0 mV against 50 mV) and the vbias buffer's phase margin at fast_cold (45.56 degrees against 45). The preamplifier's common-mode Rollett K is 0.42 to 0.44, below 1, so the row stability_cm_preamp holds its common-mode input reflection with the coil pins open instead. That two-port leaves out the loop from the buffer chain through the replicas into the preamplifier's bias, which the row quiet_no_carrier judges on the whole circuit with active high and no carrier (at most 0.04 mV of buffer-output swing against 10 mV). The drawn array takes 27,893 um2 and passes DRC, LVS and its array_step row in ``signoff/output_array.toml``. Every planted fault was caught in the same run: the segment-phase slip (main_typical), the segment-weight slip that the model catches (model_monotonic_typical), the park switch's swapped gates (park_start_error), the bias_en slip in the sequencer (sequencer_bench) and the layout's switch slip (LVS of the array).
 
 Curves
 ------
@@ -800,7 +808,7 @@ Drain and load voltages and the load's harmonics at code 63 in the high range at
 
 Rollett K and \|delta\| of the preamplifier and the output stage from 0.1 to 3 GHz at code 63 in the high range at typical.
 
-Every curve is drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit 1e33b85, with the extracted array and the other blocks as schematics.
+Every curve is drawn by ``scripts/plot_datasheet.py`` from the records of the sign-off run of commit 7c4b259, with the extracted array and the other blocks as schematics.
 
 Layout
 ------
@@ -831,6 +839,6 @@ Open items
 
 The row backoff_dc_ratio is not met. At 0 dBm the low range draws nearly the same output-stage DC power as the high range, against a limit of 0.5 of it, because both ranges drive every unit with the same square wave. The measured window and three recorded attempts (``runs/backoff/``) leave it unmet, and it stands in ``signoff/pending`` with its best figure. The closed-loop shape that the plan names as one attempt was not built.
 
-The row start_dip is not met: a starting segment's power falls below the lower of its two levels by up to 2.77 dB at slow_cold, 0.75 dB at typical and about 0.6 dB at the other corners in the low range, and by 0.58 dB at slow_cold in the high range (sign-off run of commit 1e33b85). In the low range the bias feed's switch rectifies part of the gate swing and the park switch is near threshold at mid-supply at ss and -40 C, so the gate starts below its running mean. The high range's figure at slow_cold was not traced. The row stands in ``signoff/pending`` with the six recorded attempts of ``runs/start/README.md``.
+The row start_dip is not met: a starting segment's power falls below the lower of its two levels by up to 2.71 dB at slow_cold, 0.75 dB at typical and about 0.6 dB at the other corners in the low range, and by 0.58 dB at slow_cold in the high range (sign-off run of commit 7c4b259). In the low range the bias feed's switch rectifies part of the gate swing and the park switch is near threshold at mid-supply at ss and -40 C, so the gate starts below its running mean. The high range's figure at slow_cold was not traced. The row stands in ``signoff/pending`` with the six recorded attempts of ``runs/start/README.md``.
 
 Antenna rules and metal current density of the output array were not checked beyond a hand count of the gate path's via cuts.
