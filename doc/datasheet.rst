@@ -94,7 +94,7 @@ Operating conditions
    * - Clock
      - 26 MHz, for the sequencer
    * - Supply ramp
-     - vdd and vpa rise in 1 us or longer. A ramp of 10 ns or less with the code high takes a drain above 3.3 V at fast_cold
+     - vdd and vpa rise in 1 us or longer. A ramp of 10 ns or less with the code high was reported to take a drain above 3.3 V at fast_cold, because the balun primary and the drain capacitance ring as vpa steps. No bench of the project ramps the supplies, so no row covers the ramp
    * - Load
      - 100 ohm differential through the off-core balun (loaded Q near 3) and L-match (3.0 nH series, 2.5 pF shunt), coils of Q 10
    * - Corners signed off
@@ -105,7 +105,7 @@ Operation
 
 The carrier is amplified by a neutralised split-gate inverter preamplifier tuned by its off-core coil, squared by a three-stage buffer chain and fanned out to the twelve segment drivers. Each segment driver is a gated inverter that couples the square carrier through cap_cmim onto its segment's gates. The gates are biased from vbias through rppd with a time constant near 6 ns, and 10 ns on the largest segment, so that the enable charge does not pull vbias far. When bias_en is low, a switch in the output array holds the segment's gates at vss. A disabled driver floats, and a transmission gate holds its drive at park, the running mean of a driver, which a reference on each side takes from both carriers. The coupling capacitor then already holds vbias less that mean when the drive starts, so a segment starts at its settled gate bias and a code step neither overshoots nor leaves the gates above the sg13_lv devices' limits. One enable block per segment switches both sides' drivers through the same delay whatever the weight, and a stopping segment hands over about 100 ps after the starting one, so a code step leaves no gap in the output. The mirror bias holds the mean current of a pair of driven replica units, one on each carrier, at a share of ibias. A cascode holds the replicas' shared drain near vdd, so they stay saturated and their carrier currents cancel there, and a unity-gain buffer with a 25 pF reservoir copies the node that biases their gates to vbias. Cross-coupled neutralising capacitors in the preamplifier and in every output segment keep both stages stable. The preamplifier takes its 100 uA from a mirror leg of its own, away from the mirror legs whose drains carry the replicas' carrier current, so the buffer chain, which idles at mid-supply with high gain when no carrier runs, cannot close a common-mode loop through the bias. With active high and no carrier the core stays quiet (row quiet_no_carrier).
 
-Drive the control pins as the ramp sequencer does. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one step ahead of its code bit. Keep the carrier running from before active rises until after it falls, through the ramp-down: the sequencer steps the code down after tx_en falls and drops active one tick after code 0, for up to 310 us at prescale 7, and the output follows the code only while the carrier runs. If you key the synthesiser with tx_en, the output stops at once, with the splatter that the ramp exists to avoid. In the block benches of the sign-off run of commit 7c4b259, whose preamplifier is fed from an ideal 100 uA and whose replicas are driven from before active, the front end starts within 32.3 ns and vbias settles within 19.6 ns of active at every corner. In the whole circuit both take longer, because the preamplifier's bias comes from the mirror bias and the replicas see the carrier only once the front end runs, so do not apply the code sooner than two ticks after active. The output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, extracted array, sign-off run of commit a1d96c5). If you drive the pins yourself for a steady code, tie each bias_en to its code bit.
+Drive the control pins as the ramp sequencer does. Raise active with the carrier running, and apply the code two 26 MHz ticks (76.9 ns) later, with each bias_en one step ahead of its code bit. Keep the carrier running from before active rises until after it falls, through the ramp-down: the sequencer steps the code down after tx_en falls and drops active one tick after code 0, for up to 310 us at prescale 7, and the output follows the code only while the carrier runs. If you key the synthesiser with tx_en, the output stops at once, with the splatter that the ramp exists to avoid. In the block benches of the sign-off run of commit 7c4b259, whose preamplifier is fed from an ideal 100 uA and whose replicas are driven from before active, the front end starts within 32.3 ns (schematics) and vbias settles within 19.6 ns of active (extracted array, other blocks as schematics) at every corner. In the whole circuit both take longer, because the preamplifier's bias comes from the mirror bias and the replicas see the carrier only once the front end runs, so do not apply the code sooner than two ticks after active. The output-stage current settles within 1% in 45 ns of a code step (slow_hot and slow_cold, extracted array, sign-off run of commit a1d96c5). If you drive the pins yourself for a steady code, tie each bias_en to its code bit.
 
 Ramp sequencer
 --------------

@@ -103,7 +103,7 @@ Segment 5 settling after the code step
    With spread = 5 on segment 5, the backoff bench's runs at code 32 in the high range were refused at slow_hot and slow_cold, because the output-stage current still moved 1.2 to 1.4% between the last two five-period windows 36 ns after the code step. The whole-circuit benches now measure 50 ns after the code step. In the sign-off run of commit a1d96c5 the output-stage current was within 1% of its final value 45 ns after the code step at the slowest (slow_hot and slow_cold) and 22 to 31 ns at typical and fast_cold. These runs simulated the drawn array from its extraction.
 
 Settle count and run length for the sequencer
-   The whole-circuit benches raise active with the carrier running, apply the code and bias_en two 26 MHz ticks (76.9 ns) later, and end 50 ns and ten carrier periods after the code step, 140 ns in all. In the block benches the front end starts within 32.3 ns (slow_cold) and the mirror bias settles within 19.6 ns (slow_hot) of active (sign-off run of commit 7c4b259), and the crossings (``runs/crossings.md``) stay within them. Those benches feed the preamplifier from an ideal 100 uA and drive the replicas from before active. In the whole circuit the preamplifier's bias comes from the mirror bias and the replicas see the carrier only once the front end runs, so the whole chain takes longer than either figure. The whole-circuit benches, which apply the code two ticks after active, meet their rows at every corner, but the whole chain's start is not timed by any row. The ramp sequencer should use the same settle count.
+   The whole-circuit benches raise active with the carrier running, apply the code and bias_en two 26 MHz ticks (76.9 ns) later, and end 50 ns and ten carrier periods after the code step, 140 ns in all. In the block benches the front end starts within 32.3 ns (slow_cold, schematics) and the mirror bias settles within 19.6 ns (slow_hot, extracted array) of active (sign-off run of commit 7c4b259), and the crossings (``runs/crossings.md``) stay within them. Those benches feed the preamplifier from an ideal 100 uA and drive the replicas from before active. In the whole circuit the preamplifier's bias comes from the mirror bias and the replicas see the carrier only once the front end runs, so the whole chain takes longer than either figure. The whole-circuit benches, which apply the code two ticks after active, meet their rows at every corner, but the whole chain's start is not timed by any row. The ramp sequencer should use the same settle count.
 
 Planted fault lost with the top level's driver lines
    Moving the segment drivers into ``spice/output_stage.spice`` left the segment-phase fault patch pointing at lines that were no longer in ``spice/kensa.spice``, so the patch did not apply and the fault check failed in a clean-clone run. The patch now changes the same driver line in ``spice/output_stage.spice``, and it drops delivered power at typical from 14.83 to 9.59 dBm, which the row main_typical catches. These runs simulated the drawn array from its extraction.

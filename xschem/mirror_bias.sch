@@ -1136,11 +1136,11 @@ C {lab_pin.sym} -280 3700 0 1 {name=l535 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -280 3650 0 1 {name=l536 sig_type=std_logic lab=vss}
 T {Copy of M5: 100 uA for the
 preamplifier on a leg of its
-own. From pbias, the replicas'
-common-mode current reached the
-preamplifier's bias, and a loop
-through the buffer chain
-oscillated with no carrier} -360 3720 0 0 0.2 0.2 {}
+own. Keep it off pbias, which
+carries the replicas' common-
+mode current and would close a
+loop through the buffer chain
+that oscillates with no carrier} -360 3720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 3650 0 0 {name=M66
 l=0.5u
 w=50u
@@ -1208,8 +1208,8 @@ C {lab_pin.sym} 40 4000 0 1 {name=l556 sig_type=std_logic lab=vss}
 T {Diode like M5 for M21, M60
 and M62, whose drains carry the
 replicas' ripple. On nmir their
-gate-drain capacitance put that
-ripple into the preamplifier's leg} -40 4070 0 0 0.2 0.2 {}
+gate-drain capacitance would put
+it into the preamplifier's leg} -40 4070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 4000 0 0 {name=M70
 l=0.13u
 w=1u

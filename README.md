@@ -75,7 +75,7 @@ Every binding row is met at every locked corner except backoff_dc_ratio, which s
 
 ### CI's cost
 
-The same run took 2986 s of wall time and 285.1 minutes of CPU (283 m 18 s user and 1 m 49 s system, as `times` prints it) on 8 cores. That is over the 150 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and it stands in `signoff/pending`. The machine of this run was slower a thread than the one of the previous sign-off run: the full bench at code 63 in the high range at typical took 79 to 90 s of CPU alone on the machine, with either revision of the mirror bias, against 50 to 53 s before, and the front-end benches, whose circuit did not change, took 5.5 CPU-minutes against 3.0. The ledger below is printed by `scripts/cpu_ledger.py`, which CI runs after the sign-off, from that run's folders. Each line adds the time from a simulation's start to the last file that it wrote, which is its CPU time on one thread; the model's line holds its block and whole-circuit runs, which it makes one at a time, and a fault's line the runs of the row that it reruns. The simulations add up to 285.5 minutes by that measure, within 0.5 minutes of the CPU time that `times` gives for the whole of CI; installing, netlisting, the tests, the layout, its extraction, DRC and LVS make the rest.
+The same run took 2986 s of wall time and 285.1 minutes of CPU (283 m 18 s user and 1 m 49 s system, as `times` prints it) on 8 cores. That is over the 150 CPU-minutes that keep a two-core machine inside CI's 120 minutes, and it stands in `signoff/pending`. The machine of this run was slower a thread than the one of the previous sign-off run: the full bench at code 63 in the high range at typical (that run's deck, extracted array, other blocks as schematics, run alone outside CI) took 78.6 s of CPU with the new mirror bias and 90.0 s with the previous one, against 50 to 53 s before, and the front-end benches, whose circuit did not change, took 5.5 CPU-minutes against 3.0. The ledger below is printed by `scripts/cpu_ledger.py`, which CI runs after the sign-off, from that run's folders. Each line adds the time from a simulation's start to the last file that it wrote, which is its CPU time on one thread; the model's line holds its block and whole-circuit runs, which it makes one at a time, and a fault's line the runs of the row that it reruns. The simulations add up to 285.5 minutes by that measure, within 0.5 minutes of the CPU time that `times` gives for the whole of CI; installing, netlisting, the tests, the layout, its extraction, DRC and LVS make the rest.
 
 | Configuration | Bench or fault | Runs | CPU minutes | Share |
 |---|---|---|---|---|
@@ -107,7 +107,7 @@ The same run took 2986 s of wall time and 285.1 minutes of CPU (283 m 18 s user 
 | all | simulations | 221 | 285.5 | 100% |
 | all | CI as `times` gives it | | 285.1 | |
 
-One whole-circuit transient (the full bench at code 63, 150 ns from active rising, extracted array) took 50 to 53 s of CPU on one thread at typical on the machine of the sign-off run of commit 1e33b85, and 79 to 90 s on the machine of this run. The stability benches measure one four-port at a time (an eight-port sp analysis took 13 times as long), the model runs ten output-stage calibration runs at the default tolerance and its planted fault reruns it at typical alone, the span, step and backoff benches, the model's whole-circuit runs and the second harmonic's samples start settled, the backoff search brackets 0 dBm in 4 to 5 runs a corner, and the mirror-bias bench ends where its settle window ends. The quiet bench adds 16 runs (4.5 CPU-minutes here).
+One whole-circuit transient (the full bench at code 63, 150 ns from active rising, extracted array) took 50 to 53 s of CPU on one thread at typical on the machine of the sign-off run of commit 1e33b85, and 78.6 s on the machine of this run (run alone outside CI, as above). The stability benches measure one four-port at a time (an eight-port sp analysis took 13 times as long), the model runs ten output-stage calibration runs at the default tolerance and its planted fault reruns it at typical alone, the span, step and backoff benches, the model's whole-circuit runs and the second harmonic's samples start settled, the backoff search brackets 0 dBm in 4 to 5 runs a corner, and the mirror-bias bench ends where its settle window ends. The quiet bench adds 16 runs (4.5 CPU-minutes here).
 
 ## Commands
 
